@@ -21,12 +21,13 @@ VB4 b4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 VB5 b5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 VB6 b6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 VB7 b7 0 {vdd*(floor(code/128)-2*floor(code/256))}
-XDAC iref b0 b1 b2 b3 b4 b5 b6 b7 idac vdd 0 neeca_dac
-XTUNE iref idac vc vx vdd 0 neeca_tune
+XDAC iref b0 b1 b2 b3 b4 b5 b6 b7 idac irail vdd 0 neeca_dac
+XTUNE iref idac vc vc vx vr vdd 0 neeca_tune
+XRAIL iref irail vc rg rg vr vdd 0 neeca_rail
 * pole 2 under test; its outputs into poles 1 and 3 as in neeca.sp
-XP2 x2p x2n x1p x1n x3n x3p vc vx cm2 cm2 vdd 0 neeca_int_mid
-XP1 x1p x1n x2n x2p sp1p sp1n vc 0 vx cm1 cm1 vdd 0 neeca_int_end
-XP3 x3p x3n x2p x2n sp3p sp3n vc vc vx cm3 cm3 vdd 0 neeca_int_end
+XP2 x2p x2n x1p x1n x3n x3p vc vx cm2 cm2 iref vr vdd 0 neeca_int_mid
+XP1 x1p x1n x2n x2p sp1p sp1n vc 0 vx cm1 cm1 iref vr vdd 0 neeca_int_end
+XP3 x3p x3n x2p x2n sp3p sp3n vc vc vx cm3 cm3 iref vr vdd 0 neeca_int_end
 * run A drives X2, run B drives X1; the other poles' X nodes are AC-grounded in each run
 IX2 x2n x2p dc 0 ac 1
 IX1 x1n x1p dc 0 ac 0

@@ -85,7 +85,9 @@ XDUT inp inn outp outn iref b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 neeca
 + @m.xdut.xp3.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp3.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp3.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xp3.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp3.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp3.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vds]
-+ @m.xdut.xom.xotp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xom.xotp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xom.xotp.msky130_fd_pr__nfet_01v8_lvt[vds]
++ @m.xdut.xom.xstp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xom.xstp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xom.xstp.msky130_fd_pr__nfet_01v8_lvt[vds]
++ @m.xdut.xtune.xta.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xtune.xta.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xtune.xta.msky130_fd_pr__nfet_01v8_lvt[vds]
++ @m.xdut.xrail.xrt.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xrail.xrt.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xrail.xrt.msky130_fd_pr__nfet_01v8_lvt[vds]
 
 .control
 set num_threads=1
@@ -143,9 +145,15 @@ let p3_o2_vds = @m.xdut.xp3.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 let om_in_vgs = @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let om_in_vth = @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vth]
 let om_in_vds = @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vds]
-let om_out_vgs = @m.xdut.xom.xotp.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let om_out_vth = @m.xdut.xom.xotp.msky130_fd_pr__nfet_01v8_lvt[vth]
-let om_out_vds = @m.xdut.xom.xotp.msky130_fd_pr__nfet_01v8_lvt[vds]
-wrdata startup_triode.txt p1_s1_vgs p1_s1_vth p1_s1_vds p1_o1_vgs p1_o1_vth p1_o1_vds p2_s1_vgs p2_s1_vth p2_s1_vds p2_s2_vgs p2_s2_vth p2_s2_vds p2_o1_vgs p2_o1_vth p2_o1_vds p2_o2_vgs p2_o2_vth p2_o2_vds p3_s1_vgs p3_s1_vth p3_s1_vds p3_o1_vgs p3_o1_vth p3_o1_vds p3_o2_vgs p3_o2_vth p3_o2_vds om_in_vgs om_in_vth om_in_vds om_out_vgs om_out_vth om_out_vds
+let om_sink_vgs = @m.xdut.xom.xstp.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let om_sink_vth = @m.xdut.xom.xstp.msky130_fd_pr__nfet_01v8_lvt[vth]
+let om_sink_vds = @m.xdut.xom.xstp.msky130_fd_pr__nfet_01v8_lvt[vds]
+let tune_vgs = @m.xdut.xtune.xta.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let tune_vth = @m.xdut.xtune.xta.msky130_fd_pr__nfet_01v8_lvt[vth]
+let tune_vds = @m.xdut.xtune.xta.msky130_fd_pr__nfet_01v8_lvt[vds]
+let rail_vgs = @m.xdut.xrail.xrt.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let rail_vth = @m.xdut.xrail.xrt.msky130_fd_pr__nfet_01v8_lvt[vth]
+let rail_vds = @m.xdut.xrail.xrt.msky130_fd_pr__nfet_01v8_lvt[vds]
+wrdata startup_triode.txt p1_s1_vgs p1_s1_vth p1_s1_vds p1_o1_vgs p1_o1_vth p1_o1_vds p2_s1_vgs p2_s1_vth p2_s1_vds p2_s2_vgs p2_s2_vth p2_s2_vds p2_o1_vgs p2_o1_vth p2_o1_vds p2_o2_vgs p2_o2_vth p2_o2_vds p3_s1_vgs p3_s1_vth p3_s1_vds p3_o1_vgs p3_o1_vth p3_o1_vds p3_o2_vgs p3_o2_vth p3_o2_vds om_in_vgs om_in_vth om_in_vds om_sink_vgs om_sink_vth om_sink_vds tune_vgs tune_vth tune_vds rail_vgs rail_vth rail_vds
 .endc
 .end

@@ -1,60 +1,71 @@
-* neeca_int_end: end-pole current-mirror integrator of NEECA (poles 1 and 3), with its CMFB.
-* Each half: S1, the diode stack on X (its conductance g is the ladder's termination), and two
-* output stacks O1 and O2 that mirror S1 into the next poles' X nodes: i_out = -g v_X.
-* The floating MIM capacitor C1 sits between X+ (inp) and X- (inn), so each half sees 2 C1 and
-* v_X = i_in / (g + 2 s C1): a lossy integrator whose loss is the termination.
-* Every stack is a complementary inverter (pfet_01v8_lvt over nfet_01v8_lvt), two saturated
-* devices, standing on one triode NMOS whose gate is vc; beside it an equal trim triode device
-* (half of the bottom). Only S1's trim gate is cmi (the CMFB acts on this pole's own X);
-* the output stacks' trim gates are tied to vc, as in the replicas, so every stack of a pole
-* carries the same bottom device and cmi settles at vc when the pole matches the replica.
-* O2's bottom gates are vc2: vc in pole 3 (to the output mirror), vss in pole 1 (spare, off).
-* Sizes: at tt, 1.8 V and the 6 MHz setting (code 162, vc about 1.22 V) a stack carries I_B about
-* 37 uA at X about 1.21 V, with g about 0.45 mS (g/I_B about 12: moderate inversion, for headroom).
-* Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (one finger, drawn later).
-.subckt neeca_int_end inp inn o1p o1n o2p o2n vc vc2 vx cmo cmi vdd vss
-* ---- half p: X = inp ----
-* S1: PMOS W/L = 68/1: gm/ID about 12.5 at 30 uA; L = 1 um keeps gds at 1.6% of gm (pole 2 cancels it)
-XS1PP inp inp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
-* S1: NMOS W=8 L=0.15: short and wide, moderate inversion, least gate charge on X
-XS1NP inp inp s1p  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* S1 triode: W/L = 1.25/4 sets, with the trim device, I_B against vc (beta about 130 uA/V^2 for
-* the pair); long L for matching
-XS1TP s1p  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* S1 trim: the same device as the main one (one geometry: no binning offset), gate from the CMFB.
-* Half of the bottom: X moves by half of I_B/g across the trim's range (about 20 mV in weak
-* inversion), enough to take up the replica's and the CMFB's offsets at every code
-XS1RP s1p  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* O1: mirror of S1 into pole 2 (same sizes: unity current gain)
-XO1PP o1p  inp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
-XO1NP o1p  inp so1p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XO1TP so1p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XO1RP so1p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* O2: mirror of S1 to the output mirror (pole 3) or spare (pole 1, bottom gates at vss)
-XO2PP o2p  inp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
-XO2NP o2p  inp so2p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XO2TP so2p vc2 vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XO2RP so2p vc2 vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* ---- half n: X = inn; each device as its half-p twin (a matched pair, separate instances so
-*      mismatch moves the halves apart) ----
-XS1PN inn inn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
-XS1NN inn inn s1n  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS1TN s1n  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XS1RN s1n  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XO1PN o1n  inn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
-XO1NN o1n  inn so1n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XO1TN so1n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XO1RN so1n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XO2PN o2n  inn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
-XO2NN o2n  inn so2n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XO2TN so2n vc2 vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XO2RN so2n vc2 vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* ---- C1: floating MIM, two halves with their top plates on opposite sides (symmetric parasitics)
-* 2 x 60 x 35 um at 2 fF/um2 = 8.4 pF: with the three stacks' gates (about 0.75 pF a side, 0.37 pF
-* floating) and, in pole 1, the mixer's 1 pF a side (0.5 pF floating), about 9.3 pF in pole 1 and
-* 8.8 pF in pole 3, i.e. 1.5963 g / (2 wp) at g about 0.44 mS, 6 MHz
-XC1A inp inn sky130_fd_pr__cap_mim_m3_1 w=60 l=35
-XC1B inn inp sky130_fd_pr__cap_mim_m3_1 w=60 l=35
-* ---- common-mode feedback: CM(X) against vx; cmo is joined to cmi in neeca
-XCM inp inn vx cmo vc vdd vss neeca_cmfb
+*==============================================================================
+* neeca_int_end.sp                      end-pole integrator with its CMFB
+*==============================================================================
+* Poles 1 and 3. The stacks run from the regulated rail vr, so each triode device
+* sits at V_T. o2's bottom gates are vc2: vc in pole 3, vss in pole 1 (spare off).
+* SD and SX cancel differentially and add g in common mode, so the mode
+* X1 = -X2 = X3 keeps a restoring conductance and the three poles cannot latch.
+* The trim devices (gate cmi) are those of S1, SD and SX, all on this pole's X.
+.subckt neeca_int_end inp inn o1p o1n o2p o2n vc vc2 vx cmo cmi iref vr vdd vss
+
+*---- half p: S1, the input diode on X ---------------------------------------
+XS1PP inp  inp vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170 l=1   ad=49.3  as=49.3  pd=340.58 ps=340.58  $ W/L 170: gm/ID near 22 at I_B
+XS1NP inp  inp s1p  vss sky130_fd_pr__nfet_01v8_lvt w=30  l=0.8 ad=8.7   as=8.7   pd=60.58  ps=60.58   $ L 0.8: degenerated gds near 0.5 % of g
+XS1TP s1p  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38    $ main triode, W/L 2.4: 55 uA at ff_hot, code 255
+XS1RP s1p  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38    $ trim, equal to the main device
+
+*---- half p: SD and SX, the CM-only pair ------------------------------------
+XSDPP inp  inp vr   vr  sky130_fd_pr__pfet_01v8_lvt w=85  l=1   ad=24.65 as=24.65 pd=170.58 ps=170.58  $ half an S1 on X
+XSDNP inp  inp sdp  vss sky130_fd_pr__nfet_01v8_lvt w=15  l=0.8 ad=4.35  as=4.35  pd=30.58  ps=30.58
+XSDTP sdp  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38    $ one unit triode device, trimmed
+XSXPP inp  inn vr   vr  sky130_fd_pr__pfet_01v8_lvt w=85  l=1   ad=24.65 as=24.65 pd=170.58 ps=170.58  $ cross from X-: cancels SD differentially
+XSXNP inp  inn sxp  vss sky130_fd_pr__nfet_01v8_lvt w=15  l=0.8 ad=4.35  as=4.35  pd=30.58  ps=30.58
+XSXTP sxp  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
+
+*---- half p: O1 into pole 2 -------------------------------------------------
+XO1PP o1p  inp vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170 l=1   ad=49.3  as=49.3  pd=340.58 ps=340.58  $ mirror of S1, 1:1; L 1: gds near 2 % of g
+XO1NP o1p  inp so1p vss sky130_fd_pr__nfet_01v8_lvt w=30  l=0.8 ad=8.7   as=8.7   pd=60.58  ps=60.58
+XO1TP so1p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
+XO1RP so1p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
+
+*---- half p: O2 into the output mirror --------------------------------------
+XO2PP o2p  inp vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170 l=1   ad=49.3  as=49.3  pd=340.58 ps=340.58  $ as O1
+XO2NP o2p  inp so2p vss sky130_fd_pr__nfet_01v8_lvt w=30  l=0.8 ad=8.7   as=8.7   pd=60.58  ps=60.58
+XO2TP so2p vc2 vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
+XO2RP so2p vc2 vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
+
+*---- half n: S1 -------------------------------------------------------------
+XS1PN inn  inn vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170 l=1   ad=49.3  as=49.3  pd=340.58 ps=340.58  $ twin of the half-p device
+XS1NN inn  inn s1n  vss sky130_fd_pr__nfet_01v8_lvt w=30  l=0.8 ad=8.7   as=8.7   pd=60.58  ps=60.58
+XS1TN s1n  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
+XS1RN s1n  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
+
+*---- half n: SD and SX ------------------------------------------------------
+XSDPN inn  inn vr   vr  sky130_fd_pr__pfet_01v8_lvt w=85  l=1   ad=24.65 as=24.65 pd=170.58 ps=170.58  $ twin of the half-p device
+XSDNN inn  inn sdn  vss sky130_fd_pr__nfet_01v8_lvt w=15  l=0.8 ad=4.35  as=4.35  pd=30.58  ps=30.58
+XSDTN sdn  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
+XSXPN inn  inp vr   vr  sky130_fd_pr__pfet_01v8_lvt w=85  l=1   ad=24.65 as=24.65 pd=170.58 ps=170.58
+XSXNN inn  inp sxn  vss sky130_fd_pr__nfet_01v8_lvt w=15  l=0.8 ad=4.35  as=4.35  pd=30.58  ps=30.58
+XSXTN sxn  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
+
+*---- half n: O1 -------------------------------------------------------------
+XO1PN o1n  inn vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170 l=1   ad=49.3  as=49.3  pd=340.58 ps=340.58  $ twin of the half-p device
+XO1NN o1n  inn so1n vss sky130_fd_pr__nfet_01v8_lvt w=30  l=0.8 ad=8.7   as=8.7   pd=60.58  ps=60.58
+XO1TN so1n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
+XO1RN so1n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
+
+*---- half n: O2 -------------------------------------------------------------
+XO2PN o2n  inn vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170 l=1   ad=49.3  as=49.3  pd=340.58 ps=340.58  $ twin of the half-p device
+XO2NN o2n  inn so2n vss sky130_fd_pr__nfet_01v8_lvt w=30  l=0.8 ad=8.7   as=8.7   pd=60.58  ps=60.58
+XO2TN so2n vc2 vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
+XO2RN so2n vc2 vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
+
+*---- C1, floating, common centroid ------------------------------------------
+* Eight units, four with the top plate on each side, so both halves see the same
+* plate parasitics. C1 with the gates and the mixer's 1 pF sets the edge.
+XC1A inp inn sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=4 mult=4  $ 5.9 pF, top on inp
+XC1B inn inp sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=4 mult=4  $ 5.9 pF, top on inn
+
+*---- common-mode feedback ----------------------------------------------------
+XCM  inp inn vx cmo iref vdd vss neeca_cmfb
 .ends neeca_int_end

@@ -1,59 +1,63 @@
-* neeca_int_mid: middle-pole (pole 2) current-mirror integrator of NEECA, lossless, with its CMFB.
-* Each half: S1 (diode stack on X), S2 (cross stack: gate on the other half's X, drain on this X),
-* and output stacks O1 (to pole 1) and O2 (to pole 3), all on the same triode bottom as S1.
-* Differentially S2 gives +g v_X and cancels S1's -g v_X: with S2 sized 7.8% above S1 it also
-* cancels the drain conductances on X (its own, and the output stacks of poles 1 and 3), so
-* v_X = i_in / (2 s C2): the ladder's inductor. In common mode S2 adds g: X is diode-loaded by 2g.
-* The residual differential conductance is printed by the bench benches/pole2.sp (row pole2_residual).
-* S1's and S2's trim gates are cmi (this pole's own X); the output stacks' trim gates are vc.
-* Sizes as neeca_int_end (I_B about 37 uA, g about 0.45 mS at tt, the 6 MHz setting).
-* Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
-.subckt neeca_int_mid inp inn o1p o1n o2p o2n vc vx cmo cmi vdd vss
-* ---- half p: X = inp ----
-* S1: as in neeca_int_end (PMOS 68/1, NMOS 8/0.15, triode 1.25/4 + trim 1.25/4)
-XS1PP inp inp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
-XS1NP inp inp s1p  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS1TP s1p  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XS1RP s1p  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* S2: every device 1.078 x S1: the extra 7.8% of g cancels the drain conductances on X (S1's and
-* S2's own, and the output stacks of poles 1 and 3, about 1.6% of g each); set by the residual
-* bench to centre its spread over the five corners (about +-1.7 %)
-XS2PP inp  inn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=73.3 l=1 ad=21.26 as=21.26 pd=147.2 ps=147.2
-XS2NP inp  inn s2p  vss sky130_fd_pr__nfet_01v8_lvt w=8.624 l=0.15 ad=2.501 as=2.501 pd=17.83 ps=17.83
-XS2TP s2p  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.3475 l=4 ad=0.3908 as=0.3908 pd=3.275 ps=3.275
-XS2RP s2p  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.3475 l=4 ad=0.3908 as=0.3908 pd=3.275 ps=3.275
-* O1: mirror of S1 into pole 1
-XO1PP o1p  inp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
-XO1NP o1p  inp so1p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XO1TP so1p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XO1RP so1p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* O2: mirror of S1 into pole 3
-XO2PP o2p  inp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
-XO2NP o2p  inp so2p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XO2TP so2p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XO2RP so2p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* ---- half n: X = inn; each device as its half-p twin (a matched pair, separate instances so
-*      mismatch moves the halves apart) ----
-XS1PN inn inn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
-XS1NN inn inn s1n  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS1TN s1n  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XS1RN s1n  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XS2PN inn  inp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=73.3 l=1 ad=21.26 as=21.26 pd=147.2 ps=147.2
-XS2NN inn  inp s2n  vss sky130_fd_pr__nfet_01v8_lvt w=8.624 l=0.15 ad=2.501 as=2.501 pd=17.83 ps=17.83
-XS2TN s2n  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.3475 l=4 ad=0.3908 as=0.3908 pd=3.275 ps=3.275
-XS2RN s2n  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.3475 l=4 ad=0.3908 as=0.3908 pd=3.275 ps=3.275
-XO1PN o1n  inn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
-XO1NN o1n  inn so1n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XO1TN so1n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XO1RN so1n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XO2PN o2n  inn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
-XO2NN o2n  inn so2n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XO2TN so2n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XO2RN so2n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* ---- C2: 2 x 60 x 24 um at 2 fF/um2 = 5.76 pF floating; with four stacks' gates on each X (about
-* 1 pF a side, 0.5 pF floating) about 6.3 pF: 0.67-0.71 of poles 1 and 3, against the ladder's 0.687
-XC2A inp inn sky130_fd_pr__cap_mim_m3_1 w=60 l=24
-XC2B inn inp sky130_fd_pr__cap_mim_m3_1 w=60 l=24
-* ---- common-mode feedback: CM(X) against vx; cmo is joined to cmi in neeca
-XCM inp inn vx cmo vc vdd vss neeca_cmfb
+*==============================================================================
+* neeca_int_mid.sp                   lossless middle-pole integrator, CMFB
+*==============================================================================
+* Pole 2. S2 takes the other half's X as its gate, so differentially it cancels
+* S1 and every drain conductance on X2; in common mode it adds g. S1's and S2's
+* trim gates are cmi; the output stacks' trim gates stay on vc.
+.subckt neeca_int_mid inp inn o1p o1n o2p o2n vc vx cmo cmi iref vr vdd vss
+
+*---- half p: S1, the input diode on X ---------------------------------------
+XS1PP inp  inp vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170    l=1   ad=49.3    as=49.3    pd=340.58 ps=340.58  $ as in neeca_int_end
+XS1NP inp  inp s1p  vss sky130_fd_pr__nfet_01v8_lvt w=30     l=0.8 ad=8.7     as=8.7     pd=60.58  ps=60.58
+XS1TP s1p  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+XS1RP s1p  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+
+*---- half p: S2, cross stack from X- ----------------------------------------
+XS2PP inp  inn vr   vr  sky130_fd_pr__pfet_01v8_lvt w=179.35 l=1   ad=52.0115 as=52.0115 pd=359.28 ps=359.28  $ 1.055 x S1: cancels S1 and the gds on X2
+XS2NP inp  inn s2p  vss sky130_fd_pr__nfet_01v8_lvt w=31.65  l=0.8 ad=9.1785  as=9.1785  pd=63.88  ps=63.88
+XS2TP s2p  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.642  l=1.8 ad=1.3462  as=1.3462  pd=9.864  ps=9.864
+XS2RP s2p  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.642  l=1.8 ad=1.3462  as=1.3462  pd=9.864  ps=9.864   $ trim on cmi, as S1's
+
+*---- half p: O1 into pole 1 -------------------------------------------------
+XO1PP o1p  inp vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170    l=1   ad=49.3    as=49.3    pd=340.58 ps=340.58  $ mirror of S1, 1:1
+XO1NP o1p  inp so1p vss sky130_fd_pr__nfet_01v8_lvt w=30     l=0.8 ad=8.7     as=8.7     pd=60.58  ps=60.58
+XO1TP so1p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+XO1RP so1p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+
+*---- half p: O2 into pole 3 -------------------------------------------------
+XO2PP o2p  inp vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170    l=1   ad=49.3    as=49.3    pd=340.58 ps=340.58  $ mirror of S1, 1:1
+XO2NP o2p  inp so2p vss sky130_fd_pr__nfet_01v8_lvt w=30     l=0.8 ad=8.7     as=8.7     pd=60.58  ps=60.58
+XO2TP so2p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+XO2RP so2p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+
+*---- half n: S1 -------------------------------------------------------------
+XS1PN inn  inn vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170    l=1   ad=49.3    as=49.3    pd=340.58 ps=340.58  $ twin of the half-p device
+XS1NN inn  inn s1n  vss sky130_fd_pr__nfet_01v8_lvt w=30     l=0.8 ad=8.7     as=8.7     pd=60.58  ps=60.58
+XS1TN s1n  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+XS1RN s1n  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+
+*---- half n: S2 -------------------------------------------------------------
+XS2PN inn  inp vr   vr  sky130_fd_pr__pfet_01v8_lvt w=179.35 l=1   ad=52.0115 as=52.0115 pd=359.28 ps=359.28  $ twin of the half-p device
+XS2NN inn  inp s2n  vss sky130_fd_pr__nfet_01v8_lvt w=31.65  l=0.8 ad=9.1785  as=9.1785  pd=63.88  ps=63.88
+XS2TN s2n  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.642  l=1.8 ad=1.3462  as=1.3462  pd=9.864  ps=9.864
+XS2RN s2n  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.642  l=1.8 ad=1.3462  as=1.3462  pd=9.864  ps=9.864
+
+*---- half n: O1 -------------------------------------------------------------
+XO1PN o1n  inn vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170    l=1   ad=49.3    as=49.3    pd=340.58 ps=340.58  $ twin of the half-p device
+XO1NN o1n  inn so1n vss sky130_fd_pr__nfet_01v8_lvt w=30     l=0.8 ad=8.7     as=8.7     pd=60.58  ps=60.58
+XO1TN so1n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+XO1RN so1n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+
+*---- half n: O2 -------------------------------------------------------------
+XO2PN o2n  inn vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170    l=1   ad=49.3    as=49.3    pd=340.58 ps=340.58  $ twin of the half-p device
+XO2NN o2n  inn so2n vss sky130_fd_pr__nfet_01v8_lvt w=30     l=0.8 ad=8.7     as=8.7     pd=60.58  ps=60.58
+XO2TN so2n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+XO2RN so2n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+
+*---- C2, floating ------------------------------------------------------------
+XC2A inp inn sky130_fd_pr__cap_mim_m3_1 w=41.5 l=41.5  $ 3.5 pF, top on inp
+XC2B inn inp sky130_fd_pr__cap_mim_m3_1 w=41.5 l=41.5  $ 3.5 pF, top on inn
+
+*---- common-mode feedback ----------------------------------------------------
+XCM  inp inn vx cmo iref vdd vss neeca_cmfb
 .ends neeca_int_mid

@@ -35,7 +35,9 @@ TRIODES = [
     ("p3.o1", "xdut.xp3.xo1tp", "nfet_01v8_lvt"),
     ("p3.o2", "xdut.xp3.xo2tp", "nfet_01v8_lvt"),
     ("om.in", "xdut.xom.xitp", "nfet_01v8_lvt"),
-    ("om.out", "xdut.xom.xotp", "nfet_01v8_lvt"),
+    ("om.sink", "xdut.xom.xstp", "nfet_01v8_lvt"),
+    ("tune", "xdut.xtune.xta", "nfet_01v8_lvt"),
+    ("rail", "xdut.xrail.xrt", "nfet_01v8_lvt"),
 ]
 
 
@@ -93,7 +95,7 @@ def upper_levels(netlist_text: str) -> list[Path]:
     """cells/*.sp files whose subcircuit the netlist does not define (the levels above the
     listed leaf cells), leaves first so that every .include finds what it uses."""
     defined = {m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
-    order = ["neeca_cmfb", "neeca_dac", "neeca_tune", "neeca_outmir", "neeca_int_end",
+    order = ["neeca_cmfb", "neeca_dac", "neeca_tune", "neeca_rail", "neeca_outmir", "neeca_int_end",
              "neeca_int_mid", "neeca"]
     files = []
     for name in order:
