@@ -1,18 +1,18 @@
 *==============================================================================
 * neeca_tune.sp                       gm replica loop that sets vc
 *==============================================================================
-* Replica A gains I_dac/2 and replica B loses it, so the chord xa..xb is centred on
+* Replica A gains I_dac and replica B loses it, so the chord xa..xb is centred on
 * the plain S1 point. The amplifier holds xb at y = xa - I_R R, which makes
-* g = I_dac / (I_R R) = code / (9 R). Replica C gives vx, the plain S1 level.
+* g = 2 I_dac / (I_R R) = code / (9 R). Replica C gives vx, the plain S1 level.
 * vco (the amplifier's output) and vc (the replicas' gates) are joined in neeca.
 .subckt neeca_tune iref idac vco vc vx vr vdd vss
 
 *---- I_dac split -------------------------------------------------------------
 XD1  idac idac vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58   m=4  mult=4   $ diode for I_dac, 0-14.2 uA
-XD2  xa   idac vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58   m=2  mult=2   $ I_dac/2 into replica A
-XD3  nb   idac vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58   m=2  mult=2   $ I_dac/2 into the sink mirror
-XN1  nb   nb   vss  vss  sky130_fd_pr__nfet_01v8     w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58   m=2  mult=2   $ mirror diode
-XN2  xb   nb   vss  vss  sky130_fd_pr__nfet_01v8     w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58   m=2  mult=2   $ I_dac/2 out of replica B
+XD2  xa   idac vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58   m=4  mult=4   $ I_dac into replica A
+XD3  nb   idac vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58   m=4  mult=4   $ I_dac into the sink mirror
+XN1  nb   nb   vss  vss  sky130_fd_pr__nfet_01v8     w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58   m=4  mult=4   $ mirror diode
+XN2  xb   nb   vss  vss  sky130_fd_pr__nfet_01v8     w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58   m=4  mult=4   $ I_dac out of replica B
 
 *---- replica A ---------------------------------------------------------------
 XPA  xa   xa   vr   vr   sky130_fd_pr__pfet_01v8_lvt w=170 l=1   ad=49.3  as=49.3  pd=340.58 ps=340.58              $ S1's stack
@@ -32,11 +32,11 @@ XNC  vx   vx   sc   vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.8 ad=8.7   as=8.7
 XTC  sc   vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
 XTTC sc   vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
 
-*---- reference drop I_R R = 0.5 uA x 32 kOhm ---------------------------------
+*---- reference drop I_R R = 1 uA x 32 kOhm -----------------------------------
 XRA  xa   ym   vss  sky130_fd_pr__res_high_po w=1 l=48.4                                                                  $ R/2, 16 kOhm
 XRB  ym   y    vss  sky130_fd_pr__res_high_po w=1 l=48.4                                                                  $ R/2
-XIRA y    iref vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   m=9  mult=9   $ I_R, 9 DAC units
-XIQ  pq   iref vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   m=9  mult=9   $ I_R again, for the return
+XIRA y    iref vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   m=18 mult=18  $ I_R, 18 DAC units
+XIQ  pq   iref vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   m=18 mult=18  $ I_R again, for the return
 XQ1  pq   pq   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=8   ad=1.16  as=1.16  pd=8.58   ps=8.58                $ L 8: low DIBL, the two drains differ
 XQ2  xa   pq   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=8   ad=1.16  as=1.16  pd=8.58   ps=8.58                $ returns I_R to xa: R costs A nothing
 
@@ -45,14 +45,14 @@ XB1  pbt  iref vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=8   ad=0.29  as=0.2
 XB2  pbt  pbt  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 *---- stage 1: y above xb pulls n1 down ---------------------------------------
-XM5  t    pbt  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58                $ tail 1 uA
-XM1  n0   xb   t    t    sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58               $ PMOS pair: inputs near 0.5-0.75 V
-XM2  n1   y    t    t    sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58               $ 16 um2 for offset against 16 mV
-XM3  n0   n0   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58                $ mirror diode
-XM4  n1   n0   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
+XM5  t    pbt  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58   m=2  mult=2   $ tail 2 uA
+XM1  n0   xb   t    t    sky130_fd_pr__pfet_01v8_lvt w=20  l=8   ad=5.8   as=5.8   pd=40.58  ps=40.58               $ PMOS pair: inputs near 0.5-0.75 V
+XM2  n1   y    t    t    sky130_fd_pr__pfet_01v8_lvt w=20  l=8   ad=5.8   as=5.8   pd=40.58  ps=40.58               $ 160 um2: offset sigma near 0.6 mV of 32
+XM3  n0   n0   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=8   ad=2.32  as=2.32  pd=16.58  ps=16.58               $ mirror diode, 64 um2 for offset
+XM4  n1   n0   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=8   ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 *---- stage 2: common source onto vco -----------------------------------------
-XM6  vco  n1   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2   l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58   m=8  mult=8   $ 8 x XM4 at 8 x its current: no offset
+XM6  vco  n1   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=8   ad=2.32  as=2.32  pd=16.58  ps=16.58  m=4  mult=4   $ 4 x XM4 at 4 x its current: no offset
 XM7  vco  pbt  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58   m=4  mult=4   $ 4 uA load; vc up to vdd - 0.15 V
 
 *---- Miller compensation -----------------------------------------------------
