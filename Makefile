@@ -1,11 +1,8 @@
-# NEECA: third-order 0.5 dB Chebyshev current-mode low-pass filter, SKY130.
-#   make                      the main job at the typical corner: the 1.5 and 6 MHz codes, the
-#                             results table, and docs/response_tt.png
-#   make test                 the CI command: pytest, `signoff run` on each configuration in
-#                             signoff/, then the pending list
-#   make sim BENCH=x CORNER=y one bench at one corner (signoff sim)
-#   make pytest               the measurement code's tests alone
-# Python packages (numpy, scipy, pytest, matplotlib) go into build/venv on first use.
+# ==============================================================================
+# Makefile                                 main run, tests and sign-off of NEECA
+# ==============================================================================
+
+# ---- settings ----------------------------------------------------------------
 
 SHELL   := /bin/bash
 VENV    := $(CURDIR)/build/venv
@@ -17,10 +14,12 @@ BENCH   ?= trim
 CORNER  ?= tt
 TT_RUN  := build/signoff/neeca.sim.trim/spec/trim/tt
 
-.PHONY: all check-env venv test pytest signoff sim clean
+.PHONY: all check-env venv test pytest signoff sim clean blocks
 
-# signoff sim exits 1 when a row is missed (triode_margin_1m5 stands pending); the run goes on,
-# and results_table.py fails if a bench printed no figure (a crashed or missing run).
+# ---- main run at tt ----------------------------------------------------------
+
+# signoff sim exits 1 when a row is missed (triode_margin_1m5 stands pending), so the run goes
+# on, and results_table.py fails if a bench printed no figure.
 all: check-env venv
 	-signoff sim signoff/neeca.toml trim --corner tt
 	-signoff sim signoff/neeca.toml tone --corner tt
@@ -29,6 +28,8 @@ all: check-env venv
 	@echo "wrote docs/response_tt.png"
 	@echo "results at tt (schematic):"
 	@$(PY) tools/results_table.py tt build/signoff
+
+# ---- tools and packages ------------------------------------------------------
 
 check-env:
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set (the sky130A kit's parent folder)"; exit 1; }
@@ -41,6 +42,8 @@ $(PY):
 
 venv: $(PY)
 	@$(PY) -c "import numpy, scipy, pytest, matplotlib" || $(VENV)/bin/pip install --quiet numpy scipy pytest matplotlib
+
+# ---- tests and sign-off ------------------------------------------------------
 
 pytest: venv
 	$(PY) -m pytest -q tests
@@ -56,14 +59,17 @@ signoff: check-env venv
 
 test: check-env pytest signoff
 
+# ---- one bench and clean-up --------------------------------------------------
+
 sim: check-env venv
 	signoff sim signoff/neeca.toml $(BENCH) --corner $(CORNER)
 
 clean:
 	rm -rf build/signoff build/signoff-*.log
 
-# block benches outside signoff (corner headers generated into build/hdr)
-.PHONY: blocks
+# ---- block benches -----------------------------------------------------------
+
+# corner headers are generated into build/hdr
 blocks: check-env venv
 	$(PY) tools/corner_headers.py build/hdr
 	$(PY) benches/blocks/tune.py tt ss_cold ss_hot ff_cold ff_hot

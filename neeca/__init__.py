@@ -1,4 +1,6 @@
-"""NEECA measurement package: figures from ngspice results (measure) and running ngspice (spice)."""
+# ==============================================================================
+# __init__.py                                          NEECA measurement package
+# ==============================================================================
 
 from . import measure, spice  # noqa: F401
 

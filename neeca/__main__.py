@@ -1,12 +1,6 @@
-"""Command line: AC figures from an ngspice wrdata file.
-
-    python3 -m neeca ac FILE F_TARGET [--with-input]
-
-FILE holds the complex output current of an .ac run (wrdata, one vector), or with
---with-input the output and then the input current (two vectors). Prints `name = value`
-lines (edge_hz, err_pct, ripple_db, atten_db, gmax_db). On any error, prints it to stderr
-and exits with status 1, printing no figure.
-"""
+# ==============================================================================
+# __main__.py                                      AC figures from a wrdata file
+# ==============================================================================
 
 from __future__ import annotations
 
@@ -19,12 +13,15 @@ from . import measure, spice
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python3 -m neeca", description="NEECA measurements")
     sub = p.add_subparsers(dest="cmd", required=True)
-    ac = sub.add_parser("ac", help="ripple-band edge, ripple and attenuation from a wrdata file")
+    ac = sub.add_parser("ac", help="ripple-band edge, ripple and attenuation from a wrdata file "
+                                   "of the complex output current")
     ac.add_argument("file")
     ac.add_argument("f_target", type=float, help="target ripple-band edge, Hz")
     ac.add_argument("--with-input", action="store_true",
                     help="the file's second vector is the input current (else 1 A is assumed)")
     args = p.parse_args(argv)
+
+    # figures, or none on any error
     try:
         n = 2 if args.with_input else 1
         f, vecs = spice.read_wrdata(args.file, n, complex=True)

@@ -1,16 +1,6 @@
-"""The bench environment of every NEECA bench, and what command benches share.
-
-The environment is the specification's: the supply from {vdd} through 0.5 Ohm; 10 uA into iref
-through 10 MOhm (a Norton source); the code bits from {vdd}-level sources through 1 kOhm with
-1 ns edges; the input as the mixer (a Norton current with 100 kOhm between inp and inn and 1 pF
-from each to vss); each output into the ADC driver's input (1 kOhm to a {vdd}/2 source, 1 pF to
-vss). The output current is read across the 1 kOhm resistors as the differential current
-i_out = (i(outp) - i(outn)) / 2 = (v(outp) - v(outn)) / 2 kOhm, in the same sense as the input's
-loop current (into inp, out of inn): the filter's passband gain is i_out / i_in.
-
-Command benches get the corner's models and the listed cells from signoff ($SIGNOFF_HEADER,
-$SIGNOFF_NETLIST) and include the levels above them from cells/.
-"""
+# ==============================================================================
+# bench.py                           bench environment and command bench helpers
+# ==============================================================================
 
 from __future__ import annotations
 
@@ -19,28 +9,33 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-CELLS = ROOT / "cells"
-# The probe of I_B: pole 2's S1 PMOS, half p (schematic blocks keep their device names).
+ROOT     = Path(__file__).resolve().parent.parent
+CELLS    = ROOT / "cells"
+
+# I_B probe on pole 2's S1 PMOS, half p. It works on the schematic only, because signoff
+# renumbers the devices of an extracted netlist.
 PROBE_IB = "@m.xdut.xp2.xs1pp.msky130_fd_pr__pfet_01v8_lvt[id]"
-# Triode devices, one per stack family: (family, instance path, model).
+
+# main triode device of each stack family (family, instance path, model)
 TRIODES = [
-    ("p1.s1", "xdut.xp1.xs1tp", "nfet_01v8_lvt"),
-    ("p1.o1", "xdut.xp1.xo1tp", "nfet_01v8_lvt"),
-    ("p2.s1", "xdut.xp2.xs1tp", "nfet_01v8_lvt"),
-    ("p2.s2", "xdut.xp2.xs2tp", "nfet_01v8_lvt"),
-    ("p2.o1", "xdut.xp2.xo1tp", "nfet_01v8_lvt"),
-    ("p2.o2", "xdut.xp2.xo2tp", "nfet_01v8_lvt"),
-    ("p3.s1", "xdut.xp3.xs1tp", "nfet_01v8_lvt"),
-    ("p3.o1", "xdut.xp3.xo1tp", "nfet_01v8_lvt"),
-    ("p3.o2", "xdut.xp3.xo2tp", "nfet_01v8_lvt"),
-    ("om.in", "xdut.xom.xitp", "nfet_01v8_lvt"),
-    ("om.out", "xdut.xom.xotp", "nfet_01v8_lvt"),
+    ("p1.s1",  "xdut.xp1.xs1tp", "nfet_01v8_lvt"),
+    ("p1.o1",  "xdut.xp1.xo1tp", "nfet_01v8_lvt"),
+    ("p2.s1",  "xdut.xp2.xs1tp", "nfet_01v8_lvt"),
+    ("p2.s2",  "xdut.xp2.xs2tp", "nfet_01v8_lvt"),
+    ("p2.o1",  "xdut.xp2.xo1tp", "nfet_01v8_lvt"),
+    ("p2.o2",  "xdut.xp2.xo2tp", "nfet_01v8_lvt"),
+    ("p3.s1",  "xdut.xp3.xs1tp", "nfet_01v8_lvt"),
+    ("p3.o1",  "xdut.xp3.xo1tp", "nfet_01v8_lvt"),
+    ("p3.o2",  "xdut.xp3.xo2tp", "nfet_01v8_lvt"),
+    ("om.in",  "xdut.xom.xitp",  "nfet_01v8_lvt"),
+    ("om.out", "xdut.xom.xotp",  "nfet_01v8_lvt"),
 ]
 
 
+# ---- signoff variables -------------------------------------------------------
+
 class BenchError(RuntimeError):
-    """The bench cannot run: a missing variable, file or value."""
+    """The bench cannot run (a missing variable, file or value)."""
 
 
 @dataclass
@@ -55,7 +50,7 @@ class Env:
 
 
 def signoff_env(need_code: bool = False) -> Env:
-    """Read signoff's variables; a missing or garbled one raises BenchError."""
+    """signoff's variables, of which a missing or garbled one raises BenchError."""
     need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
             "SIGNOFF_VDD", "SIGNOFF_TEMP"]
     miss = [k for k in need if not os.environ.get(k)]
@@ -89,9 +84,11 @@ def signoff_env(need_code: bool = False) -> Env:
                vdd, temp, code)
 
 
+# ---- decks -------------------------------------------------------------------
+
 def upper_levels(netlist_text: str) -> list[Path]:
-    """cells/*.sp files whose subcircuit the netlist does not define (the levels above the
-    listed leaf cells), leaves first so that every .include finds what it uses."""
+    """cells/*.sp of the levels above signoff's leaf cells, leaves first, so that every
+    .include finds what it uses."""
     defined = {m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
     order = ["neeca_cmfb", "neeca_dac", "neeca_tune", "neeca_outmir", "neeca_int_end",
              "neeca_int_mid", "neeca"]
@@ -114,11 +111,15 @@ def code_bits(code: int) -> list[int]:
 
 def environment(vdd: float, code: int, ac_in: float = 0.0, tran_in: str | None = None,
                 top: str = "neeca", quiet_source: bool = False) -> str:
-    """SPICE lines of the bench environment around the DUT `XDUT` (an instance of `top`).
+    """SPICE lines of the bench environment around XDUT, an instance of top.
 
-    ac_in: the Norton source's AC magnitude; tran_in: its transient waveform (e.g. a SIN(...)).
-    Code bits are DC sources (vb0..vb7), set later by `alter` in a search.
-    quiet_source: the mixer's 100 kOhm is noiseless (the noise bench's source resistance).
+    The supply comes through 0.5 Ohm and iref is a 10 uA Norton source with 10 MOhm. The code
+    bits are DC sources through 1 kOhm, which a search sets later by alter. The input is the
+    mixer (a Norton current into inp and out of inn, 100 kOhm between them and 1 pF from each
+    side), with ac_in as its AC magnitude and tran_in as its waveform (a sin(...)). Each output
+    drives the ADC driver's input (1 kOhm to vdd/2 and 1 pF). The output current is
+    i_out = (v(outp) - v(outn)) / 2 kOhm, in the sense of the input's loop current, so the
+    passband gain is i_out / i_in. quiet_source makes the mixer's 100 kOhm noiseless.
     """
     bits = code_bits(code)
     lines = [
@@ -152,12 +153,14 @@ def environment(vdd: float, code: int, ac_in: float = 0.0, tran_in: str | None =
 
 def deck(env: Env, title: str, body: str, netlist_text: str | None = None,
          extra_cells: str = "") -> str:
-    """A whole deck: corner header, signoff's cells, the levels above, extra cell text, body."""
+    """A whole deck of the corner header, signoff's cells, the levels above, extra cells and body."""
     text = netlist_text if netlist_text is not None else env.netlist.read_text()
     inc = "\n".join(f".include {p}" for p in upper_levels(text + extra_cells))
     return (f"* {title}\n.include {env.header}\n.include {env.netlist}\n{inc}\n"
             f"{extra_cells}\n{body}\n.end\n")
 
+
+# ---- session steps -----------------------------------------------------------
 
 def set_code(sess, vdd: float, code: int) -> None:
     """Set the code on the bench's bit sources in a running session."""
@@ -166,8 +169,8 @@ def set_code(sess, vdd: float, code: int) -> None:
 
 
 def triode_margins(sess) -> dict:
-    """Triode margin vgs - vth - vds (V) of each stack family's main triode device, from .op.
-    A probe that names no device makes ngspice fail, and so the bench."""
+    """Triode margin vgs - vth - vds (V) of each family's main triode device at .op. A probe
+    that names no device fails in ngspice, and so does the bench."""
     sess.cmd("op")
     out = {}
     for fam, path, model in TRIODES:
@@ -179,8 +182,8 @@ def triode_margins(sess) -> dict:
 
 
 def read_ib(sess) -> float:
-    """I_B (A) at the present operating point, by the device probe of pole 2's S1 PMOS. A probe
-    that names no device fails in ngspice; a value that is no bias current raises."""
+    """I_B (A) at the present operating point by the device probe. A probe that names no
+    device fails in ngspice, and a value outside 1 uA to 1 mA raises BenchError."""
     sess.cmd(f"let ib = {PROBE_IB}")
     ib = abs(sess.values("print ib", ["ib"])["ib"])
     if not 1e-6 < ib < 1e-3:
@@ -189,15 +192,17 @@ def read_ib(sess) -> float:
 
 
 def emit(name: str, value: float) -> None:
-    """Print a figure as signoff reads it: `name = number`."""
+    """Print a figure as signoff reads it (name = number)."""
     print(f"{name} = {value:.6g}", flush=True)
 
+
+# ---- response and code search ------------------------------------------------
 
 AC_SWEEP = "ac dec 50 10k 100meg"
 
 
 def ac_response(sess, vdd: float, code: int, out_path):
-    """Set the code, run the .ac sweep, return (f, gain in dB of i_out / i_in) from wrdata."""
+    """(f, gain in dB of i_out / i_in) of the .ac sweep at a code."""
     from .measure import gain_db
     from .spice import read_wrdata
     out_path = Path(out_path)
@@ -212,9 +217,8 @@ def ac_response(sess, vdd: float, code: int, out_path):
 
 
 def find_code(sess, env: Env, f_target: float):
-    """The 8-bit code search (neeca.measure.search_code) of the ripple-band edge on f_target,
-    in a running session of the whole filter. Returns (code, f, gain_db) at the best code,
-    leaving the session at that code."""
+    """(code, f, gain_db) of the 8-bit search of the ripple-band edge on f_target in a running
+    session of the whole filter, which is left at that code."""
     from .measure import ripple_edge, search_code
     out = env.dir / "ac.txt"
 

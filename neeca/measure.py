@@ -1,25 +1,6 @@
-"""Measurements of the NEECA channel filter, as pure functions on numpy arrays.
-
-Definitions (gains in dB, frequencies in Hz):
-
-* G_max is the highest gain at frequencies below 1.5 * f_target.
-* The ripple-band edge is the highest frequency with gain >= G_max - 0.5 dB; the crossing
-  is interpolated linearly in gain against log f between the two bracketing points.
-* Ripple is G_max less the lowest gain from f_target/100 to the edge.
-* Attenuation is G_max less the gain at three times the edge.
-* The code search is binary over the 8 bits from the MSB down (a bit stays set while the
-  edge is still <= f_target; the edge rises with code), then the best of code-1, code and
-  code+1 by |edge - f_target|, ties to the lower code.
-* HD3 comes from a coherent FFT over the last whole periods of the tone, after settling:
-  20 log10(|H3| / |H1|).
-* Power is vdd times the mean supply current over an idle window.
-* Phase margin is 180 deg plus the phase of the return ratio T at its unity-gain crossing
-  (the smallest over all crossings), after a Nyquist count of the encirclements of -1.
-* Dynamic range is the rms of a full-scale sine over the rms output noise in the band.
-
-Every function raises ValueError on a missing, garbled (NaN, wrong shape, non-monotonic
-scale) or too short input; none returns a number for such data.
-"""
+# ==============================================================================
+# measure.py                              response figures from simulator output
+# ==============================================================================
 
 from __future__ import annotations
 
@@ -29,13 +10,16 @@ from typing import Callable, Mapping, Sequence
 
 import numpy as np
 
-RIPPLE_DB = 0.5  # the ripple-band edge is where the gain falls 0.5 dB below G_max
-GMAX_SPAN = 1.5  # G_max is searched below 1.5 * f_target
-RIPPLE_FLOOR = 100.0  # ripple is searched from f_target / 100 upward
-ATTEN_RATIO = 3.0  # attenuation is read at three times the edge
+RIPPLE_DB    = 0.5      # edge level below G_max
+GMAX_SPAN    = 1.5      # G_max searched below 1.5 f_target
+RIPPLE_FLOOR = 100.0    # ripple searched from f_target / 100
+ATTEN_RATIO  = 3.0      # attenuation read at 3 x edge
 
 
-# ---------------------------------------------------------------- input checks
+# ---- input checks ------------------------------------------------------------
+
+# Every figure below raises ValueError on missing, garbled or too short data, so a broken
+# simulation never yields a number.
 
 def _real_1d(x, name: str, n_min: int = 1) -> np.ndarray:
     try:
@@ -86,7 +70,7 @@ def _freq_axis(f, name: str = "f", n_min: int = 3) -> np.ndarray:
     return f
 
 
-def _fg(f, g_db):
+def _freq_gain(f, g_db):
     f = _freq_axis(f)
     g = _real_1d(g_db, "g_db")
     if g.shape != f.shape:
@@ -106,13 +90,13 @@ def _time_axis(t, y, ty_names=("t", "y"), n_min: int = 2):
     return t, y
 
 
-# ---------------------------------------------------------------- AC response
+# ---- AC response -------------------------------------------------------------
 
 def gain_db(f, i_out_complex, i_in=1.0) -> np.ndarray:
-    """Gain in dB: 20 log10 |i_out / i_in| at each frequency.
+    """Gain 20 log10 |i_out / i_in| (dB) at each frequency.
 
-    i_in is a scalar (the AC source magnitude, 1 A by default) or an array like i_out.
-    A zero input or output current raises ValueError (its gain is not a finite number).
+    i_in is a scalar (the AC source magnitude, 1 A by default) or an array like i_out. A zero
+    input or output current raises ValueError, since its gain is not a finite number.
     """
     f = _freq_axis(f, n_min=1)
     y = _complex_1d(i_out_complex, "i_out", 1)
@@ -132,33 +116,32 @@ def gain_db(f, i_out_complex, i_in=1.0) -> np.ndarray:
 
 
 def g_max(f, g_db, f_target) -> float:
-    """G_max: the highest gain (dB) at frequencies below 1.5 * f_target."""
-    f, g = _fg(f, g_db)
+    """G_max (dB), the highest gain at frequencies below 1.5 f_target."""
+    f, g = _freq_gain(f, g_db)
     ft = _scalar(f_target, "f_target", positive=True)
-    sel = f < GMAX_SPAN * ft
-    if not np.any(sel):
+    below = f < GMAX_SPAN * ft
+    if not np.any(below):
         raise ValueError(f"no data below 1.5*f_target = {GMAX_SPAN * ft:g} Hz")
-    return float(np.max(g[sel]))
+    return float(np.max(g[below]))
 
 
 def ripple_edge(f, g_db, f_target) -> float:
-    """Ripple-band edge (Hz): the highest frequency with gain >= G_max - 0.5 dB.
+    """Ripple-band edge (Hz), the highest frequency with gain >= G_max - 0.5 dB.
 
     The crossing is interpolated linearly in gain against log f between the last point at or
-    above the threshold and the next point. Raises ValueError if the gain never falls below
-    G_max - 0.5 dB after that point within the data (the last point is still above), or on
-    short, non-monotonic or NaN data.
+    above the threshold and the next one. A gain still above the threshold at the last point
+    raises ValueError, because the edge is not within the data.
     """
-    f, g = _fg(f, g_db)
-    thr = g_max(f, g, f_target) - RIPPLE_DB
-    above = np.nonzero(g >= thr)[0]
-    i = int(above[-1])  # never empty: the G_max point itself is above
+    f, g = _freq_gain(f, g_db)
+    threshold = g_max(f, g, f_target) - RIPPLE_DB
+    above = np.nonzero(g >= threshold)[0]
+    i = int(above[-1])
     if i == f.size - 1:
         raise ValueError(
             f"gain is still >= G_max - {RIPPLE_DB} dB at the last frequency {f[-1]:g} Hz: "
             "no ripple-band edge within the data")
     x0, x1 = math.log(f[i]), math.log(f[i + 1])
-    frac = (thr - g[i]) / (g[i + 1] - g[i])  # g[i] >= thr > g[i+1]
+    frac = (threshold - g[i]) / (g[i + 1] - g[i])
     return float(math.exp(x0 + frac * (x1 - x0)))
 
 
@@ -170,23 +153,20 @@ def _check_edge(f, edge) -> float:
 
 
 def ripple_db(f, g_db, f_target, edge) -> float:
-    """Ripple (dB): G_max less the lowest gain over the data points with
-    f_target/100 <= f <= edge (both ends inclusive). Raises ValueError if no point lies there.
-    """
-    f, g = _fg(f, g_db)
+    """Ripple (dB), G_max less the lowest gain over the points with f_target/100 <= f <= edge."""
+    f, g = _freq_gain(f, g_db)
     ft = _scalar(f_target, "f_target", positive=True)
     e = _check_edge(f, edge)
-    sel = (f >= ft / RIPPLE_FLOOR) & (f <= e * (1 + 1e-12))
-    if not np.any(sel):
-        raise ValueError(f"no data point between f_target/100 = {ft / RIPPLE_FLOOR:g} Hz and the edge {e:g} Hz")
-    return float(g_max(f, g, ft) - np.min(g[sel]))
+    band = (f >= ft / RIPPLE_FLOOR) & (f <= e * (1 + 1e-12))
+    if not np.any(band):
+        raise ValueError(
+            f"no data point between f_target/100 = {ft / RIPPLE_FLOOR:g} Hz and the edge {e:g} Hz")
+    return float(g_max(f, g, ft) - np.min(g[band]))
 
 
 def atten_db(f, g_db, f_target, edge) -> float:
-    """Attenuation (dB): G_max less the gain at 3 * edge, the gain interpolated linearly
-    against log f. Raises ValueError if 3 * edge lies outside the data.
-    """
-    f, g = _fg(f, g_db)
+    """Attenuation (dB), G_max less the gain at 3 x edge, interpolated linearly against log f."""
+    f, g = _freq_gain(f, g_db)
     e = _scalar(edge, "edge", positive=True)
     f3 = ATTEN_RATIO * e
     if f3 < f[0] or f3 > f[-1]:
@@ -196,34 +176,27 @@ def atten_db(f, g_db, f_target, edge) -> float:
 
 
 def ac_figures(f, g_db, f_target) -> dict:
-    """All AC figures at one setting: dict(edge_hz, err_pct, ripple_db, atten_db, gmax_db),
-    with err_pct = 100 |edge - f_target| / f_target.
-    """
+    """edge_hz, err_pct (100 |edge - f_target| / f_target), ripple_db, atten_db and gmax_db."""
     ft = _scalar(f_target, "f_target", positive=True)
     edge = ripple_edge(f, g_db, ft)
     return {
-        "edge_hz": edge,
-        "err_pct": 100.0 * abs(edge - ft) / ft,
+        "edge_hz":   edge,
+        "err_pct":   100.0 * abs(edge - ft) / ft,
         "ripple_db": ripple_db(f, g_db, ft, edge),
-        "atten_db": atten_db(f, g_db, ft, edge),
-        "gmax_db": g_max(f, g_db, ft),
+        "atten_db":  atten_db(f, g_db, ft, edge),
+        "gmax_db":   g_max(f, g_db, ft),
     }
 
 
-# ---------------------------------------------------------------- code search
+# ---- code search -------------------------------------------------------------
 
 def search_code(edge_of_code: Callable[[int], float], f_target, bits: int = 8):
     """Code whose ripple-band edge is nearest f_target, for an edge that rises with code.
 
-    Binary search from the MSB down: code starts at 0; for each bit, the code with that bit
-    also set is evaluated and the bit kept if its edge is <= f_target (code 0 itself is never
-    evaluated). Then code-1, code and code+1 (those within 1 .. 2**bits - 1) are compared and
-    the one with the smallest |edge - f_target| wins; ties go to the lower code. Each code is
-    evaluated at most once (at most bits + 2 calls).
-
-    An exception raised by edge_of_code propagates unchanged, with a note naming the code;
-    an edge that is not a finite number raises ValueError.
-    Returns (code, edge, {code: edge for every code evaluated}).
+    A bit is kept, from the MSB down, while the edge with it set is <= f_target (code 0 is
+    never evaluated). Then the best of code - 1, code and code + 1 by |edge - f_target| wins,
+    ties to the lower code. Each code is evaluated once at most. An exception from
+    edge_of_code propagates with a note naming the code. Returns (code, edge, {code: edge}).
     """
     ft = _scalar(f_target, "f_target", positive=True)
     if int(bits) != bits or bits < 1:
@@ -247,23 +220,26 @@ def search_code(edge_of_code: Callable[[int], float], f_target, bits: int = 8):
             edges[c] = e
         return edges[c]
 
+    # binary search
     code = 0
     for b in reversed(range(bits)):
         trial = code | (1 << b)
         if edge(trial) <= ft:
             code = trial
+
+    # best neighbour
     top = (1 << bits) - 1
-    cands = [c for c in (code - 1, code, code + 1) if 1 <= c <= top]
-    best = min(cands, key=lambda c: (abs(edge(c) - ft), c))
+    candidates = [c for c in (code - 1, code, code + 1) if 1 <= c <= top]
+    best = min(candidates, key=lambda c: (abs(edge(c) - ft), c))
     return best, edges[best], dict(edges)
 
 
-# ---------------------------------------------------------------- transient tone
+# ---- transient tone ----------------------------------------------------------
 
 def _coherent_spectrum(t, y, f0, n_periods):
-    """One-sided spectrum X[k] = (1/N) sum y_n exp(-j 2 pi k n / N) of the last n_periods whole
-    periods of f0, resampled uniformly (numpy.interp) at M = 2**k >= 64 points per period, so
-    harmonic h of f0 lands on bin h * n_periods. Returns (X, start time of the window)."""
+    """One-sided spectrum X[k] = (1/N) sum y_n exp(-j 2 pi k n / N) of the last n_periods
+    periods of f0, resampled uniformly at 2**k >= 64 points a period, so that harmonic h lands
+    on bin h * n_periods. Returns (X, start time of the window)."""
     t, y = _time_axis(t, y)
     f0 = _scalar(f0, "f0", positive=True)
     if int(n_periods) != n_periods or n_periods < 1:
@@ -275,32 +251,30 @@ def _coherent_spectrum(t, y, f0, n_periods):
         raise ValueError(
             f"data spans {t[-1] - t[0]:g} s, shorter than {n_periods} periods of {f0:g} Hz ({span:g} s)")
     t0 = max(t0, t[0])
+
+    # uniform grid
     per_period = np.count_nonzero(t >= t0) / n_periods
     m = 64
     while m < per_period and m < 16384:
         m *= 2
     n = n_periods * m
-    tu = t0 + np.arange(n) * (span / n)
-    x = np.fft.rfft(np.interp(tu, t, y)) / n
+    uniform = t0 + np.arange(n) * (span / n)
+    x = np.fft.rfft(np.interp(uniform, t, y)) / n
     return x, t0
 
 
 def fundamental(t, y, f0, n_periods) -> complex:
-    """Complex peak amplitude c of the f0 component of y over its last n_periods whole periods,
-    such that y ~ Re(c exp(j 2 pi f0 t)) with t the absolute time of the data
-    (so a sine A sin(2 pi f0 t) gives c = -jA). t may be non-uniform (ngspice .tran);
-    the window is resampled uniformly. Raises ValueError on data shorter than n_periods.
-    """
+    """Complex peak amplitude c of f0 over the last n_periods periods, such that
+    y ~ Re(c exp(j 2 pi f0 t)) with t the absolute time (A sin(2 pi f0 t) gives c = -jA).
+    t may be non-uniform, as ngspice writes it."""
     x, t0 = _coherent_spectrum(t, y, f0, n_periods)
     k = int(n_periods)
     return complex(2.0 * x[k] * np.exp(-2j * np.pi * float(f0) * t0))
 
 
 def hd3_dbc(t, y, f0, n_periods) -> float:
-    """Third harmonic distortion (dBc): 20 log10(|H3| / |H1|), with H1, H3 the coherent FFT bins
-    of f0 and 3 f0 over the last n_periods whole periods of y (resampled uniformly).
-    Returns -inf if H3 is exactly zero; raises ValueError if H1 is zero or the data is short.
-    """
+    """HD3 (dBc), 20 log10(|H3| / |H1|) from the coherent spectrum. An exactly zero H3 gives
+    -inf and a zero H1 raises."""
     x, _ = _coherent_spectrum(t, y, f0, n_periods)
     k = int(n_periods)
     h1, h3 = abs(x[k]), abs(x[3 * k])
@@ -312,8 +286,8 @@ def hd3_dbc(t, y, f0, n_periods) -> float:
 
 
 def gain_tone_db(t, i_out, t_in, i_in, f0, n_periods) -> float:
-    """Tone gain (dB): 20 log10(|fundamental of i_out| / |fundamental of i_in|), each over the
-    last n_periods whole periods of its own record."""
+    """Tone gain (dB), 20 log10 of the ratio of the fundamentals' magnitudes, each over the
+    last n_periods periods of its own record."""
     a_out = abs(fundamental(t, i_out, f0, n_periods))
     a_in = abs(fundamental(t_in, i_in, f0, n_periods))
     if a_in == 0:
@@ -323,16 +297,14 @@ def gain_tone_db(t, i_out, t_in, i_in, f0, n_periods) -> float:
     return float(20.0 * math.log10(a_out / a_in))
 
 
-# ---------------------------------------------------------------- power, noise, offset
+# ---- power, noise, offset ----------------------------------------------------
 
 def mean_power_mw(t, i_supply, vdd, t0, t1) -> float:
-    """Supply power (mW): vdd * |mean of i_supply over [t0, t1]| * 1e3.
+    """Supply power (mW), vdd times |mean of i_supply over [t0, t1]|.
 
-    The mean is the trapezoid integral over the (possibly non-uniform) time points, with the
-    current interpolated linearly at t0 and t1, divided by t1 - t0. The absolute value of the
-    mean is taken, so the current may be passed as drawn from the supply (positive) or as
-    ngspice's source current i(vdd) (negative for a supply delivering power).
-    Raises ValueError on an empty window (t1 <= t0) or one outside the data.
+    The mean is a trapezoid integral over the time points, with the current interpolated at t0
+    and t1. The magnitude is taken, so ngspice's i(vdd) (negative for a supply delivering
+    power) may be passed as it is.
     """
     t, i = _time_axis(t, i_supply, ("t", "i_supply"))
     v = _scalar(vdd, "vdd", positive=True)
@@ -349,10 +321,10 @@ def mean_power_mw(t, i_supply, vdd, t0, t1) -> float:
 
 
 def dynamic_range_db(f, psd_out, f_lo, f_hi, i_peak) -> float:
-    """Dynamic range (dB): 20 log10((i_peak / sqrt 2) / i_rms), with i_rms the square root of
-    the output noise PSD (A^2/Hz) integrated over [f_lo, f_hi] by the trapezoid rule in linear
-    frequency (any grid, log included; the PSD is interpolated linearly in f at f_lo and f_hi).
-    ngspice's onoise_spectrum is a density per root hertz: square it before passing it here.
+    """Dynamic range (dB), 20 log10((i_peak / sqrt 2) / i_rms), with i_rms from the output noise
+    PSD (A^2/Hz) integrated over [f_lo, f_hi] by the trapezoid rule in linear frequency.
+
+    ngspice's onoise_spectrum is a density per root hertz, so it must be squared first.
     """
     f = _freq_axis(f, n_min=2)
     s = _real_1d(psd_out, "psd_out", 2)
@@ -376,7 +348,7 @@ def dynamic_range_db(f, psd_out, f_lo, f_hi, i_peak) -> float:
 
 
 def offset_pct(i_diff_dc, i_full_scale):
-    """Offset as a share of full scale (%): 100 * i_diff_dc / i_full_scale (sign kept)."""
+    """Offset (%), 100 i_diff_dc / i_full_scale with its sign."""
     fs = _scalar(i_full_scale, "i_full_scale")
     if fs == 0:
         raise ValueError("i_full_scale is zero")
@@ -388,24 +360,23 @@ def offset_pct(i_diff_dc, i_full_scale):
 
 
 def triode_margin(vgs, vth, vds):
-    """Triode margin (V): vgs - vth - vds; positive means the device is in triode with that much
-    headroom before saturation (the margin for a device meant to stay in triode)."""
-    arrs = [np.asarray(v, dtype=float) for v in (vgs, vth, vds)]
-    for name, a in zip(("vgs", "vth", "vds"), arrs):
+    """Triode margin (V), vgs - vth - vds. It is positive while the device stays in triode."""
+    arrays = [np.asarray(v, dtype=float) for v in (vgs, vth, vds)]
+    for name, a in zip(("vgs", "vth", "vds"), arrays):
         if not np.all(np.isfinite(a)):
             raise ValueError(f"{name}: contains NaN or inf")
-    r = arrs[0] - arrs[1] - arrs[2]
+    r = arrays[0] - arrays[1] - arrays[2]
     return float(r) if r.ndim == 0 else r
 
 
-# ---------------------------------------------------------------- settling and worst cases
+# ---- settling and worst cases ------------------------------------------------
 
 def settle_time(t, y, y_end, tol, t_end=None) -> float:
-    """Settling time (s): the time after which |y - y_end| <= tol holds to the end of the data.
+    """Settling time (s), after which |y - y_end| <= tol holds to the end of the data.
 
-    The last exit from the band is interpolated linearly between the two points around it.
-    Returns t[0] if y is within the band throughout, and the run length (t_end if given, else
-    t[-1]) if y is still outside the band at the last point (never settles).
+    The last exit from the band is interpolated linearly. A signal inside the band throughout
+    gives t[0], and one still outside at the last point gives the run length (t_end if given,
+    else t[-1]).
     """
     t, y = _time_axis(t, y)
     ye = _scalar(y_end, "y_end")
@@ -413,10 +384,10 @@ def settle_time(t, y, y_end, tol, t_end=None) -> float:
     end = t[-1] if t_end is None else _scalar(t_end, "t_end")
     if end < t[-1]:
         raise ValueError(f"t_end = {end:g} s is before the last data point {t[-1]:g} s")
-    out = np.nonzero(np.abs(y - ye) > tl)[0]
-    if out.size == 0:
+    outside = np.nonzero(np.abs(y - ye) > tl)[0]
+    if outside.size == 0:
         return float(t[0])
-    k = int(out[-1])
+    k = int(outside[-1])
     if k == t.size - 1:
         return float(end)
     level = ye + tl if y[k] > ye else ye - tl
@@ -425,30 +396,29 @@ def settle_time(t, y, y_end, tol, t_end=None) -> float:
 
 
 def worst(values, pick: str = "max"):
-    """The worst of several figures: (key, value) of the largest (pick="max") or smallest
-    (pick="min") value. values is a mapping name -> number or a sequence (keys are indices).
-    Ties go to the first. Raises ValueError on an empty input or a NaN.
+    """(key, value) of the largest (pick="max") or smallest (pick="min") of several figures.
+
+    values is a mapping or a sequence (keys are then indices), and ties go to the first.
     """
     if pick not in ("max", "min"):
         raise ValueError(f"pick must be 'max' or 'min', got {pick!r}")
     items = list(values.items()) if isinstance(values, Mapping) else list(enumerate(values))
     if not items:
         raise ValueError("no values to pick the worst from")
-    vals = [(k, _scalar(v, f"value {k!r}")) for k, v in items]
+    checked = [(k, _scalar(v, f"value {k!r}")) for k, v in items]
     sign = 1.0 if pick == "max" else -1.0
-    best = vals[0]
-    for k, v in vals[1:]:
+    best = checked[0]
+    for k, v in checked[1:]:
         if sign * v > sign * best[1]:
             best = (k, v)
     return best
 
 
 def worst_settle(t, signals: Mapping[str, Sequence[float]], tol_rel, t_end=None, ends=None):
-    """Latest settling over several signals of one run: (name, time).
+    """(name, time) of the latest settling over several signals of one run.
 
-    Each signal settles to its end value (ends[name] if given, else its last sample) within
-    tol_rel * |end value| (settle_time). A zero end value raises ValueError (a relative band
-    has no width there).
+    Each signal settles to its end value (ends[name], else its last sample) within
+    tol_rel |end value|. A zero end value raises, because a relative band has no width there.
     """
     if not signals:
         raise ValueError("no signals")
@@ -463,37 +433,30 @@ def worst_settle(t, signals: Mapping[str, Sequence[float]], tol_rel, t_end=None,
     return worst(times, "max")
 
 
-# ---------------------------------------------------------------- loop stability
+# ---- loop stability ----------------------------------------------------------
 
 PhaseMargin = namedtuple("PhaseMargin", "pm_deg f_unity stable n_encirclements")
-PhaseMargin.__doc__ = """Phase margin result: pm_deg (deg; 180 if |T| < 1 everywhere, negative if the
-closed loop is unstable), f_unity (Hz, the crossing that sets pm_deg; NaN if none), stable (bool),
-n_encirclements (counter-clockwise encirclements of -1 by T over the closed Nyquist contour)."""
+PhaseMargin.__doc__ = """pm_deg (180 if |T| < 1 everywhere, negative for an unstable closed
+loop), f_unity (Hz, NaN if none), stable, n_encirclements (counter-clockwise, of -1)."""
 
-_NEAR_DEG = 30.0  # how close the low-frequency phase of T must be to 0/180 or -90/+90 deg
+_NEAR_DEG = 30.0        # low-end phase window
 
 
 def phase_margin(f, T, n_rhp_open: int = 0) -> PhaseMargin:
-    """Phase margin of a loop from its return ratio T(j 2 pi f).
+    """Phase margin of a loop from its return ratio T(j 2 pi f), closed loop 1 / (1 + T).
 
-    Convention: the characteristic is 1 + T, so a negative-feedback loop has T positive real
-    at DC. Stability (Nyquist): the angle of 1 + T is tracked continuously over the data
-    (which must be dense enough for numpy.unwrap, ~20 points a decade or more), mirrored for
-    negative frequencies, and the contour closed at both ends:
-      - low end: if |T(f0)| < 1, or T(f0) is within 30 deg of the real axis, T is taken to
-        reach the real axis at DC; if |T| >= 1 with phase within 30 deg of -90 (or +90) deg,
-        T is taken as an integrator K/s, K > 0 (K < 0), and a pole at the origin is counted
-        stable: the contour is closed by the large arc through the positive (negative) real
-        axis. Any other low end raises ValueError (undecided);
-      - high end: |T| at the highest frequency must be < 1 (else ValueError, undecided).
-    N_ccw is the number of counter-clockwise encirclements of -1, and the closed loop has
-    Z = n_rhp_open - N_ccw right-half-plane poles; it is stable only if Z == 0.
+    Stability follows Nyquist. The angle of 1 + T is unwrapped over the data (about 20 points
+    a decade or more), mirrored for negative frequencies, and the contour closed at both ends.
+    At the low end, T below unity or within 30 deg of the real axis is taken to reach the real
+    axis at DC, and T above unity near -90 (+90) deg is taken as K/s with K > 0 (K < 0), closed
+    through the positive (negative) real axis. Any other low end, or |T| >= 1 at the highest
+    frequency, raises ValueError as undecided. The closed loop has n_rhp_open - N_ccw
+    right-half-plane poles and is stable only with none.
 
-    Margin: at every unity-gain crossing of |T| (interpolated in log f), 180 + phase of T,
-    with the phase unwrapped continuously from the lowest frequency and the margin wrapped
-    into (-180, 180]; pm_deg is the smallest. If Z != 0, pm_deg is that value made negative
-    (-|pm|). If |T| never crosses 1: pm_deg = 180 with f_unity = NaN when |T| < 1 everywhere
-    and the loop is stable; otherwise ValueError (undecided is never a pass).
+    The margin is 180 deg plus the phase of T at each unity-gain crossing (interpolated in
+    log f, wrapped into (-180, 180]), the smallest one taken, and made negative for an
+    unstable loop. A loop that never crosses unity gives 180 deg if it is stable and below
+    unity everywhere, and raises otherwise.
     """
     f = _freq_axis(f)
     T = _complex_1d(T, "T", 3)
@@ -504,18 +467,19 @@ def phase_margin(f, T, n_rhp_open: int = 0) -> PhaseMargin:
     w = 1.0 + T
     if np.any(w == 0):
         raise ValueError("T passes through -1: marginal loop")
-    phi = np.unwrap(np.angle(w))  # angle of 1 + T, continuous from its principal value at f[0]
+    phi = np.unwrap(np.angle(w))
     two_pi = 2.0 * math.pi
 
+    # closing the contour
     mag = np.abs(T)
     a0 = math.degrees(float(np.angle(T[0])))
     if mag[0] < 1.0:
         phi_dc = two_pi * round(phi[0] / two_pi)
     elif min(abs(a0), 180.0 - abs(a0)) < _NEAR_DEG:
         phi_dc = math.pi * round(phi[0] / math.pi)
-    elif abs(a0 + 90.0) < _NEAR_DEG:  # K/s, K > 0: arc through angle 0
+    elif abs(a0 + 90.0) < _NEAR_DEG:
         phi_dc = two_pi * round(phi[0] / two_pi)
-    elif abs(a0 - 90.0) < _NEAR_DEG:  # K/s, K < 0: arc through angle pi
+    elif abs(a0 - 90.0) < _NEAR_DEG:
         phi_dc = math.pi + two_pi * round((phi[0] - math.pi) / two_pi)
     else:
         raise ValueError(
@@ -528,18 +492,19 @@ def phase_margin(f, T, n_rhp_open: int = 0) -> PhaseMargin:
     n_ccw = int(round((phi_inf - phi_dc) / math.pi))
     stable = (n_rhp_open - n_ccw) == 0
 
+    # unity-gain crossings
     lm = np.log(mag)
     x = np.log(f)
     ph = np.degrees(np.unwrap(np.angle(T)))
-    crossings = []  # (f_c, margin)
+    crossings = []
     for i in range(f.size - 1):
         if lm[i] == 0.0 or ((lm[i] > 0) != (lm[i + 1] > 0) and lm[i + 1] != 0.0):
             frac = 0.0 if lm[i] == 0.0 else lm[i] / (lm[i] - lm[i + 1])
             xc = x[i] + frac * (x[i + 1] - x[i])
             pc = ph[i] + frac * (ph[i + 1] - ph[i])
-            m = 180.0 + pc
-            m = -((-m + 180.0) % 360.0 - 180.0)  # wrap into (-180, 180]
-            crossings.append((math.exp(xc), m))
+            margin = 180.0 + pc
+            margin = -((-margin + 180.0) % 360.0 - 180.0)
+            crossings.append((math.exp(xc), margin))
     if not crossings:
         if stable and np.all(mag < 1.0):
             return PhaseMargin(180.0, float("nan"), True, n_ccw)

@@ -1,11 +1,6 @@
-"""One ngspice session driven through its pipe mode (`ngspice -p`).
-
-A command bench keeps one session for a whole search, so that a mismatch sample (drawn when
-the netlist is read) stays the same across every code it tries. Each command is followed by an
-`echo` of a marker; the reply is everything printed before the marker. A reply with an error
-line, a session that dies, or a command that takes longer than its time-out raises
-SimulationError with the reply's tail: a failed simulation never yields a number.
-"""
+# ==============================================================================
+# ngpipe.py                            one ngspice session through its pipe mode
+# ==============================================================================
 
 from __future__ import annotations
 
@@ -21,7 +16,12 @@ _MARK = "@@neeca-done@@"
 
 
 class Session:
-    """ngspice in pipe mode, started in folder `cwd` on deck `deck` (sourced at start)."""
+    """ngspice in pipe mode, started in folder cwd with deck sourced.
+
+    A command bench keeps one session for a whole search, so that a mismatch sample (drawn
+    when the netlist is read) stays the same for every code it tries. Each command is followed
+    by an echo of a marker, and its reply is what was printed before the marker.
+    """
 
     def __init__(self, deck, cwd, timeout: float = 600.0, ngspice: str = "ngspice"):
         self.cwd = Path(cwd)
@@ -42,7 +42,7 @@ class Session:
         self._lines.put(None)
 
     def cmd(self, command: str, timeout: float | None = None) -> str:
-        """Run one command; return what it printed. Raises SimulationError on any error line."""
+        """Run one command and return what it printed; an error line raises SimulationError."""
         if self.proc.poll() is not None:
             raise SimulationError(f"ngspice has exited (status {self.proc.returncode})")
         self.log.write(f"> {command}\n")
@@ -62,6 +62,8 @@ class Session:
             if line.strip().endswith(_MARK) and "echo" not in line:
                 break
             out.append(line)
+
+        # verdict
         text = "".join(out)
         self.log.write(text)
         self.log.flush()
@@ -74,7 +76,7 @@ class Session:
         return text
 
     def values(self, command: str, names) -> dict:
-        """Run a print/meas command and return the named values; a missing one raises."""
+        """The named values printed by a print or meas command; a missing one raises."""
         text = self.cmd(command)
         got = parse_values(text)
         missing = [n for n in names if n.lower() not in {k.lower() for k in got}]

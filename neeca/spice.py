@@ -1,18 +1,6 @@
-"""Run ngspice in batch and read what it writes.
-
-wrdata layout (ngspice-45, checked on an RC deck): one row per point; for each vector in
-the command, the scale (time / frequency) column followed by the value, one column for a real
-vector and two (real, imaginary) for a complex one. So `wrdata f.txt i(vx)` after .ac gives
-`freq re im`, and `wrdata f.txt v(a) i(vx)` gives `freq re im freq re im`. With
-`set wr_singlescale` the scale is written once, in the first column; with `set wr_vecnames` a
-first line of names precedes the data. Both are accepted. A real expression of a complex
-vector (mag(), db(), real()) is written as a real vector (scale, value); read_wrdata takes
-files of vectors all real or all complex, so write mixed sets to separate files.
-
-`print x` and `meas` write `name = value` lines into the log (meas appends `at= ...`).
-Every reader raises (SimulationError or ValueError) on a missing or empty file, a wrong
-column count, a non-numeric token or a NaN; none returns a number for such data.
-"""
+# ==============================================================================
+# spice.py                             ngspice batch runs and their output files
+# ==============================================================================
 
 from __future__ import annotations
 
@@ -23,15 +11,15 @@ from pathlib import Path
 
 import numpy as np
 
-# Log lines that mean the run is not to be trusted, even with exit status 0.
+# ngspice can exit 0 after an error, so these log lines void a run as well.
 _ERROR_LINE = re.compile(r"^\s*Error\b|error:|simulation\(s\) aborted|timestep too small|\bfailed!",
                          re.IGNORECASE)
 _VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.#:()\[\]-]*)\s*=\s*(\S+)")
-TAIL_LINES = 30
+TAIL_LINES  = 30
 
 
 class SimulationError(RuntimeError):
-    """ngspice failed: non-zero exit, timeout, an error line in the log or a missing output."""
+    """ngspice failed (non-zero exit, time-out, an error line or a missing output)."""
 
 
 def _tail(text: str, n: int = TAIL_LINES) -> str:
@@ -39,13 +27,12 @@ def _tail(text: str, n: int = TAIL_LINES) -> str:
 
 
 def run(deck, cwd=None, outputs=(), timeout: float = 600.0, ngspice: str = "ngspice") -> str:
-    """Run `ngspice -b deck` in folder cwd (default: the deck's folder); return the log text.
+    """Run `ngspice -b deck` in cwd (default the deck's folder) and return the log text.
 
-    The log (stdout and stderr together) is also written to <deck stem>.log in cwd. The files
-    named in outputs (relative to cwd) are deleted before the run, so a stale file never
-    passes for a fresh one. Raises SimulationError, with the log's tail, on a timeout, a
-    non-zero exit, a log line with `Error`, `error:`, `failed!`, `timestep too small` or
-    `simulation(s) aborted`, or an output file missing or empty after the run.
+    The log is also written to <deck stem>.log in cwd. The files in outputs (relative to cwd)
+    are deleted before the run, so a stale file never passes for a fresh one. A time-out, a
+    non-zero exit, an error line, or an output missing or empty after the run raises
+    SimulationError with the log's tail.
     """
     deck = Path(deck)
     if cwd is None:
@@ -56,6 +43,8 @@ def run(deck, cwd=None, outputs=(), timeout: float = 600.0, ngspice: str = "ngsp
     outs = [cwd / o for o in outputs]
     for o in outs:
         o.unlink(missing_ok=True)
+
+    # batch run
     try:
         proc = subprocess.run([ngspice, "-b", str(deck)], cwd=cwd, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, errors="replace", timeout=timeout)
@@ -67,6 +56,8 @@ def run(deck, cwd=None, outputs=(), timeout: float = 600.0, ngspice: str = "ngsp
         raise SimulationError(f"cannot start {ngspice}: {exc}") from None
     log = proc.stdout
     (cwd / (deck.stem + ".log")).write_text(log)
+
+    # verdict
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exited with {proc.returncode} on {deck}\n{_tail(log)}")
     bad = [ln for ln in log.splitlines() if _ERROR_LINE.search(ln)]
@@ -88,14 +79,17 @@ def _float(tok: str, where: str) -> float:
     return v
 
 
-def read_wrdata(path, n_vectors: int, complex: bool = False):
-    """Read a wrdata file of n_vectors vectors, all real or all complex.
+# wrdata (ngspice-45, checked on an RC deck) writes one row a point and, for each vector, the
+# scale column and then one value column (real) or two (real, imaginary). With wr_singlescale
+# the scale is written once, and wr_vecnames adds a line of names. A real expression of a
+# complex vector (mag(), db(), real()) is written as real, so mixed sets go to separate files.
 
-    Returns (scale, vectors): the scale column as a float array and a tuple of n_vectors arrays
-    (complex if complex=True). Accepts the default layout (scale before each vector) and
-    wr_singlescale (one scale column), with or without a wr_vecnames header line. Raises
-    ValueError on a missing or empty file, a column count that fits neither layout, a
-    non-numeric token, a NaN or inf, or repeated scale columns that disagree.
+def read_wrdata(path, n_vectors: int, complex: bool = False):
+    """(scale, vectors) of a wrdata file of n_vectors vectors, all real or all complex.
+
+    Both layouts are read, with or without the names line. A missing or empty file, a column
+    count that fits neither layout, a non-numeric token, a NaN or scale columns that disagree
+    raise ValueError.
     """
     path = Path(path)
     if int(n_vectors) != n_vectors or n_vectors < 1:
@@ -109,7 +103,7 @@ def read_wrdata(path, n_vectors: int, complex: bool = False):
     k = 2 if complex else 1
     multi, single = n_vectors * (1 + k), 1 + n_vectors * k
     first = lines[0]
-    if all(not _is_number(tok) for tok in first):  # wr_vecnames header
+    if all(not _is_number(tok) for tok in first):
         lines = lines[1:]
         if not lines:
             raise ValueError(f"{path}: header only, no data")
@@ -118,11 +112,15 @@ def read_wrdata(path, n_vectors: int, complex: bool = False):
         raise ValueError(
             f"{path}: {ncol} columns; {n_vectors} {'complex' if complex else 'real'} vector(s) "
             f"need {multi} (or {single} with wr_singlescale)")
+
+    # data rows
     rows = []
     for r, toks in enumerate(lines, start=1):
         if len(toks) != ncol:
             raise ValueError(f"{path}: data row {r} has {len(toks)} columns, expected {ncol}")
         rows.append([_float(tok, f"{path}: data row {r}") for tok in toks])
+
+    # columns
     a = np.array(rows)
     step = 1 + k if ncol == multi else k
     offset = 1 if ncol == multi else 0
@@ -145,13 +143,11 @@ def _is_number(tok: str) -> bool:
 
 
 def parse_values(text: str, names=None) -> dict:
-    """`name = value` lines of an ngspice log (print, meas, echo) -> {name: float}.
+    """{name: value} of the `name = value` lines of an ngspice log (print, meas, echo).
 
-    Only the first token after `=` is read (meas adds `at= ...` after it). Names are kept as
-    printed, lower case as ngspice prints them. With names given, each must appear with a
-    finite number (a repeated name must repeat the same value) and only those are returned;
-    otherwise ValueError. Without names, every line whose value parses as a finite number is
-    returned (last one wins).
+    Only the first token after `=` is read, because meas appends `at= ...`. With names given,
+    each must appear with a finite number, repeated only with the same value, or ValueError is
+    raised. Without names, every finite value is returned and the last one of a name wins.
     """
     found: dict[str, list[str]] = {}
     for ln in text.splitlines():
@@ -182,7 +178,7 @@ def parse_values(text: str, names=None) -> dict:
 
 
 def read_values(path, names=None) -> dict:
-    """parse_values on a log file; raises ValueError if the file is missing or empty."""
+    """parse_values on a log file, which must exist and not be empty."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")

@@ -1,32 +1,9 @@
-"""Loop gain by the Tian probe, and what a bench needs around it.
+# ==============================================================================
+# tian.py                                       CMFB loop gain by the Tian probe
+# ==============================================================================
 
-Method: M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for small-signal
-stability", IEEE Circuits and Devices Magazine, 2001. The loop is cut at one wire, between the
-driver side `a` (here a CMFB output, cmo) and the load side `b` (the gates it drives, cmi). The
-probe is a voltage source VT from a (+) to b (-), 0 V at DC, and a current source IT from ground
-into a, 0 A at DC; so the operating point is the closed loop's. Two AC runs:
-
-    run 1: VT = 1, IT = 0    v1 = v(a), i1 = i(VT)      (i(VT): current from a through VT to b)
-    run 2: VT = 0, IT = 1    v2 = v(a), i2 = i(VT)
-
-    X = 2 (i1 v2 - v1 i2) + v1 + i2,      T = -1 / (1 - 1/X),      i.e. 1 + T = 1 / (1 - X).
-
-Convention: the closed loop is 1 / (1 + T); a negative-feedback loop has T > 0 at DC. In terms
-of the short-circuit admittances of the network seen from a and b (currents into the network,
-y11 = di_a/dv_a, y12 = di_a/dv_b, ...), this gives T = (y12 + y21) / (y11 + y22), and, from
-the same runs, the admittance of both sides with no transmission between them,
-Y = y11 + y22 = (1 - X) / v2. With no reverse transmission (y21 = 0) T is Bode's return ratio
-y12 / (y11 + y22) of the driver; tests/test_tian.py checks it against an analytic loop in ngspice.
-
-Open-loop right-half-plane poles (for the Nyquist count): T = (y12 + y21) / Y, and every y is
-a transfer of the circuit with a and b both held (AC ground), whose characteristic is D_h. So
-the poles of T are the zeros of D_h Y: those of D_h (the held circuit's own modes) and the
-right-half-plane zeros of Y. A bench establishes the first by a transient of the held circuit
-(`decay`), and counts the second from the measured Y by the argument principle (`rhp_excess`).
-
-Every function raises ValueError on missing, garbled or undecidable data; none returns a number
-for it.
-"""
+# Method: M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for small-signal
+# stability", IEEE Circuits and Devices Magazine, 2001.
 
 from __future__ import annotations
 
@@ -37,7 +14,20 @@ import numpy as np
 
 from .measure import _complex_1d, _freq_axis, _real_1d
 
-# ------------------------------------------------------------------ the formula
+# ---- the formula -------------------------------------------------------------
+
+# The loop is cut at one wire, between the driver side a (a CMFB output, cmo) and the load
+# side b (the gates it drives, cmi). VT runs from a (+) to b (-) and IT from ground into a,
+# both zero at DC, so the operating point is the closed loop's. Two AC runs are made:
+#
+#   run 1   VT = 1, IT = 0    v1 = v(a), i1 = i(VT)
+#   run 2   VT = 0, IT = 1    v2 = v(a), i2 = i(VT)
+#
+#   X = 2 (i1 v2 - v1 i2) + v1 + i2,    T = -1 / (1 - 1/X),    1 + T = 1 / (1 - X)
+#
+# i(VT) is the current from a through VT to b. A negative-feedback loop has T > 0 at DC.
+# With the short-circuit admittances of the network seen from a and b,
+# T = (y12 + y21) / (y11 + y22) and the split admittance is Y = y11 + y22 = (1 - X) / v2.
 
 
 def _runs(v1, i1, v2, i2):
@@ -48,13 +38,13 @@ def _runs(v1, i1, v2, i2):
 
 
 def tian_x(v1, i1, v2, i2) -> np.ndarray:
-    """X = 2 (i1 v2 - v1 i2) + v1 + i2 of the two runs (so 1 + T = 1 / (1 - X))."""
+    """X = 2 (i1 v2 - v1 i2) + v1 + i2 of the two runs."""
     v1, i1, v2, i2 = _runs(v1, i1, v2, i2)
     return 2.0 * (i1 * v2 - v1 * i2) + v1 + i2
 
 
 def return_ratio(v1, i1, v2, i2) -> np.ndarray:
-    """T = -1 / (1 - 1/X) from the two runs (module docstring); closed loop 1 / (1 + T)."""
+    """Return ratio T = -1 / (1 - 1/X), closed loop 1 / (1 + T)."""
     x = tian_x(v1, i1, v2, i2)
     if np.any(x == 0) or np.any(x == 1):
         raise ValueError("Tian runs give X = 0 or 1: the probe sees no loop (or T = -1)")
@@ -65,7 +55,7 @@ def return_ratio(v1, i1, v2, i2) -> np.ndarray:
 
 
 def split_admittance(v1, i1, v2, i2) -> np.ndarray:
-    """Y = y11 + y22 = (1 - X) / v2: both sides of the cut with no transmission between them."""
+    """Y = y11 + y22 = (1 - X) / v2, both sides of the cut with no transmission between them."""
     x = tian_x(v1, i1, v2, i2)
     _, _, v2, _ = _runs(v1, i1, v2, i2)
     if np.any(v2 == 0):
@@ -73,14 +63,14 @@ def split_admittance(v1, i1, v2, i2) -> np.ndarray:
     return (1.0 - x) / v2
 
 
-# ------------------------------------------------------------------ netlist surgery
+# ---- netlist surgery ---------------------------------------------------------
 
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s*(.*)$", re.I)
-_ENDS = re.compile(r"^\s*\.ends\b", re.I)
+_ENDS   = re.compile(r"^\s*\.ends\b", re.I)
 
 
 def _subckt_block(text: str, name: str):
-    """(start, end) line indices of `.subckt name` .. its `.ends` (inclusive)."""
+    """(lines, start, end) with the line indices of `.subckt name` and its `.ends`."""
     lines = text.splitlines()
     start = None
     for n, ln in enumerate(lines):
@@ -109,17 +99,17 @@ def subckt_ports(text: str, name: str) -> list[str]:
 
 def break_joint(top_text: str, top: str, net: str, cells_text: str, new_name: str,
                 probe_lines: str = "") -> tuple[str, str]:
-    """A copy of subcircuit `top` named `new_name` whose joint `net` is cut in two.
+    """(copy text, instance name) of subcircuit top renamed new_name, with its joint net cut.
 
-    The joint is one instance in `top` whose ports `cmo` and `cmi` both sit on `net` (and no
-    other line of `top` uses `net`). In the copy, its cmo port goes to `net`o (the driver side)
-    and its cmi port to `net`i (the load side); `probe_lines` (which should connect the two)
-    are placed before .ends. The instance's subcircuit is looked up in cells_text (or top_text)
-    to find which positions are cmo and cmi. Returns (copy text, instance name).
-    Raises ValueError when the joint is missing, ambiguous, or not on cmo and cmi.
+    The joint is the one instance of top whose ports cmo and cmi both sit on net, and no other
+    line may use net. In the copy, cmo goes to <net>o and cmi to <net>i, and probe_lines are
+    placed before .ends. The instance's subcircuit is looked up in cells_text or top_text. A
+    joint that is missing, ambiguous or not on cmo and cmi raises ValueError.
     """
     lines, s, e = _subckt_block(top_text, top)
     body = lines[s + 1:e]
+
+    # the joint's line
     tok = net.lower()
     users = [n for n, ln in enumerate(body)
              if not ln.lstrip().startswith("*") and tok in [t.lower() for t in ln.split()]]
@@ -131,6 +121,8 @@ def break_joint(top_text: str, top: str, net: str, cells_text: str, new_name: st
         raise ValueError(f"{top}: an instance on net {net} continues on the next line: not supported")
     if len(users) != 1:
         raise ValueError(f"{top}: net {net} is used on {len(users)} lines; a joint is one instance")
+
+    # the instance's ports
     ln = body[users[0]]
     toks = ln.split()
     if not toks[0].lower().startswith("x"):
@@ -148,6 +140,8 @@ def break_joint(top_text: str, top: str, net: str, cells_text: str, new_name: st
     if sorted(at) != sorted([low.index("cmo"), low.index("cmi")]):
         raise ValueError(f"{toks[0]}: net {net} is on ports "
                          f"{[ports[k] for k in at]}, not on exactly cmo and cmi")
+
+    # the copy
     nodes[low.index("cmo")] = f"{net}o"
     nodes[low.index("cmi")] = f"{net}i"
     params = [t for t in toks[1:] if "=" in t]
@@ -162,23 +156,25 @@ def break_joint(top_text: str, top: str, net: str, cells_text: str, new_name: st
     return "\n".join(out) + "\n", toks[0]
 
 
-# ------------------------------------------------------------------ open-loop RHP poles
+# ---- open-loop RHP poles -----------------------------------------------------
 
-ASYM_DEG = 20.0   # how close an end phase must be to its asymptote
-SLOPE_TOL = 0.2   # how close the top log-log slope must be to an integer
+# T = (y12 + y21) / Y, and every y is a transfer of the circuit with a and b both held, whose
+# characteristic is D_h. The poles of T are then the zeros of D_h (the held circuit's own
+# modes, shown by a kicked transient in decay) and the right-half-plane zeros of Y (counted
+# from the measured Y in rhp_excess).
+
+ASYM_DEG  = 20.0        # end phase window
+SLOPE_TOL = 0.2         # top slope window
 
 
 def rhp_excess(f, F, n_top: int = 6) -> int:
-    """Right-half-plane zeros less right-half-plane poles of a real rational F(s), from F(j 2 pi f).
+    """Right-half-plane zeros less poles of a real rational F(s), from F(j 2 pi f).
 
-    Argument principle on the positive imaginary axis: each left-half-plane zero adds +90 deg
-    of phase from DC to infinity, each right-half-plane zero -90 deg, poles the opposite. With
-    m = zeros - poles (the log-log slope at the top) and Delta the phase change from DC to
-    infinity, Z_rhp - P_rhp = m/2 - Delta/pi. F at the lowest frequency must be near the real
-    axis (F(0) real, non-zero; within ASYM_DEG), and at the top it must have reached its
-    asymptote: slope within SLOPE_TOL of the integer m over the last n_top points and phase
-    within ASYM_DEG of m*90 deg modulo 180. Otherwise (or if F is 0 on the axis) ValueError.
-    The phase is unwrapped over the data, which must be dense (20 points a decade or more).
+    By the argument principle, Z_rhp - P_rhp = m/2 - Delta/pi, with m the log-log slope at the
+    top (zeros less poles) and Delta the phase change from DC to infinity. F must start within
+    ASYM_DEG of the real axis, and over its last n_top points must reach its asymptote (slope
+    within SLOPE_TOL of m, phase within ASYM_DEG of m 90 deg modulo 180), or ValueError is
+    raised. The phase is unwrapped over the data, which needs 20 points a decade or more.
     """
     f = _freq_axis(f, "f", max(3, n_top))
     F = _complex_1d(F, "F", 3)
@@ -205,14 +201,13 @@ def rhp_excess(f, F, n_top: int = 6) -> int:
 
 def decay(t, dev, t_kick: float, tail: float = 0.2, ratio: float = 0.02,
           floor: float = 1e-6) -> float:
-    """Judge a kicked transient of the held circuit: returns tail peak / peak when it decays.
+    """Tail peak over peak of a kicked transient of the held circuit, when its modes decay.
 
-    dev: rows of node deviations from their pre-kick values (one row a node, or one 1-D array).
-    After t_kick, the peak of the largest deviation must exceed `floor` (the kick excited the
-    circuit), and over the last `tail` of the window the largest deviation must be below
-    `ratio` times that peak and no larger than over the window before it (the modes decay).
-    A growing tail raises ValueError("grows"); a tail that neither grows nor has decayed
-    raises ValueError("undecided"): an unestablished open loop is never taken as stable.
+    dev holds the node deviations from their pre-kick values, one row a node. After t_kick the
+    largest deviation must exceed floor, and over the last tail of the window it must stay
+    below ratio times that peak and no larger than over the span before. A growing tail raises
+    ValueError("grows"), and one that has neither grown nor decayed raises "undecided", so an
+    unestablished open loop is never taken as stable.
     """
     t = _real_1d(t, "t", 10)
     d = np.atleast_2d(np.asarray(dev, dtype=float))

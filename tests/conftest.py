@@ -1,4 +1,6 @@
-"""Make the repository root importable, so `pytest` finds the neeca package from any folder."""
+# ==============================================================================
+# conftest.py                                 repository root on the import path
+# ==============================================================================
 
 import sys
 from pathlib import Path

@@ -1,5 +1,6 @@
-"""Tests of neeca/bench.py (bench environment, signoff variables), neeca/ngpipe.py (one ngspice
-session) and the tools that read bench output (tools/plot_response.py, tools/results_table.py)."""
+# ==============================================================================
+# test_bench.py                         bench helpers, ngspice session and tools
+# ==============================================================================
 
 import importlib.util
 import os
@@ -22,8 +23,7 @@ def _tool(name):
     return mod
 
 
-# ---- code bits
-
+# ---- code bits ---------------------------------------------------------------
 def test_code_bits_lsb_first():
     assert bench.code_bits(1) == [1, 0, 0, 0, 0, 0, 0, 0]
     assert bench.code_bits(128) == [0, 0, 0, 0, 0, 0, 0, 1]
@@ -46,8 +46,7 @@ def test_environment_sets_the_code_and_loads():
     assert "noisy=0" in bench.environment(1.8, 5, quiet_source=True)
 
 
-# ---- signoff variables
-
+# ---- signoff variables -------------------------------------------------------
 def _env(tmp_path, **extra):
     h, n = tmp_path / "h.spice", tmp_path / "n.spice"
     h.write_text("* header\n")
@@ -93,8 +92,7 @@ def test_upper_levels_skip_the_cells_signoff_supplies():
     assert names[-1] == "neeca"
 
 
-# ---- one ngspice session
-
+# ---- one ngspice session -----------------------------------------------------
 def _rc_deck(tmp_path):
     deck = tmp_path / "rc.sp"
     deck.write_text("* rc\nV1 a 0 dc 1\nR1 a b 1k\nR2 b 0 3k\n.end\n")
@@ -117,8 +115,7 @@ def test_session_raises_on_an_error_and_on_a_missing_value(tmp_path):
             s.values("echo nothing", ["v(b)"])
 
 
-# ---- tools reading bench output
-
+# ---- tools reading bench output ----------------------------------------------
 def test_plot_response_load(tmp_path):
     pr = _tool("plot_response")
     good = tmp_path / "r.txt"

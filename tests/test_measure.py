@@ -1,4 +1,6 @@
-"""Known-answer tests of neeca.measure."""
+# ==============================================================================
+# test_measure.py                            known-answer tests of neeca.measure
+# ==============================================================================
 
 import math
 
@@ -9,8 +11,8 @@ from scipy import signal
 from neeca import measure as m
 
 RIPPLE = 0.5
-EPS2 = 10 ** (RIPPLE / 10) - 1
-# 3rd-order Chebyshev: |H(3 w_p)|^2 = 1 / (1 + eps^2 T3(3)^2), T3(x) = 4x^3 - 3x
+EPS2   = 10 ** (RIPPLE / 10) - 1
+# third order, |H(3 w_p)|^2 = 1 / (1 + eps^2 T3(3)^2) with T3(x) = 4x^3 - 3x
 ATTEN_3X = 10 * math.log10(1 + EPS2 * (4 * 27 - 9) ** 2)  # 30.78 dB
 
 
@@ -22,14 +24,14 @@ def cheby(scale=1.0, gain=1.0, f_lo=1e-3, f_hi=1e2, n=2001):
     return f * scale, h * gain
 
 
-# ---------------------------------------------------------------- AC figures
+# ---- AC figures --------------------------------------------------------------
 
 def test_atten_constant():
     assert ATTEN_3X == pytest.approx(30.78, abs=0.01)
 
 
 @pytest.mark.parametrize("scale", [1.0, 1.5e6, 6e6])
-@pytest.mark.parametrize("gain", [1.0, 0.5])  # 0.5: doubly terminated ladder, -6.02 dB
+@pytest.mark.parametrize("gain", [1.0, 0.5])  # doubly terminated ladder at 0.5
 def test_chebyshev_known_answer(scale, gain):
     f, h = cheby(scale, gain)
     g = m.gain_db(f, h)
@@ -73,15 +75,15 @@ def test_gain_db_rejects(i_out, i_in):
 
 
 def test_edge_interpolates_in_log_f():
-    # -0.5 dB falls halfway in gain between 2 Hz (0 dB) and 10 Hz (-1 dB): sqrt(20) in log f,
-    # not 6 Hz as linear-f interpolation would give.
+    # -0.5 dB falls halfway in gain between 2 Hz (0 dB) and 10 Hz (-1 dB), which is sqrt(20) Hz
+    # in log f and 6 Hz in linear f.
     f = np.array([1.0, 2.0, 10.0, 20.0])
     g = np.array([0.0, 0.0, -1.0, -3.0])
     assert m.ripple_edge(f, g, 2.0) == pytest.approx(math.sqrt(20.0), rel=1e-12)
 
 
 def test_edge_is_the_highest_crossing():
-    # A passband dip below the threshold at 2 Hz recovers; the edge is the later crossing.
+    # A passband dip below the threshold at 2 Hz recovers, and the edge is the later crossing.
     f = np.array([1.0, 2.0, 3.0, 4.0, 5.0, 8.0])
     g = np.array([0.0, -0.8, 0.0, 0.0, -0.2, -2.0])
     edge = m.ripple_edge(f, g, 4.0)
@@ -141,7 +143,7 @@ def test_atten_needs_3x_edge_in_data():
         m.ac_figures(f, g, 1.0)
 
 
-# ---------------------------------------------------------------- code search
+# ---- code search -------------------------------------------------------------
 
 class Counter:
     def __init__(self, fn):
@@ -160,7 +162,7 @@ def brute(fn, ft):
     (6.0e6, 240),      # exact
     (6.01e6, 240),     # code closer than code+1
     (6.02e6, 241),     # code+1 closer than code
-    (6.0125e6, 240),   # equally far: the lower
+    (6.0125e6, 240),   # equally far, the lower
     (6.0126e6, 241),   # just past the tie
     (1.0, 1),          # below every edge
     (1e9, 255),        # above every edge
@@ -179,8 +181,8 @@ def test_search_linear(ft, best):
 
 
 def test_search_order_msb_first_and_equal_keeps_bit():
-    # edge(240) == f_target exactly: the bit that reaches 240 is kept (<=), then 239 is the
-    # only new neighbour (241 was already evaluated).
+    # edge(240) equals f_target, so the bit that reaches 240 is kept (<=). Then 239 is the only
+    # new neighbour, because 241 was already evaluated.
     fn = Counter(lambda c: 25e3 * c)
     code, _, _ = m.search_code(fn, 6.0e6)
     assert code == 240
@@ -214,10 +216,10 @@ def test_search_propagates_and_rejects():
         m.search_code(lambda c: 1e4 * c, float("nan"))
 
 
-# ---------------------------------------------------------------- tone
+# ---- tone --------------------------------------------------------------------
 
 F0 = 1e6
-A1, A3 = 10e-6, 0.1e-6  # b/a = 0.01: -40 dBc
+A1, A3 = 10e-6, 0.1e-6  # HD3 of -40 dBc
 
 
 def tone(t, a1=A1, a3=A3, a2=0.0, dc=0.0, ph=0.3):
@@ -242,9 +244,9 @@ def test_hd3_known(grid):
     assert m.hd3_dbc(t, tone(t), F0, 10) == pytest.approx(-40.0, abs=0.05)
     # a 2nd harmonic and a DC offset leave HD3 unchanged
     assert m.hd3_dbc(t, tone(t, a2=2e-6, dc=5e-6), F0, 10) == pytest.approx(-40.0, abs=0.05)
-    # swapped amplitudes: +40 dBc, not -40 (catches an inverted ratio)
+    # swapped amplitudes give +40 dBc
     assert m.hd3_dbc(t, tone(t, a1=A3, a3=A1), F0, 10) == pytest.approx(40.0, abs=0.05)
-    # factor of 2 in the harmonic: -33.98 dBc
+    # twice the harmonic gives -33.98 dBc
     assert m.hd3_dbc(t, tone(t, a3=2 * A3), F0, 10) == pytest.approx(-33.98, abs=0.05)
 
 
@@ -284,7 +286,7 @@ def test_tone_rejects():
         m.gain_tone_db(t, y, t, np.zeros_like(t), F0, 2)
 
 
-# ---------------------------------------------------------------- power, noise, offset
+# ---- power, noise, offset ----------------------------------------------------
 
 def test_power_known_waveform():
     t = nonuniform_t(n_per=10, mean_pts=200, seed=3)
@@ -292,10 +294,10 @@ def test_power_known_waveform():
     p = m.mean_power_mw(t, i, 1.8, 2e-6, 7e-6)
     assert p == pytest.approx(1.8, rel=1e-4)
     assert m.mean_power_mw(t, -i, 1.8, 2e-6, 7e-6) == pytest.approx(p, rel=1e-12)  # ngspice sign
-    # a ramp: the mean over [0, T] is half the end value (catches a factor of 2)
+    # ramp mean is half its end value
     t = np.array([0.0, 1e-6, 3e-6, 4e-6])
     assert m.mean_power_mw(t, 2e-3 * t / 4e-6, 1.0, 0.0, 4e-6) == pytest.approx(1.0, rel=1e-12)
-    # window ends between samples: interpolated, mean over [1, 2] us of the ramp = 0.75 mA
+    # window ends between samples (mean 0.75 mA over 1-2 us)
     assert m.mean_power_mw(t, 2e-3 * t / 4e-6, 1.0, 1e-6, 2e-6) == pytest.approx(0.75, rel=1e-12)
 
 
@@ -322,7 +324,7 @@ def test_dynamic_range_white_and_sloped():
     want = 20 * math.log10((10e-6 / math.sqrt(2)) / math.sqrt(s0 * (6e6 - 1e3)))
     assert dr == pytest.approx(want, abs=1e-9)
     assert dr == pytest.approx(49.21, abs=0.01)
-    # PSD rising linearly in f: integral c (f2^2 - f1^2) / 2, exact for the trapezoid rule
+    # PSD rising linearly in f, integral c (f2^2 - f1^2) / 2 exactly
     c = 1e-29
     dr = m.dynamic_range_db(f, c * f, 1e3, 6e6, 10e-6)
     want = 20 * math.log10((10e-6 / math.sqrt(2)) / math.sqrt(c * (6e6 ** 2 - 1e3 ** 2) / 2))
@@ -358,7 +360,7 @@ def test_offset_and_triode():
         m.triode_margin(float("nan"), 0.4, 0.1)
 
 
-# ---------------------------------------------------------------- settling and worst
+# ---- settling and worst ------------------------------------------------------
 
 TAU = 1e-6
 
@@ -414,7 +416,7 @@ def test_worst_settle_both_orders():
         m.worst_settle(t, {"a": t * 0}, 0.01)
 
 
-# ---------------------------------------------------------------- phase margin
+# ---- phase margin ------------------------------------------------------------
 
 def sweep(f_lo=1.0, f_hi=1e10, per_dec=50):
     n = int(round(math.log10(f_hi / f_lo) * per_dec)) + 1
@@ -426,7 +428,7 @@ def test_pm_two_pole_analytic():
     a, p1, p2 = 1000.0, 2 * np.pi * 1e3, 2 * np.pi * 1e6
     f, s = sweep()
     T = a / ((1 + s / p1) * (1 + s / p2))
-    # |T|^2 = 1:  x^2/(p1 p2)^2 + x (1/p1^2 + 1/p2^2) + 1 - a^2 = 0, x = w^2
+    # |T| = 1 solved for x = w^2 in x^2/(p1 p2)^2 + x (1/p1^2 + 1/p2^2) + 1 - a^2 = 0
     x = max(r.real for r in np.roots([1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2, 1 - a ** 2])
             if abs(r.imag) < 1e-12 and r.real > 0)
     wc = math.sqrt(x)
@@ -442,7 +444,7 @@ def test_pm_integrator_loop():
     wu, p2 = 2 * np.pi * 1e6, 2 * np.pi * 2e6
     f, s = sweep()
     T = wu / s / (1 + s / p2)
-    # |T| = 1: w^2 (1 + w^2/p2^2) = wu^2
+    # |T| = 1 solved in w^2 (1 + w^2/p2^2) = wu^2
     x = max(r.real for r in np.roots([1 / p2 ** 2, 1.0, -wu ** 2]) if r.real > 0)
     wc = math.sqrt(x)
     pm_want = 90 - math.degrees(math.atan(wc / p2))
@@ -457,7 +459,7 @@ def test_pm_three_pole_unstable():
     r = m.phase_margin(f, 20.0 / (1 + s / p) ** 3)  # unstable above a gain of 8
     assert not r.stable
     assert r.pm_deg < 0
-    assert r.n_encirclements == -2  # two clockwise: two closed-loop RHP poles
+    assert r.n_encirclements == -2  # two closed-loop RHP poles
     r = m.phase_margin(f, 4.0 / (1 + s / p) ** 3)  # stable at a gain of 4
     assert r.stable and r.pm_deg > 0
 
@@ -465,7 +467,7 @@ def test_pm_three_pole_unstable():
 def test_pm_open_loop_rhp_pole():
     k, a = 3.0, 2 * np.pi * 1e3
     f, s = sweep(0.01, 1e9)
-    T = k / (s / a - 1)  # 1 + T = (s/a - 1 + k) / (s/a - 1): stable for k > 1
+    T = k / (s / a - 1)  # closed loop stable for k > 1
     pm_want = math.degrees(math.atan(math.sqrt(k * k - 1)))
     r = m.phase_margin(f, T, n_rhp_open=1)
     assert r.stable and r.n_encirclements == 1
@@ -473,7 +475,7 @@ def test_pm_open_loop_rhp_pole():
     r = m.phase_margin(f, T, n_rhp_open=0)  # same data, wrong open-loop count
     assert not r.stable
     assert r.pm_deg == pytest.approx(-pm_want, abs=0.5)
-    # k < 1: no encirclement, one RHP pole left, and no crossing: undecided, raises
+    # k < 1 leaves one RHP pole and no crossing, which is undecided
     with pytest.raises(ValueError, match="never crosses"):
         m.phase_margin(f, 0.5 / (s / a - 1), n_rhp_open=1)
 
@@ -516,7 +518,7 @@ def test_pm_undecided_raises():
     f, s = sweep(1.0, 1e10)
     T = 1e4 / (1 + s / p)
     f2, s2 = sweep(p / (2 * np.pi), 1e10)
-    T1 = 1e4 / (1 + s2 / p)  # sweep starts at the pole, T at -45 deg: undecided low end
+    T1 = 1e4 / (1 + s2 / p)  # sweep starts at the pole
     with pytest.raises(ValueError, match="undecided"):
         m.phase_margin(f2, T1)
     f3, s3 = sweep(1.0, 1e5)

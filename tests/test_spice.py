@@ -1,4 +1,6 @@
-"""Tests of neeca.spice against ngspice itself (on PATH) and of the readers on tests/cases."""
+# ==============================================================================
+# test_spice.py                          ngspice runs and readers of neeca.spice
+# ==============================================================================
 
 import math
 import subprocess
@@ -46,7 +48,7 @@ def rc_run(tmp_path_factory):
 
 def test_wrdata_ac_layout(rc_run):
     d, _ = rc_run
-    # default layout: freq re im, once per vector
+    # default layout, scale before each vector
     raw = np.loadtxt(d / "ac.txt")
     assert raw.shape[1] == 6
     assert np.array_equal(raw[:, 0], raw[:, 3])
@@ -54,7 +56,7 @@ def test_wrdata_ac_layout(rc_run):
     w = 2 * np.pi * f
     want = 1 / (1 + 1j * w * R * C)
     assert np.allclose(v, want, rtol=1e-5, atol=1e-9)
-    # i(v1) is the current into the source's + terminal: minus the current it delivers
+    # i(v1) flows into the source's + terminal, against the current it delivers
     assert np.allclose(i, -(1 - want) / R, rtol=1e-5, atol=1e-12)
     assert f[0] == pytest.approx(1e3) and f[-1] == pytest.approx(1e8)
 
@@ -95,7 +97,7 @@ def test_run_error_deck(tmp_path):
 
 
 def test_run_error_line_with_exit_zero(tmp_path):
-    # ngspice exits 0 here; the "Error: no such vector" line must still fail the run
+    # ngspice exits 0 here, and the "Error: no such vector" line must still fail the run
     (tmp_path / "nv.sp").write_text(
         "* nv\nV1 in 0 dc 1\nR1 in 0 1k\n.control\nop\nwrdata x.txt v(nonode)\n.endc\n.end\n")
     with pytest.raises(spice.SimulationError, match="no such vector"):
@@ -129,7 +131,7 @@ def test_run_cwd(tmp_path):
     assert v[0] == 1.0
 
 
-# ---------------------------------------------------------------- readers on bad input
+# ---- readers on bad input ----------------------------------------------------
 
 def test_reader_ok_case():
     f, (v,) = spice.read_wrdata(CASES / "wr_ac_ok.txt", 1, complex=True)
@@ -170,7 +172,7 @@ def test_values_reader():
         spice.read_values(CASES / "wr_empty.txt", ["foo"])
 
 
-# ---------------------------------------------------------------- CLI
+# ---- CLI ---------------------------------------------------------------------
 
 def cli(*args):
     return subprocess.run([sys.executable, "-m", "neeca", *map(str, args)], cwd=ROOT,
@@ -181,7 +183,7 @@ def test_cli_ac(tmp_path):
     b, a = signal.cheby1(3, 0.5, 2 * np.pi * 6e6, analog=True)
     f = np.logspace(3, 9, 1201)
     _, h = signal.freqs(b, a, worN=2 * np.pi * f)
-    h = 0.5 * h  # doubly terminated: -6.02 dB
+    h = 0.5 * h  # doubly terminated
     np.savetxt(tmp_path / "ac.txt", np.column_stack([f, h.real, h.imag]), fmt="%.8e")
     r = cli("ac", tmp_path / "ac.txt", 6e6)
     assert r.returncode == 0, r.stderr

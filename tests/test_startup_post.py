@@ -1,19 +1,6 @@
-"""Tests of benches/startup_post.py: known answers on written records, the worst picked in both
-orders, garbled inputs that must fail, and the bench itself through signoff sim: the planted
-top with vc forced to vdd and to 0 must fail the replica row, and a probe that names no device
-must void the run.
-
-tests/cases/startup_ok.txt and startup_triode_ok.txt are piecewise-linear records (ngspice's
-wrdata layout, wr_singlescale with wr_vecnames) whose answers follow by hand:
-  vc 0 -> 1 V over 0-5 us: leaves its 10 mV band at 4.95 us;
-  CM(X1) - vx -100 mV until 5 us, -> -5 mV at 8 us: 7.684 us;
-  CM(X2) - vx +200 mV until 6 us, -> +3 mV at 10 us: 6 + 4 * 187/197 = 9.797 us (the latest);
-  CM(X3) - vx 0 throughout; I_dac 0 -> 2 uA over 0-2 us: 1.98 us;
-  each X pair is split differentially (+-50, 30, 10 mV), which a CM average must cancel;
-  xa = 1.52, xb = 1.5002, y = 1.50 V (vx = 1.51, the middle of R): drop 20 mV, difference
-  19.8 mV, bias error -1 %;
-  triode margins 1.0 - 0.5 - vds: 400 mV, p2_o1 50 mV, om_out -100 mV (the smallest).
-"""
+# ==============================================================================
+# test_startup_post.py                            start-up post script and bench
+# ==============================================================================
 
 from __future__ import annotations
 
@@ -27,19 +14,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-POST = ROOT / "benches" / "startup_post.py"
+POST  = ROOT / "benches" / "startup_post.py"
 sys.path.insert(0, str(ROOT / "benches"))
 import startup_post as sp  # noqa: E402
 
 FIG = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
-# ---------------------------------------------------------------- helpers
+# ---- helpers -----------------------------------------------------------------
 
 def load(name):
-    """(header names, data) of a case file."""
+    """(names, data) of a case file."""
     text = (CASES / name).read_text().splitlines()
     return text[0].split(), np.array([[float(x) for x in ln.split()] for ln in text[1:]])
 
@@ -51,8 +38,8 @@ def write(path: Path, names, data):
 
 
 def case(tmp_path: Path, waves=None, triode=None) -> Path:
-    """A run folder holding the known-answer case, with edits: waves/triode map a column name
-    to a function (t_us, column) -> new column."""
+    """A run folder holding the known-answer case, edited by waves and triode, which map a
+    column name to a function (t_us, column) giving the new column."""
     for src, dst, edits in (("startup_ok.txt", sp.WAVES, waves),
                             ("startup_triode_ok.txt", sp.TRIODE_FILE, triode)):
         names, data = load(src)
@@ -83,7 +70,20 @@ def fails(folder: Path, words: str):
     return err
 
 
-# ---------------------------------------------------------------- known answers
+# ---- known answers -----------------------------------------------------------
+
+# startup_ok.txt and startup_triode_ok.txt are piecewise-linear records in wrdata's layout
+# (wr_singlescale with wr_vecnames), whose answers are worked out by hand:
+#
+#   vc             0 to 1 V over 0-5 us                  leaves its 10 mV band at 4.95 us
+#   CM(X1) - vx    -100 mV to 5 us, -5 mV at 8 us        7.684 us
+#   CM(X2) - vx    +200 mV to 6 us, +3 mV at 10 us       6 + 4 x 187/197 = 9.797 us, the latest
+#   CM(X3) - vx    0 throughout
+#   I_dac          0 to 2 uA over 0-2 us                 1.98 us
+#   xa, xb, y      1.52, 1.5002, 1.50 V (vx 1.51 V)      drop 20 mV, difference 19.8 mV, -1 %
+#   margins        1.0 - 0.5 - vds                       400 mV, p2_o1 50 mV, om_out -100 mV
+#
+# Each X pair is split differentially (50, 30 and 10 mV), which a CM average must cancel.
 
 def test_known_answer(tmp_path):
     f = ok(case(tmp_path))
@@ -116,9 +116,9 @@ def test_each_signal_settles_as_computed():
 
 
 @pytest.mark.parametrize("late, edit, expect_us", [
-    # vc made the latest: 0 -> 1 V over 0-20 us leaves its 10 mV band at 19.8 us
+    # vc the latest, 0 to 1 V over 0-20 us leaves its band at 19.8 us
     ("vc", lambda t, v: np.interp(t, [0, 20, 40], [0, 1.0, 1.0]), 19.8),
-    # I_dac the latest: 0 -> 2 uA over 0-10 us, band 1 %: 9.9 us (just after CM(X2)'s 9.797)
+    # I_dac the latest, 0 to 2 uA over 0-10 us leaves its 1 % band at 9.9 us
     ("idac", lambda t, v: np.interp(t, [0, 10, 40], [0, 2e-6, 2e-6]), 9.9),
 ])
 def test_worst_in_both_orders(tmp_path, late, edit, expect_us):
@@ -127,8 +127,8 @@ def test_worst_in_both_orders(tmp_path, late, edit, expect_us):
 
 
 def test_worst_pole_in_both_orders(tmp_path):
-    """CM(X1) made later than CM(X2): 100 mV more until 10 us, none at 20 us; its band
-    (-5 +- 10 mV) is left at 10 + 10 * 90/100 = 19 us."""
+    """CM(X1) made later than CM(X2), with 100 mV more until 10 us and none from 20 us. Its
+    band (-5 +- 10 mV) is left at 10 + 10 x 90/100 = 19 us."""
     extra = lambda t, v: v + np.interp(t, [0, 10, 20, 40], [0.1, 0.1, 0.0, 0.0])  # noqa: E731
     f = ok(case(tmp_path, waves={"x1p": extra, "x1n": extra}))
     assert f["settle_us"] == pytest.approx(19.0, abs=1e-6)
@@ -136,7 +136,7 @@ def test_worst_pole_in_both_orders(tmp_path):
 
 
 def test_smallest_margin_in_both_orders(tmp_path):
-    """The smallest margin moved to the first family (and the last made large): still found."""
+    """The smallest margin moved to the first family, and the last one made large."""
     edit = {"p1_s1_vds": lambda t, v: np.where(t >= 5, 0.75, v),
             "om_out_vds": lambda t, v: np.where(t >= 5, 0.1, v)}
     f = ok(case(tmp_path, triode=edit))
@@ -146,19 +146,19 @@ def test_smallest_margin_in_both_orders(tmp_path):
 
 
 def test_bias_sign_and_size(tmp_path):
-    """xb 0.2 mV the other side of y: +1 %; a factor of 2 in the drop (vx - y) would give 98 %."""
+    """xb 0.2 mV the other side of y gives +1 %, where a factor of 2 in the drop gives 98 %."""
     f = ok(case(tmp_path, waves={"xb": lambda t, v: v * 0 + 1.4998}))
     assert f["bias_err_signed_pct"] == pytest.approx(1.0, abs=1e-6)
     assert f["bias_err_pct"] == pytest.approx(1.0, abs=1e-6)
     assert sp.bias_err_pct(1.52, 1.50, 1.50) == pytest.approx(0.0)
-    assert sp.bias_err_pct(1.52, 1.51, 1.50) == pytest.approx(-50.0)  # half the drop: g 2x high
+    assert sp.bias_err_pct(1.52, 1.51, 1.50) == pytest.approx(-50.0)  # g twice too high
 
 
-# ---------------------------------------------------------------- latched end states
+# ---- latched end states ------------------------------------------------------
 
 @pytest.mark.parametrize("xb_end, signed", [
-    (1.518, -90.0),  # vc stuck high: the replicas differ by 2 mV against 20 mV
-    (1.10, 2000.0),  # vc stuck at 0: replica B's X a PMOS Vsg below replica A's
+    (1.518, -90.0),  # vc stuck high
+    (1.10, 2000.0),  # vc stuck at 0
 ])
 def test_missed_replica_condition_prints_run_length(tmp_path, xb_end, signed):
     f = ok(case(tmp_path, waves={"xb": lambda t, v: v * 0 + xb_end}))
@@ -171,9 +171,9 @@ def test_missed_replica_condition_prints_run_length(tmp_path, xb_end, signed):
 
 @pytest.mark.parametrize("pole, d_mv", [(3, 25.0), (3, -25.0), (1, 21.0), (2, -20.5)])
 def test_cm_off_at_end_prints_run_length(tmp_path, pole, d_mv):
-    """|CM(X) - vx| over 20 mV at the end (either sign, any pole) fails; at 19 mV it passes."""
+    """|CM(X) - vx| over 20 mV at the end fails for either sign and any pole."""
     d = d_mv * 1e-3
-    old = {1: -0.005, 2: 0.003, 3: 0.0}[pole]  # the pole's end value in the known-answer case
+    old = {1: -0.005, 2: 0.003, 3: 0.0}[pole]  # end value in the known answer
     move = lambda t, v: v + np.where(t >= 20, d - old, 0.0)  # noqa: E731
     edit = {f"x{pole}p": move, f"x{pole}n": move}
     f = ok(case(tmp_path, waves=edit))
@@ -190,7 +190,7 @@ def test_cm_within_20mv_is_regulated(tmp_path):
     assert f["settle_us"] < 40.0
 
 
-# ---------------------------------------------------------------- inputs that must fail
+# ---- inputs that must fail ---------------------------------------------------
 
 def test_missing_file(tmp_path):
     case(tmp_path)
@@ -280,12 +280,14 @@ def test_zero_idac(tmp_path):
     fails(tmp_path, "I_dac is zero")
 
 
-# ---------------------------------------------------------------- the bench itself
+# ---- the bench itself --------------------------------------------------------
 
-VARIANT_TOP = CASES / "neeca_vcforced.sp"
+VARIANT_TOP  = CASES / "neeca_vcforced.sp"
 VARIANT_DECK = CASES / "startup_vcforced.sp"
-FORCE = ("* ---- planted: vc forced by an ideal source (overrides neeca_tune's output stage) ----\n"
-         "VFORCE vc vss pwl(0 0 1u {vcfrac*vdd})\n")
+FORCE        = ("*---- deliberate test bug -----------------------------------------------------\n"
+                "* An ideal source forces vc and overrides neeca_tune's output stage.\n"
+                "VFORCE vc vss pwl(0 0 1u {vcfrac*vdd})\n")
+VCFRAC       = "* forced vc as a share of vdd\n.param vcfrac=1\n"
 
 CONFIG = """kind = "models"
 kit = "sky130"
@@ -335,11 +337,13 @@ def signoff_sim(tmp_path: Path, bench: str, deck: Path, at: str | None = None) -
 
 
 def test_variant_files_follow_the_product():
-    """The planted top is cells/neeca.sp plus the forcing source (under its own 5-line header);
-    the variant deck is benches/startup.sp with the top's include and vcfrac changed. A stale
-    copy fails here, so the planted run below always tests the product's netlist."""
+    """The planted top is the subcircuit of cells/neeca.sp plus the forcing source, and the
+    variant deck is benches/startup.sp with the top's include and vcfrac changed. A stale copy
+    fails here, so the planted run below always tests the product's netlist."""
     top = (ROOT / "cells" / "neeca.sp").read_text()
-    planted = VARIANT_TOP.read_text().split("\n", 5)[5]
+    top = top[top.index(".subckt neeca "):]
+    planted = VARIANT_TOP.read_text()
+    planted = planted[planted.index(".subckt neeca "):]
     assert planted == top.replace(".ends neeca\n", FORCE + ".ends neeca\n"), \
         "tests/cases/neeca_vcforced.sp is stale against cells/neeca.sp"
     deck = (ROOT / "benches" / "startup.sp").read_text()
@@ -351,11 +355,8 @@ def test_variant_files_follow_the_product():
         "tests/cases/startup_vcforced.sp is stale against benches/startup.sp"
 
 
-VCFRAC = "* the planted source's level as a share of vdd (1: vc at vdd, 0: vc at 0)\n.param vcfrac=1\n"
-
-
 def test_vc_forced_fails_the_replica_row(tmp_path):
-    """vc forced to vdd and to 0 in the whole filter: both miss the 2 % row and the settling
+    """vc forced to vdd and to 0 in the whole filter. Both miss the 2 % row, and the settling
     row gets the run length (40 us)."""
     out = signoff_sim(tmp_path, "vcforced", VARIANT_DECK.relative_to(ROOT), at="vcfrac=1,0")
     runs = re.findall(r"vcfrac=([01])\.0: (.*)", out)
@@ -371,11 +372,11 @@ def test_vc_forced_fails_the_replica_row(tmp_path):
 
 
 def test_probe_naming_no_device_voids_the_run(tmp_path):
-    """The I_B probe misspelt: ngspice errors and the bench prints no figure."""
+    """A misspelt I_B probe makes ngspice fail, and the bench prints no figure."""
     deck = (ROOT / "benches" / "startup.sp").read_text()
     assert "xp2.xs1pp.msky130" in deck
     bad = tmp_path / "startup_badprobe.sp"
     bad.write_text(deck.replace("xp2.xs1pp.msky130", "xp2.xs1zz.msky130"))
     out = signoff_sim(tmp_path, "badprobe", bad)
-    assert "bias_err_pct=" not in out, out      # the bench printed no figure
+    assert "bias_err_pct=" not in out, out
     assert "settle_us=" not in out, out

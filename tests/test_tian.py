@@ -1,5 +1,6 @@
-"""Tests of neeca.tian (Tian's formula, the joint's surgery, the open-loop count) and of the
-cmfb bench's input checks."""
+# ==============================================================================
+# test_tian.py                        Tian probe, joint surgery, open-loop count
+# ==============================================================================
 
 import math
 import os
@@ -16,16 +17,15 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 
 
-# ---------------------------------------------------------------- the formula, solved exactly
+# ---- the formula, solved exactly ---------------------------------------------
 
 def probe_runs(y):
-    """The four Tian quantities of a 2-port cut (y: 2x2 admittances, currents into the network
-    at a = driver side, b = load side), by nodal analysis of the probe: VT from a to b, IT into a.
-    Unknowns: v_a, v_b, i (through VT from a to b)."""
+    """(v1, i1, v2, i2) of a cut with 2x2 admittances y (a the driver side, b the load side),
+    solved by nodal analysis for v_a, v_b and the current i through VT from a to b."""
     out = []
     for vt, it in ((1.0, 0.0), (0.0, 1.0)):
-        m = np.array([[y[0, 0], y[0, 1], 1.0],       # KCL a: network + i = IT
-                      [y[1, 0], y[1, 1], -1.0],      # KCL b: network = i
+        m = np.array([[y[0, 0], y[0, 1], 1.0],       # KCL at a
+                      [y[1, 0], y[1, 1], -1.0],      # KCL at b
                       [1.0, -1.0, 0.0]], complex)    # v_a - v_b = VT
         va, vb, i = np.linalg.solve(m, np.array([it, 0.0, vt], complex))
         out += [va, i]
@@ -34,16 +34,16 @@ def probe_runs(y):
 
 
 @pytest.mark.parametrize("y", [
-    np.array([[2e-6, 5e-4], [0.0, 1e-7j]]),                 # unilateral driver: T = y12/(y11+y22)
+    np.array([[2e-6, 5e-4], [0.0, 1e-7j]]),                 # unilateral driver
     np.array([[1e-5 + 2e-6j, 3e-4 - 1e-5j], [-4e-6j, 2e-6 + 5e-6j]]),   # with reverse transmission
-    np.array([[3e-6, -2e-4], [1e-7, 1e-6]]),                # positive feedback: T < 0
+    np.array([[3e-6, -2e-4], [1e-7, 1e-6]]),                # positive feedback
 ])
 def test_formula_on_solved_cut(y):
     v1, i1, v2, i2 = [np.array([x]) for x in probe_runs(y)]
     want = (y[0, 1] + y[1, 0]) / (y[0, 0] + y[1, 1])
     assert tian.return_ratio(v1, i1, v2, i2)[0] == pytest.approx(want, rel=1e-9)
     assert tian.split_admittance(v1, i1, v2, i2)[0] == pytest.approx(y[0, 0] + y[1, 1], rel=1e-9)
-    # the closed loop: the junction's impedance is 1/(sum of y); 1/(1 + T) relates it to Y
+    # junction impedance 1/(sum of y) against Y
     s = y.sum()
     assert (1 / (1 + tian.return_ratio(v1, i1, v2, i2)[0])) == pytest.approx(
         (y[0, 0] + y[1, 1]) / s, rel=1e-9)
@@ -60,11 +60,11 @@ def test_swapped_current_sign_is_caught():
         assert abs(bad - right) > 0.5 * abs(right)
 
 
-# ---------------------------------------------------------------- a known loop in ngspice
+# ---- a known loop in ngspice -------------------------------------------------
 
-G1, R1, C1 = 1e-3, 100e3, 10e-12     # stage 1: b -> m, -G1 Z1, pole at 159 kHz
-G2, RA, CA = 1e-4, 10e3, 2e-12       # stage 2: m -> a, +G2, into a (with b: pole at 8 MHz)
-RB, CB = 40e3, 0.5e-12               # load side b
+G1, R1, C1 = 1e-3, 100e3, 10e-12     # stage 1 from b to m, pole at 159 kHz
+G2, RA, CA = 1e-4, 10e3, 2e-12       # stage 2 from m to a, pole at 8 MHz with b
+RB, CB     = 40e3, 0.5e-12           # load side b
 LOOP_DECK = """* two-stage loop cut at a wire by a Tian probe
 G1 m 0 b 0 {g1:g}
 R1 m 0 {r1:g}
@@ -90,7 +90,7 @@ wrdata run2.txt v(a) i(vt)
 
 
 def loop_t(f, sign=1.0):
-    """Analytic T of the deck: G1 G2 Z1 / (Y_a + Y_b) (no reverse transmission)."""
+    """Analytic T = G1 G2 Z1 / (Y_a + Y_b) of the deck, which has no reverse transmission."""
     s = 2j * np.pi * f
     z1 = R1 / (1 + s * R1 * C1)
     return sign * G1 * G2 * z1 / (1 / RA + s * CA + 1 / RB + s * CB)
@@ -111,11 +111,11 @@ def test_known_loop_in_ngspice(tmp_path):
     T = tian.return_ratio(v1, i1, v2, i2)
     want = loop_t(f)
     assert np.allclose(T, want, rtol=1e-4, atol=1e-6)
-    assert T[0].real == pytest.approx(G1 * G2 * R1 / (1 / RA + 1 / RB), rel=1e-4)  # 80, sign +
+    assert T[0].real == pytest.approx(G1 * G2 * R1 / (1 / RA + 1 / RB), rel=1e-4)  # +80
     s = 2j * np.pi * f
     assert np.allclose(tian.split_admittance(v1, i1, v2, i2), 1 / RA + 1 / RB + s * (CA + CB),
                        rtol=1e-5)
-    # the margin of the analytic loop: |T| = 1 solved on a fine grid
+    # analytic margin on a fine grid
     ff = np.logspace(3, 11, 200001)
     ta = loop_t(ff)
     k = np.argmin(np.abs(np.abs(ta) - 1))
@@ -123,7 +123,7 @@ def test_known_loop_in_ngspice(tmp_path):
     pm = measure.phase_margin(f, T, tian.rhp_excess(f, tian.split_admittance(v1, i1, v2, i2)))
     assert pm.stable and pm.pm_deg == pytest.approx(pm_want, abs=0.3)
     assert pm.f_unity == pytest.approx(ff[k], rel=0.01)
-    assert 20 < pm.pm_deg < 60   # a two-pole loop with real margin: catches a factor of 2 in T
+    assert 20 < pm.pm_deg < 60   # a factor of 2 in T moves it out
 
 
 def test_positive_feedback_loop_fails(tmp_path):
@@ -147,12 +147,12 @@ def test_garbled_runs_raise(bad):
 
 
 def test_no_loop_raises():
-    # X = 0: a probe that sees nothing
+    # probe that sees nothing
     with pytest.raises(ValueError):
         tian.return_ratio([0.0], [0.0], [1.0], [0.0])
 
 
-# ---------------------------------------------------------------- netlist surgery
+# ---- netlist surgery ---------------------------------------------------------
 
 def cells_text():
     return "\n".join((CELLS / f"{c}.sp").read_text() for c in ("neeca_int_end", "neeca_int_mid"))
@@ -202,14 +202,14 @@ def test_break_joint_faults():
         tian.break_joint(top, "neeca", "cm1", cells.replace(" cmo cmi ", " cmA cmB "), "c")
 
 
-# ---------------------------------------------------------------- open-loop count
+# ---- open-loop count ---------------------------------------------------------
 
 F = np.logspace(0, 8, 321)   # 40 points a decade
 S = 2j * np.pi * F
 
 
 @pytest.mark.parametrize("fn,want", [
-    (lambda s: 1e-6 + s * 1e-12, 0),                          # G + sC: none
+    (lambda s: 1e-6 + s * 1e-12, 0),                          # G + sC
     (lambda s: (s - 2e3) / (s + 3e4), 1),                     # one RHP zero
     (lambda s: (s + 2e3) / (s - 3e4), -1),                    # one RHP pole
     (lambda s: (s - 2e3) * (s - 5e4) / (s + 1e3) ** 2, 2),   # two RHP zeros
@@ -232,13 +232,13 @@ def test_rhp_excess_undecided():
         tian.rhp_excess(F, np.where(F > 1e4, np.nan, 1 + S))
 
 
-# ---------------------------------------------------------------- held transient
+# ---- held transient ----------------------------------------------------------
 
 T_AX = np.linspace(0, 40e-6, 4001)
 
 
 def kicked(rate, f0=1e6):
-    """Deviation after a kick at 1 us: e^(rate t) cos(2 pi f0 t); rate < 0 decays."""
+    """Deviation e^(rate t) cos(2 pi f0 t) after a kick at 1 us, decaying for rate < 0."""
     t = np.clip(T_AX - 1e-6, 0, None)
     return np.where(T_AX >= 1e-6, 5e-3 * np.exp(rate * t) * np.cos(2 * np.pi * f0 * t), 0.0)
 
@@ -254,7 +254,7 @@ def test_decay_judges_both_orders():
 def test_decay_undecided():
     with pytest.raises(ValueError, match="undecided"):       # too slow for the window
         tian.decay(T_AX, kicked(-2e4), 1e-6)
-    with pytest.raises(ValueError, match="undecided"):       # neutral: a step that stays
+    with pytest.raises(ValueError, match="undecided"):       # a step that stays
         tian.decay(T_AX, np.where(T_AX > 1e-6, 1e-3, 0.0), 1e-6)
     with pytest.raises(ValueError, match="undecided"):       # nothing moved
         tian.decay(T_AX, np.zeros_like(T_AX), 1e-6)
@@ -264,7 +264,7 @@ def test_decay_undecided():
         tian.decay(T_AX, kicked(-1e6), 50e-6)
 
 
-# ---------------------------------------------------------------- the bench's inputs
+# ---- the bench's inputs ------------------------------------------------------
 
 def run_bench(env_over):
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}

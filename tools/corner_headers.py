@@ -1,25 +1,25 @@
-"""Write ngspice corner headers for the block benches (benches/blocks/) to a folder.
-
-Each header includes the kit's models as signoff's header does for the five corners of
-signoff/neeca.limits.toml (process, res, cap, temperature, .param vdd). Generated files: run
-`python3 tools/corner_headers.py build/hdr`; nothing is committed. PDK_ROOT must be set.
-"""
+# ==============================================================================
+# corner_headers.py                         corner headers for the block benches
+# ==============================================================================
 
 import os
 import sys
 from pathlib import Path
 
-# name: (process, res/cap parameters, rescap file, temp, vdd), from signoff/neeca.limits.toml
+USAGE = "usage: python3 tools/corner_headers.py OUT_DIR   (PDK_ROOT must be set)"
+
+# corners of signoff/neeca.limits.toml (process, res and cap, rescap file, temp, vdd)
 CORNERS = {
-    "tt": ("tt", "nom", "typical", 27, 1.8),
-    "ss_cold": ("ss", "high", "high", -40, 1.62),
-    "ss_hot": ("ss", "high", "high", 85, 1.62),
-    "ff_cold": ("ff", "low", "low", -40, 1.98),
-    "ff_hot": ("ff", "low", "low", 85, 1.98),
+    "tt":      ("tt", "nom",  "typical",  27, 1.8),
+    "ss_cold": ("ss", "high", "high",    -40, 1.62),
+    "ss_hot":  ("ss", "high", "high",     85, 1.62),
+    "ff_cold": ("ff", "low",  "low",     -40, 1.98),
+    "ff_hot":  ("ff", "low",  "low",      85, 1.98),
 }
 
 
 def header(pdk: Path, name: str) -> str:
+    """ngspice header of one corner, including the kit's models as signoff's header does."""
     proc, rc, rescap, temp, vdd = CORNERS[name]
     c = pdk / "libs.tech" / "combined"
     inc = [f"continuous/parameters_fet_{proc}.spice", f"continuous/parameters_res_{rc}.spice",
@@ -43,7 +43,7 @@ def header(pdk: Path, name: str) -> str:
 
 def main(argv):
     if len(argv) != 2:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -1,16 +1,18 @@
-"""Plot NEECA's response at the searched codes (the trim bench's response.txt) to a PNG.
-
-Usage: python3 tools/plot_response.py RESPONSE_TXT OUT_PNG [TITLE]
-The file has lines `name code freq_hz gain_db` (written by benches/trim.py). A missing, empty
-or garbled file exits non-zero.
-"""
+# ==============================================================================
+# plot_response.py                               response plot of the trim bench
+# ==============================================================================
 
 import sys
 
 import numpy as np
 
+USAGE = "usage: python3 tools/plot_response.py RESPONSE_TXT OUT_PNG [TITLE]"
+
+TARGETS = {"1m5": "1.5 MHz", "6m": "6 MHz"}
+
 
 def load(path):
+    """{(name, code): rows of (freq_hz, gain_db)} from lines `name code freq_hz gain_db`."""
     rows = {}
     with open(path) as fh:
         for n, line in enumerate(fh, 1):
@@ -31,16 +33,20 @@ def load(path):
 
 def main(argv):
     if len(argv) < 3:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     curves = load(argv[1])
+
+    # one curve a searched code
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for (name, code), d in sorted(curves.items(), key=lambda kv: kv[0][1]):
-        target = {"1m5": "1.5 MHz", "6m": "6 MHz"}.get(name, name)
+        target = TARGETS.get(name, name)
         ax.semilogx(d[:, 0], d[:, 1], label=f"{target} setting, code {code}")
+
+    # axes
     ax.set_xlim(1e4, 1e8)
     ax.set_ylim(-60, 5)
     ax.set_xlabel("frequency (Hz)")

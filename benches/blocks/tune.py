@@ -1,9 +1,7 @@
-"""Block bench of neeca_dac + neeca_tune: static figures and start-up at each corner.
+# ==============================================================================
+# tune.py                                    block bench of the tuning generator
+# ==============================================================================
 
-Usage: python3 tune.py [corner ...]   (tt ss_cold ss_hot ff_cold ff_hot; default: all)
-The corner headers (models, corner, temp, .param vdd) are read from $NEECA_HDR_DIR/hdr_<corner>.spice.
-Each run works in its own folder under $NEECA_RUN_DIR, one ngspice at a time.
-"""
 import os
 import shutil
 import subprocess
@@ -11,14 +9,16 @@ import sys
 
 import numpy as np
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-HDR_DIR = os.environ.get('NEECA_HDR_DIR', os.path.join(HERE, '../../build/hdr'))
-RUN_DIR = os.environ.get('NEECA_RUN_DIR', os.path.join(HERE, '../../build/blocks'))
-CORNERS = ['tt', 'ss_cold', 'ss_hot', 'ff_cold', 'ff_hot']
-SETTLE_TOL = 0.01      # vc within 1 % of its end value
-COND_TOL = 0.02        # end state: xa - xb within 2 % of I_R R (the replica condition)
-LATCH_TOL = 0.10       # beyond 10 %, or vc at 0 V, the loop is held off its target: run length printed
+HERE       = os.path.dirname(os.path.abspath(__file__))
+HDR_DIR    = os.environ.get('NEECA_HDR_DIR', os.path.join(HERE, '../../build/hdr'))
+RUN_DIR    = os.environ.get('NEECA_RUN_DIR', os.path.join(HERE, '../../build/blocks'))
+CORNERS    = ['tt', 'ss_cold', 'ss_hot', 'ff_cold', 'ff_hot']
+SETTLE_TOL = 0.01       # vc band around its end
+COND_TOL   = 0.02       # replica condition band
+LATCH_TOL  = 0.10       # held off target beyond this
 
+
+# ---- runs --------------------------------------------------------------------
 
 def run(corner, deck, params=None):
     folder = os.path.join(RUN_DIR, f'{corner}_{os.path.splitext(deck)[0]}' +
@@ -34,6 +34,8 @@ def run(corner, deck, params=None):
     out = subprocess.run(['ngspice', '-b', deck], cwd=folder, capture_output=True, text=True)
     return folder, out.stdout + out.stderr
 
+
+# ---- static figures ----------------------------------------------------------
 
 def static(corner):
     _, out = run(corner, 'tune.sp')
@@ -54,6 +56,8 @@ def static(corner):
     return rows
 
 
+# ---- start-up ----------------------------------------------------------------
+
 def startup(corner, code):
     folder, out = run(corner, 'tune_startup.sp', {'code': code})
     path = os.path.join(folder, 'startup.dat')
@@ -71,6 +75,8 @@ def startup(corner, code):
     return dict(settle_us=(t[-1] if latched else settle) * 1e6, vc_end=vce,
                 cond_err_pct=cond_err, idac_end=idc[end].mean(), latched=latched, miss=miss, t=t, vc=vc)
 
+
+# ---- table -------------------------------------------------------------------
 
 def main(corners):
     print('corner   code   vc(V)  I_dac(uA) I_R*R(mV)  g_target(uS)  g3(uS)  err(%)  I_tune(uA)')

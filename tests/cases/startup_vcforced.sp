@@ -1,13 +1,16 @@
-* startup_vcforced: benches/startup.sp on the planted top tests/cases/neeca_vcforced.sp, whose vc
-* is forced to {vcfrac} * {vdd}. Below this header it is the bench's own text with two changes:
-* the top's include, and the parameter vcfrac. tests/test_startup_post.py checks that, and runs
-* it through signoff sim at vcfrac = 1 and 0: both must fail the 2 % replica row.
+* NEECA start-up on the vc-forced top (deliberate test bug)
+*==============================================================================
+* startup_vcforced.sp                  start-up bench on the vc-forced test top
+*==============================================================================
+* Deliberate test bug. Below this header the deck is benches/startup.sp with the top's include
+* and the parameter vcfrac changed. Both vcfrac = 1 and 0 must fail the 2 % replica row.
+
 .include cells/neeca_int_end.sp
 .include cells/neeca_int_mid.sp
 .include tests/cases/neeca_vcforced.sp
 
 .param code=16
-* the planted source's level as a share of vdd (1: vc at vdd, 0: vc at 0)
+* forced vc as a share of vdd
 .param vcfrac=1
 * the code's bits, b0 the LSB
 .param b0={floor(code/1)%2} b1={floor(code/2)%2} b2={floor(code/4)%2} b3={floor(code/8)%2}
