@@ -10,10 +10,11 @@ from typing import Callable, Mapping, Sequence
 
 import numpy as np
 
-RIPPLE_DB    = 0.5      # edge level below G_max
-GMAX_SPAN    = 1.5      # G_max searched below 1.5 f_target
-RIPPLE_FLOOR = 100.0    # ripple searched from f_target / 100
-ATTEN_RATIO  = 3.0      # attenuation read at 3 x edge
+RIPPLE_DB     = 0.5      # edge level below G_max
+GMAX_SPAN     = 1.5      # G_max searched below 1.5 f_target
+RIPPLE_FLOOR  = 100.0    # ripple searched from f_target / 100
+ATTEN_RATIO   = 3.0      # attenuation read at 3 x edge
+GAIN_FLOOR_DB = -120.0   # tone gain with no in-phase part
 
 
 # ---- input checks ------------------------------------------------------------
@@ -285,16 +286,35 @@ def hd3_dbc(t, y, f0, n_periods) -> float:
     return float(20.0 * math.log10(h3 / h1))
 
 
-def gain_tone_db(t, i_out, t_in, i_in, f0, n_periods) -> float:
-    """Tone gain (dB), 20 log10 of the ratio of the fundamentals' magnitudes, each over the
-    last n_periods periods of its own record."""
-    a_out = abs(fundamental(t, i_out, f0, n_periods))
-    a_in = abs(fundamental(t_in, i_in, f0, n_periods))
-    if a_in == 0:
+def _tone_pair(t, i_out, t_in, i_in, f0, n_periods):
+    c_out = fundamental(t, i_out, f0, n_periods)
+    c_in = fundamental(t_in, i_in, f0, n_periods)
+    if c_in == 0:
         raise ValueError("input tone has zero amplitude")
-    if a_out == 0:
-        raise ValueError("output tone has zero amplitude, gain is -inf")
-    return float(20.0 * math.log10(a_out / a_in))
+    return c_out, c_in
+
+
+def gain_tone_db(t, i_out, t_in, i_in, f0, n_periods) -> float:
+    """Tone gain (dB), 20 log10 of Re(c_out conj(c_in)) / |c_in|^2, the part of the output's
+    fundamental in phase with the input's, each taken over the last n_periods periods of its
+    own record.
+
+    A swapped output pair, or a response more than 90 deg off, has no positive in-phase part
+    and gives GAIN_FLOOR_DB, never a magnitude.
+    """
+    c_out, c_in = _tone_pair(t, i_out, t_in, i_in, f0, n_periods)
+    in_phase = (c_out * c_in.conjugate()).real / abs(c_in) ** 2
+    if not in_phase > 0:
+        return GAIN_FLOOR_DB
+    return float(max(20.0 * math.log10(in_phase), GAIN_FLOOR_DB))
+
+
+def phase_tone_deg(t, i_out, t_in, i_in, f0, n_periods) -> float:
+    """Phase (deg, -180 to 180) of the output's fundamental against the input's."""
+    c_out, c_in = _tone_pair(t, i_out, t_in, i_in, f0, n_periods)
+    if c_out == 0:
+        raise ValueError("output tone has zero amplitude, its phase is undefined")
+    return float(math.degrees(np.angle(c_out * c_in.conjugate())))
 
 
 # ---- power, noise, offset ----------------------------------------------------

@@ -267,6 +267,84 @@ def test_gain_tone_on_different_grids():
     assert g == pytest.approx(-6.0206, abs=0.01)
 
 
+def shifted(t, gain, phase_deg):
+    """The fundamental of tone() through a response of that gain and phase at F0."""
+    return gain * A1 * np.sin(2 * np.pi * F0 * t + 0.3 + math.radians(phase_deg))
+
+
+@pytest.mark.parametrize("gain, phase_deg", [(1.0, 0.0), (1.0, -20.0), (0.5, 10.0), (0.5, -20.0)])
+def test_gain_tone_is_the_in_phase_part(gain, phase_deg):
+    t_in, t_out = uniform_t(), nonuniform_t(seed=7)
+    want = 20 * math.log10(gain * math.cos(math.radians(phase_deg)))
+    g = m.gain_tone_db(t_out, shifted(t_out, gain, phase_deg), t_in, tone(t_in), F0, 10)
+    assert g == pytest.approx(want, abs=0.01)
+    phase = m.phase_tone_deg(t_out, shifted(t_out, gain, phase_deg), t_in, tone(t_in), F0, 10)
+    assert phase == pytest.approx(phase_deg, abs=0.2)
+
+
+def test_gain_tone_sees_the_phase():
+    # -20 deg costs 0.54 dB against the magnitude
+    t = uniform_t()
+    g = m.gain_tone_db(t, shifted(t, 1.0, -20.0), t, tone(t), F0, 10)
+    assert g == pytest.approx(-0.5374, abs=0.005)
+    assert g < -0.5
+
+
+@pytest.mark.parametrize("gain, phase_deg", [(1.0, 0.0), (0.5, 10.0), (1.0, -20.0)])
+def test_gain_tone_fails_a_swapped_output(gain, phase_deg):
+    t = uniform_t()
+    g = m.gain_tone_db(t, -shifted(t, gain, phase_deg), t, tone(t), F0, 10)
+    assert g < -1.0
+    assert g == m.GAIN_FLOOR_DB
+    phase = m.phase_tone_deg(t, -shifted(t, gain, phase_deg), t, tone(t), F0, 10)
+    assert abs(phase) == pytest.approx(180 - abs(phase_deg), abs=0.2)
+    assert phase * phase_deg <= 0
+
+
+@pytest.mark.parametrize("phase_deg", [-100.0, 95.0, 180.0])
+def test_gain_tone_floor_beyond_90_deg(phase_deg):
+    t = uniform_t()
+    assert m.gain_tone_db(t, shifted(t, 1.0, phase_deg), t, tone(t), F0, 10) == m.GAIN_FLOOR_DB
+
+
+def test_gain_tone_factor_of_two_both_orders():
+    t = uniform_t()
+    up = m.gain_tone_db(t, shifted(t, 2.0, -5.0), t, tone(t), F0, 10)
+    down = m.gain_tone_db(t, shifted(t, 0.5, -5.0), t, tone(t), F0, 10)
+    one = m.gain_tone_db(t, shifted(t, 1.0, -5.0), t, tone(t), F0, 10)
+    assert up - one == pytest.approx(6.0206, abs=0.01)
+    assert one - down == pytest.approx(6.0206, abs=0.01)
+
+
+def test_gain_tone_zero_output_is_the_floor():
+    t = uniform_t()
+    assert m.gain_tone_db(t, np.zeros_like(t), t, tone(t), F0, 10) == m.GAIN_FLOOR_DB
+    with pytest.raises(ValueError, match="undefined"):
+        m.phase_tone_deg(t, np.zeros_like(t), t, tone(t), F0, 10)
+
+
+@pytest.mark.parametrize("fn", [m.gain_tone_db, m.phase_tone_deg])
+def test_gain_and_phase_reject_garbled_tones(fn):
+    t = uniform_t()
+    y = tone(t)
+    y_nan = y.copy()
+    y_nan[7] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        fn(t, y_nan, t, y, F0, 10)
+    with pytest.raises(ValueError, match="NaN"):
+        fn(t, y, t, y_nan, F0, 10)
+    with pytest.raises(ValueError, match="differ in length"):
+        fn(t, y[:-1], t, y, F0, 10)
+    with pytest.raises(ValueError, match="shorter"):
+        fn(t, y, t, y, F0, 40)
+    with pytest.raises(ValueError, match="zero amplitude"):
+        fn(t, y, t, np.zeros_like(t), F0, 10)
+    with pytest.raises(ValueError):
+        fn(t, None, t, y, F0, 10)
+    with pytest.raises(ValueError):
+        fn(t, y, t, y, float("nan"), 10)
+
+
 def test_tone_rejects():
     t = uniform_t(n_per=5)
     y = tone(t)
