@@ -438,11 +438,16 @@ def worst_settle(t, signals: Mapping[str, Sequence[float]], tol_rel, t_end=None,
     """(name, time) of the latest settling over several signals of one run.
 
     Each signal settles to its end value (ends[name], else its last sample) within
-    tol_rel |end value|. A zero end value raises, because a relative band has no width there.
+    tol_rel |end value|. ends must name exactly the signals. A zero end value raises, because
+    a relative band has no width there.
     """
     if not signals:
         raise ValueError("no signals")
     r = _scalar(tol_rel, "tol_rel", positive=True)
+    if ends is not None and set(ends) != set(signals):
+        missing = sorted(set(signals) - set(ends))
+        extra = sorted(set(ends) - set(signals))
+        raise ValueError(f"ends do not match the signals (missing {missing}, extra {extra})")
     times = {}
     for name, y in signals.items():
         y = _real_1d(y, name, 2)

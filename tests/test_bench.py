@@ -92,6 +92,45 @@ def test_upper_levels_skip_the_cells_signoff_supplies():
     assert names[-1] == "neeca"
 
 
+# ---- I_B probe ---------------------------------------------------------------
+
+class FakeSession:
+    """Stands in for an ngspice session that prints one value for ib."""
+
+    def __init__(self, value):
+        self.value = value
+        self.commands = []
+
+    def cmd(self, command):
+        self.commands.append(command)
+        return ""
+
+    def values(self, command, names):
+        self.commands.append(command)
+        if self.value is None:
+            raise SimulationError(f"ngspice: '{command}' printed no value for {names}")
+        return {names[0]: self.value}
+
+
+@pytest.mark.parametrize("value", [37.1e-6, -37.1e-6, 2e-6, 900e-6])
+def test_read_ib_known_value(value):
+    s = FakeSession(value)
+    assert bench.read_ib(s) == pytest.approx(abs(value), rel=1e-12)
+    assert s.commands == [f"let ib = {bench.PROBE_IB}", "print ib"]
+
+
+@pytest.mark.parametrize("value", [0.0, 0.5e-6, 1e-6, -0.9e-6, 1e-3, 2e-3, -5e-3, float("nan"),
+                                   float("inf")])
+def test_read_ib_out_of_range(value):
+    with pytest.raises(bench.BenchError, match="not a bias current"):
+        bench.read_ib(FakeSession(value))
+
+
+def test_read_ib_without_a_value():
+    with pytest.raises(SimulationError):
+        bench.read_ib(FakeSession(None))
+
+
 # ---- one ngspice session -----------------------------------------------------
 def _rc_deck(tmp_path):
     deck = tmp_path / "rc.sp"
@@ -138,4 +177,58 @@ def test_plot_response_load(tmp_path):
 def test_results_table_fails_without_a_log(tmp_path):
     rt = _tool("results_table")
     with pytest.raises(ValueError):
+        rt.main(["results_table", "tt", str(tmp_path)])
+
+
+TRIM_LOG = (CASES / "command_trim.log").read_text()
+TONE_LOG = (CASES / "command_tone.log").read_text()
+
+
+def _bench_logs(build, corner="tt", trim=TRIM_LOG, tone=TONE_LOG):
+    for bench, text in (("trim", trim), ("tone", tone)):
+        folder = build / f"neeca.sim.{bench}" / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+
+
+def test_results_table_known_answer(tmp_path, capsys):
+    rt = _tool("results_table")
+    _bench_logs(tmp_path)
+    assert rt.main(["results_table", "tt", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "| figure | value | unit | limit | bench |"
+    rows = [[c.strip() for c in ln.strip("|").split("|")] for ln in lines[2:]]
+    assert len(rows) == len(rt.ROWS) == 15
+    table = {(r[4].split(",")[0], r[0]): r[1] for r in rows}
+    assert all(r[4].endswith("tt, schematic") for r in rows)
+    assert table[("trim", "code of the 6 MHz setting")] == "162"
+    assert table[("trim", "code of the 1.5 MHz setting")] == "40"
+    assert table[("trim", "distance from 6 MHz")] == "0.106"
+    assert table[("trim", "passband ripple, 6 MHz setting")] == "0.444"
+    assert table[("trim", "smallest triode margin, 1.5 MHz code")] == "-412"
+    assert table[("tone", "passband gain at 1 MHz")] == "-0.874"
+    assert table[("tone", "HD3, 1 MHz tone of peak I_B/4, 6 MHz setting")] == "-63.9"
+    assert table[("tone", "supply power, idle, 6 MHz setting")] == "1.91"
+    assert rows[0][0] == "code of the 6 MHz setting" and rows[-1][0].startswith("stack bias I_B")
+    assert [r[3] for r in rows if r[0] == "passband gain at 1 MHz"] == ["-1 .. +1"]
+
+
+@pytest.mark.parametrize("trim, tone, words", [
+    (TRIM_LOG.replace("ripple_6m_db = 0.4441\n", ""), TONE_LOG, "trim printed no ripple_6m_db"),
+    (TRIM_LOG, TONE_LOG.replace("gain_db = -0.87397\n", ""), "tone printed no gain_db"),
+    (TRIM_LOG, TONE_LOG.replace("gain_db = -0.87397", "gain_db = nan"), "tone printed no gain_db"),
+    (TRIM_LOG, "", "empty"),
+])
+def test_results_table_fails_without_a_figure(tmp_path, capsys, trim, tone, words):
+    rt = _tool("results_table")
+    _bench_logs(tmp_path, trim=trim, tone=tone)
+    with pytest.raises(ValueError, match=words):
+        rt.main(["results_table", "tt", str(tmp_path)])
+    assert capsys.readouterr().out == ""
+
+
+def test_results_table_reads_its_own_corner(tmp_path):
+    rt = _tool("results_table")
+    _bench_logs(tmp_path, corner="ss_cold")
+    with pytest.raises(ValueError, match="no such file"):
         rt.main(["results_table", "tt", str(tmp_path)])

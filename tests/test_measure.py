@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 import pytest
-from scipy import signal
+from scipy import optimize, signal
 
 from neeca import measure as m
 
@@ -466,6 +466,65 @@ def test_settle_never():
         m.settle_time(t, y, 1.0, 0.01, t_end=1e-6)
 
 
+def test_settle_rejects_nan():
+    t = np.linspace(0, 10 * TAU, 2001)
+    y = 1 - np.exp(-t / TAU)
+    y_nan = y.copy()
+    y_nan[1500] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        m.settle_time(t, y_nan, 1.0, 0.01)
+    t_nan = t.copy()
+    t_nan[10] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        m.settle_time(t_nan, y, 1.0, 0.01)
+    with pytest.raises(ValueError):
+        m.settle_time(t, y, float("nan"), 0.01)
+    with pytest.raises(ValueError, match="differ in length"):
+        m.settle_time(t, y[:-1], 1.0, 0.01)
+
+
+F_RING = 1e6
+A_RING = 1.0
+TOL_RING = 0.01
+
+
+def ringing(t, tau, sign=1.0):
+    return 1.0 + sign * A_RING * np.exp(-t / tau) * np.cos(2 * np.pi * F_RING * t)
+
+
+def last_exit(tau):
+    """The last time that A e^(-t/tau) |cos(w t)| falls to the tolerance, solved on the formula.
+    The envelope is above it at the last peak k and well below it at peak k + 1."""
+    k = math.floor(2 * F_RING * tau * math.log(A_RING / TOL_RING))
+    t_k = k / (2 * F_RING)
+    assert A_RING * math.exp(-(t_k + 0.5 / F_RING) / tau) < 0.95 * TOL_RING
+    dev = lambda x: A_RING * math.exp(-x / tau) * abs(math.cos(2 * np.pi * F_RING * x)) - TOL_RING  # noqa: E731
+    return optimize.brentq(dev, t_k, t_k + 0.25 / F_RING, xtol=1e-15)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settle_ringing_known_answer(sign):
+    t = np.linspace(0, 20e-6, 20001)
+    want = last_exit(2e-6)
+    assert want == pytest.approx(9.061e-6, rel=1e-3)  # after the peak at 9.0 us
+    got = m.settle_time(t, ringing(t, 2e-6, sign), 1.0, TOL_RING)
+    assert got == pytest.approx(want, rel=1e-3)
+    assert got > 9.0e-6  # past the last peak
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settle_longer_ring_settles_later(sign):
+    t = np.linspace(0, 20e-6, 20001)
+    short, long = ringing(t, 2e-6, sign), ringing(t, 3e-6, sign)
+    want = last_exit(3e-6)
+    assert want == pytest.approx(13.564e-6, rel=1e-3)
+    assert m.settle_time(t, long, 1.0, TOL_RING) == pytest.approx(want, rel=1e-3)
+    assert m.settle_time(t, long, 1.0, TOL_RING) > m.settle_time(t, short, 1.0, TOL_RING) + 4e-6
+    ends = {"short": 1.0, "long": 1.0}
+    assert m.worst_settle(t, {"short": short, "long": long}, TOL_RING, ends=ends)[0] == "long"
+    assert m.worst_settle(t, {"long": long, "short": short}, TOL_RING, ends=ends)[0] == "long"
+
+
 def test_worst_both_orders():
     assert m.worst({"a": 1.0, "b": 2.0}) == ("b", 2.0)
     assert m.worst({"a": 2.0, "b": 1.0}) == ("a", 2.0)
@@ -492,6 +551,19 @@ def test_worst_settle_both_orders():
     assert name == "vc" and ts == pytest.approx(want, rel=1e-3)
     with pytest.raises(ValueError, match="zero"):
         m.worst_settle(t, {"a": t * 0}, 0.01)
+
+
+def test_worst_settle_ends_must_name_every_signal():
+    t = np.linspace(0, 20 * TAU, 4001)
+    signals = {"vc": 1.2 * (1 - np.exp(-t / TAU)), "cmx": 0.8 * (1 - np.exp(-t / TAU))}
+    with pytest.raises(ValueError, match="missing \\['cmx'\\]"):
+        m.worst_settle(t, signals, 0.01, ends={"vc": 1.2})
+    with pytest.raises(ValueError, match="extra \\['vx'\\]"):
+        m.worst_settle(t, signals, 0.01, ends={"vc": 1.2, "cmx": 0.8, "vx": 0.9})
+    with pytest.raises(ValueError):
+        m.worst_settle(t, signals, 0.01, ends={"vc": 1.2, "cmx": float("nan")})
+    with pytest.raises(ValueError):
+        m.worst_settle(t, {"vc": signals["vc"], "cmx": signals["cmx"][:-1]}, 0.01)
 
 
 # ---- phase margin ------------------------------------------------------------

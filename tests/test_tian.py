@@ -152,6 +152,19 @@ def test_no_loop_raises():
         tian.return_ratio([0.0], [0.0], [1.0], [0.0])
 
 
+def test_split_admittance_rejects_a_shorted_node():
+    y = np.array([[2e-6, 5e-4], [1e-6, 3e-6j]])
+    v1, i1, v2, i2 = [np.array([x, x]) for x in probe_runs(y)]
+    assert tian.split_admittance(v1, i1, v2, i2) == pytest.approx([2e-6 + 3e-6j] * 2, rel=1e-9)
+    for k in (0, 1):
+        v2_zero = v2.copy()
+        v2_zero[k] = 0
+        with pytest.raises(ValueError, match="v2 = 0"):
+            tian.split_admittance(v1, i1, v2_zero, i2)
+    with pytest.raises(ValueError, match="NaN"):
+        tian.split_admittance(v1, i1, np.array([v2[0], np.nan]), i2)
+
+
 # ---- netlist surgery ---------------------------------------------------------
 
 def cells_text():
