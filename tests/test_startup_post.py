@@ -323,7 +323,8 @@ about = "the start-up bench's replica row, on a test variant"
 """
 
 
-def signoff_sim(tmp_path: Path, bench: str, deck: Path, at: str | None = None) -> str:
+def signoff_sim(tmp_path: Path, bench: str, deck: Path, at: str | None = None):
+    """(exit status, output) of `signoff sim` on one bench at tt."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not installed: the bench cannot be checked")
     cfg = tmp_path / f"{bench}.toml"
@@ -333,7 +334,7 @@ def signoff_sim(tmp_path: Path, bench: str, deck: Path, at: str | None = None) -
     if at:
         cmd += ["--at", at]
     p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    return p.stdout + p.stderr
+    return p.returncode, p.stdout + p.stderr
 
 
 def test_variant_files_follow_the_product():
@@ -358,7 +359,7 @@ def test_variant_files_follow_the_product():
 def test_vc_forced_fails_the_replica_row(tmp_path):
     """vc forced to vdd and to 0 in the whole filter. Both miss the 2 % row, and the settling
     row gets the run length (40 us)."""
-    out = signoff_sim(tmp_path, "vcforced", VARIANT_DECK.relative_to(ROOT), at="vcfrac=1,0")
+    _, out = signoff_sim(tmp_path, "vcforced", VARIANT_DECK.relative_to(ROOT), at="vcfrac=1,0")
     runs = re.findall(r"vcfrac=([01])\.0: (.*)", out)
     assert len(runs) == 2, out
     for frac, line in runs:
@@ -372,11 +373,29 @@ def test_vc_forced_fails_the_replica_row(tmp_path):
 
 
 def test_probe_naming_no_device_voids_the_run(tmp_path):
-    """A misspelt I_B probe makes ngspice fail, and the bench prints no figure."""
+    """A misspelt I_B probe makes ngspice fail, signoff voids the run, and no figure is printed.
+
+    signoff sim reports a failed deck run on a line `BENCH CORNER[ PARAMS]: ngspice: Error: ...;
+    see RUN_LOG` and exits non-zero, as a copy of a small deck with a probe of a missing device
+    showed."""
     deck = (ROOT / "benches" / "startup.sp").read_text()
     assert "xp2.xs1pp.msky130" in deck
     bad = tmp_path / "startup_badprobe.sp"
     bad.write_text(deck.replace("xp2.xs1pp.msky130", "xp2.xs1zz.msky130"))
-    out = signoff_sim(tmp_path, "badprobe", bad)
+    status, out = signoff_sim(tmp_path, "badprobe", bad)
+
+    # the run failed
+    assert status != 0, out
+    failed = re.search(r"^badprobe tt\b[^:\n]*: ngspice: Error: (.*); see (\S+)$", out, re.M)
+    assert failed, out
+    assert re.search(r"no such (vector|device)", failed.group(1)), out
+
+    # ngspice named the misspelt probe
+    log = Path(failed.group(2))
+    assert log.is_file(), out
+    errors = [ln for ln in log.read_text().splitlines() if ln.startswith("Error")]
+    assert any("xs1zz" in ln for ln in errors), errors
+
+    # no figure
     assert "bias_err_pct=" not in out, out
     assert "settle_us=" not in out, out
