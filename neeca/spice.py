@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 # ngspice can exit 0 after an error, so these log lines void a run as well.
-_ERROR_LINE = re.compile(r"^\s*Error\b|error:|simulation\(s\) aborted|timestep too small|\bfailed!",
-                         re.IGNORECASE)
+_ERROR_LINE = re.compile(r"^\s*Error\b|error:|simulation\(s\) aborted|timestep too small|\bfailed!"
+                         r"|is not available or has zero length", re.IGNORECASE)
 _VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.#:()\[\]-]*)\s*=\s*(\S+)")
 TAIL_LINES  = 30
 

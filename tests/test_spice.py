@@ -104,6 +104,14 @@ def test_run_error_line_with_exit_zero(tmp_path):
         spice.run(tmp_path / "nv.sp")
 
 
+def test_run_missing_vector_warning_fails(tmp_path):
+    # batch ngspice only warns, and exits 0, when print names no vector
+    (tmp_path / "pw.sp").write_text(
+        "* pw\nV1 in 0 dc 1\nR1 in 0 1k\n.control\nop\nprint v(nonode)\n.endc\n.end\n")
+    with pytest.raises(spice.SimulationError, match="not available"):
+        spice.run(tmp_path / "pw.sp")
+
+
 def test_run_missing_and_stale_output(tmp_path):
     (tmp_path / "ok.sp").write_text(
         "* ok\nV1 in 0 dc 1\nR1 in 0 1k\n.control\nop\nprint v(in)\n.endc\n.end\n")
