@@ -23,9 +23,9 @@ TT_RUN  := build/signoff/neeca.sim.trim/spec/trim/tt
 all: check-env venv
 	-signoff sim signoff/neeca.toml trim --corner tt
 	-signoff sim signoff/neeca.toml tone --corner tt
-	$(PY) tools/plot_response.py $(TT_RUN)/response.txt docs/response_tt.png \
+	$(PY) tools/plot_response.py $(TT_RUN)/response.txt doc/response_tt.png \
 	    "NEECA at tt, 1.8 V, 27 C (schematic, bench trim)"
-	@echo "wrote docs/response_tt.png"
+	@echo "wrote doc/response_tt.png"
 	@echo "results at tt (schematic):"
 	@$(PY) tools/results_table.py tt build/signoff
 
