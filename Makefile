@@ -12,22 +12,35 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH   ?= trim
 CORNER  ?= tt
+JOBS    ?=                     # signoff's cores, its default if empty
+CORES   := $(if $(JOBS),-j $(JOBS))
 TT_RUN  := build/signoff/neeca.sim.trim/spec/trim/tt
 
 .PHONY: all check-env venv test pytest signoff sim clean blocks
 
 # ---- main run at tt ----------------------------------------------------------
 
-# signoff sim exits 1 when a row is missed (triode_margin_1m5 stands pending), so the run goes
-# on, and results_table.py fails if a bench printed no figure.
+# signoff sim exits 1 when a row is missed (triode_margin_1m5 stands pending). The run goes on
+# after a plain note, and results_table.py fails the target if a bench printed no figure. Each
+# bench's old logs are removed first, so that the table never reads a stale one.
 all: check-env venv
-	-signoff sim signoff/neeca.toml trim --corner tt
-	-signoff sim signoff/neeca.toml tone --corner tt
-	$(PY) tools/plot_response.py $(TT_RUN)/response.txt doc/response_tt.png \
-	    "NEECA at tt, 1.8 V, 27 C (schematic, bench trim)"
-	@echo "wrote doc/response_tt.png"
+	@for b in trim tone; do \
+	    rm -rf build/signoff/neeca.sim.$$b; \
+	    echo "signoff sim signoff/neeca.toml $$b --corner tt"; \
+	    signoff sim signoff/neeca.toml $$b --corner tt $(CORES) | tee build/sim-$$b-tt.log; \
+	    status=$${PIPESTATUS[0]}; \
+	    missed=$$(grep -c "^row .*, missed" build/sim-$$b-tt.log); \
+	    if [ $$status -ne 0 ] && [ $$missed -gt 0 ]; then \
+	        echo "note: $$b at tt missed $$missed row(s), listed above; going on"; \
+	    elif [ $$status -ne 0 ]; then \
+	        echo "note: signoff sim $$b at tt exited with status $$status; going on to the results table"; \
+	    fi; \
+	done
 	@echo "results at tt (schematic):"
 	@$(PY) tools/results_table.py tt build/signoff
+	@$(PY) tools/plot_response.py $(TT_RUN)/response.txt doc/response_tt.png \
+	    "NEECA at tt, 1.8 V, 27 C (schematic, bench trim)"
+	@echo "wrote doc/response_tt.png"
 
 # ---- tools and packages ------------------------------------------------------
 
@@ -51,7 +64,7 @@ pytest: venv
 signoff: check-env venv
 	@rc=0; for c in $(CONFIGS); do \
 	    echo "=== signoff run $$c"; \
-	    signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
+	    signoff run $$c $(CORES) | tee build/signoff-$$(basename $$c .toml).log; \
 	    last=$$(tail -n 1 build/signoff-$$(basename $$c .toml).log); \
 	    case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "=== $$c: $$last"; rc=1;; esac; \
 	done; \
@@ -62,10 +75,10 @@ test: check-env pytest signoff
 # ---- one bench and clean-up --------------------------------------------------
 
 sim: check-env venv
-	signoff sim signoff/neeca.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/neeca.toml $(BENCH) --corner $(CORNER) $(CORES)
 
 clean:
-	rm -rf build/signoff build/signoff-*.log
+	rm -rf build/signoff build/signoff-*.log build/sim-*.log
 
 # ---- block benches -----------------------------------------------------------
 
