@@ -76,12 +76,14 @@ XDUT inp inn outp outn iref b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 neeca
 + @m.xdut.xdac.xs4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac.xs5.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xdac.xs6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac.xs7.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xp1.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp1.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp1.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
++ @m.xdut.xp1.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp1.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp1.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xp1.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp1.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp1.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xp2.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp2.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp2.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xp2.xs2tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp2.xs2tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp2.xs2tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xp2.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp2.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp2.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xp2.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp2.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp2.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xp3.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp3.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp3.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
++ @m.xdut.xp3.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp3.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp3.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xp3.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp3.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp3.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xp3.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp3.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp3.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vds]
@@ -118,6 +120,9 @@ wrdata startup.txt vc vx x1p x1n x2p x2n x3p x3n xa xb y ib ira irb idiode idac
 let p1_s1_vgs = @m.xdut.xp1.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let p1_s1_vth = @m.xdut.xp1.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vth]
 let p1_s1_vds = @m.xdut.xp1.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
+let p1_sd_vgs = @m.xdut.xp1.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let p1_sd_vth = @m.xdut.xp1.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vth]
+let p1_sd_vds = @m.xdut.xp1.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vds]
 let p1_o1_vgs = @m.xdut.xp1.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let p1_o1_vth = @m.xdut.xp1.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vth]
 let p1_o1_vds = @m.xdut.xp1.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
@@ -136,6 +141,9 @@ let p2_o2_vds = @m.xdut.xp2.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 let p3_s1_vgs = @m.xdut.xp3.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let p3_s1_vth = @m.xdut.xp3.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vth]
 let p3_s1_vds = @m.xdut.xp3.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
+let p3_sd_vgs = @m.xdut.xp3.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let p3_sd_vth = @m.xdut.xp3.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vth]
+let p3_sd_vds = @m.xdut.xp3.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vds]
 let p3_o1_vgs = @m.xdut.xp3.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let p3_o1_vth = @m.xdut.xp3.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vth]
 let p3_o1_vds = @m.xdut.xp3.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
@@ -154,6 +162,6 @@ let tune_vds = @m.xdut.xtune.xta.msky130_fd_pr__nfet_01v8_lvt[vds]
 let rail_vgs = @m.xdut.xrail.xrt.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let rail_vth = @m.xdut.xrail.xrt.msky130_fd_pr__nfet_01v8_lvt[vth]
 let rail_vds = @m.xdut.xrail.xrt.msky130_fd_pr__nfet_01v8_lvt[vds]
-wrdata startup_triode.txt p1_s1_vgs p1_s1_vth p1_s1_vds p1_o1_vgs p1_o1_vth p1_o1_vds p2_s1_vgs p2_s1_vth p2_s1_vds p2_s2_vgs p2_s2_vth p2_s2_vds p2_o1_vgs p2_o1_vth p2_o1_vds p2_o2_vgs p2_o2_vth p2_o2_vds p3_s1_vgs p3_s1_vth p3_s1_vds p3_o1_vgs p3_o1_vth p3_o1_vds p3_o2_vgs p3_o2_vth p3_o2_vds om_in_vgs om_in_vth om_in_vds om_sink_vgs om_sink_vth om_sink_vds tune_vgs tune_vth tune_vds rail_vgs rail_vth rail_vds
+wrdata startup_triode.txt p1_s1_vgs p1_s1_vth p1_s1_vds p1_sd_vgs p1_sd_vth p1_sd_vds p1_o1_vgs p1_o1_vth p1_o1_vds p2_s1_vgs p2_s1_vth p2_s1_vds p2_s2_vgs p2_s2_vth p2_s2_vds p2_o1_vgs p2_o1_vth p2_o1_vds p2_o2_vgs p2_o2_vth p2_o2_vds p3_s1_vgs p3_s1_vth p3_s1_vds p3_sd_vgs p3_sd_vth p3_sd_vds p3_o1_vgs p3_o1_vth p3_o1_vds p3_o2_vgs p3_o2_vth p3_o2_vds om_in_vgs om_in_vth om_in_vds om_sink_vgs om_sink_vth om_sink_vds tune_vgs tune_vth tune_vds rail_vgs rail_vth rail_vds
 .endc
 .end

@@ -9,50 +9,50 @@
 *---- half p: S1, the input diode on X ---------------------------------------
 XS1PP inp  inp vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170    l=1   ad=49.3    as=49.3    pd=340.58 ps=340.58  $ as in neeca_int_end
 XS1NP inp  inp s1p  vss sky130_fd_pr__nfet_01v8_lvt w=30     l=0.8 ad=8.7     as=8.7     pd=60.58  ps=60.58
-XS1TP s1p  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
-XS1RP s1p  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+XS1TP s1p  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as=2.088   pd=14.98   ps=14.98
+XS1RP s1p  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as=2.088   pd=14.98   ps=14.98
 
 *---- half p: S2, cross stack from X- ----------------------------------------
 XS2PP inp  inn vr   vr  sky130_fd_pr__pfet_01v8_lvt w=179.35 l=1   ad=52.0115 as=52.0115 pd=359.28 ps=359.28  $ 1.055 x S1: cancels S1 and the gds on X2
 XS2NP inp  inn s2p  vss sky130_fd_pr__nfet_01v8_lvt w=31.65  l=0.8 ad=9.1785  as=9.1785  pd=63.88  ps=63.88
-XS2TP s2p  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.642  l=1.8 ad=1.3462  as=1.3462  pd=9.864  ps=9.864
-XS2RP s2p  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.642  l=1.8 ad=1.3462  as=1.3462  pd=9.864  ps=9.864   $ trim on cmi, as S1's
+XS2TP s2p  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.706 ad=2.088   as=2.088   pd=14.98  ps=14.98
+XS2RP s2p  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.706 ad=2.088   as=2.088   pd=14.98  ps=14.98   $ trim on cmi, as S1's
 
 *---- half p: O1 into pole 1 -------------------------------------------------
 XO1PP o1p  inp vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170    l=1   ad=49.3    as=49.3    pd=340.58 ps=340.58  $ mirror of S1, 1:1
 XO1NP o1p  inp so1p vss sky130_fd_pr__nfet_01v8_lvt w=30     l=0.8 ad=8.7     as=8.7     pd=60.58  ps=60.58
-XO1TP so1p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
-XO1RP so1p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+XO1TP so1p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as=2.088   pd=14.98   ps=14.98
+XO1RP so1p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as=2.088   pd=14.98   ps=14.98
 
 *---- half p: O2 into pole 3 -------------------------------------------------
 XO2PP o2p  inp vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170    l=1   ad=49.3    as=49.3    pd=340.58 ps=340.58  $ mirror of S1, 1:1
 XO2NP o2p  inp so2p vss sky130_fd_pr__nfet_01v8_lvt w=30     l=0.8 ad=8.7     as=8.7     pd=60.58  ps=60.58
-XO2TP so2p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
-XO2RP so2p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+XO2TP so2p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as=2.088   pd=14.98   ps=14.98
+XO2RP so2p vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as=2.088   pd=14.98   ps=14.98
 
 *---- half n: S1 -------------------------------------------------------------
 XS1PN inn  inn vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170    l=1   ad=49.3    as=49.3    pd=340.58 ps=340.58  $ twin of the half-p device
 XS1NN inn  inn s1n  vss sky130_fd_pr__nfet_01v8_lvt w=30     l=0.8 ad=8.7     as=8.7     pd=60.58  ps=60.58
-XS1TN s1n  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
-XS1RN s1n  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+XS1TN s1n  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as=2.088   pd=14.98   ps=14.98
+XS1RN s1n  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as=2.088   pd=14.98   ps=14.98
 
 *---- half n: S2 -------------------------------------------------------------
 XS2PN inn  inp vr   vr  sky130_fd_pr__pfet_01v8_lvt w=179.35 l=1   ad=52.0115 as=52.0115 pd=359.28 ps=359.28  $ twin of the half-p device
 XS2NN inn  inp s2n  vss sky130_fd_pr__nfet_01v8_lvt w=31.65  l=0.8 ad=9.1785  as=9.1785  pd=63.88  ps=63.88
-XS2TN s2n  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.642  l=1.8 ad=1.3462  as=1.3462  pd=9.864  ps=9.864
-XS2RN s2n  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.642  l=1.8 ad=1.3462  as=1.3462  pd=9.864  ps=9.864
+XS2TN s2n  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.706 ad=2.088   as=2.088   pd=14.98  ps=14.98
+XS2RN s2n  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.706 ad=2.088   as=2.088   pd=14.98  ps=14.98
 
 *---- half n: O1 -------------------------------------------------------------
 XO1PN o1n  inn vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170    l=1   ad=49.3    as=49.3    pd=340.58 ps=340.58  $ twin of the half-p device
 XO1NN o1n  inn so1n vss sky130_fd_pr__nfet_01v8_lvt w=30     l=0.8 ad=8.7     as=8.7     pd=60.58  ps=60.58
-XO1TN so1n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
-XO1RN so1n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+XO1TN so1n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as=2.088   pd=14.98   ps=14.98
+XO1RN so1n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as=2.088   pd=14.98   ps=14.98
 
 *---- half n: O2 -------------------------------------------------------------
 XO2PN o2n  inn vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170    l=1   ad=49.3    as=49.3    pd=340.58 ps=340.58  $ twin of the half-p device
 XO2NN o2n  inn so2n vss sky130_fd_pr__nfet_01v8_lvt w=30     l=0.8 ad=8.7     as=8.7     pd=60.58  ps=60.58
-XO2TN so2n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
-XO2RN so2n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276   as=1.276   pd=9.38   ps=9.38
+XO2TN so2n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as=2.088   pd=14.98   ps=14.98
+XO2RN so2n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as=2.088   pd=14.98   ps=14.98
 
 *---- C2, floating ------------------------------------------------------------
 XC2A inp inn sky130_fd_pr__cap_mim_m3_1 w=41.5 l=41.5  $ 3.5 pF, top on inp

@@ -17,20 +17,20 @@ XN2  xb   nb   vss  vss  sky130_fd_pr__nfet_01v8     w=2   l=4   ad=0.58  as=0.5
 *---- replica A ---------------------------------------------------------------
 XPA  xa   xa   vr   vr   sky130_fd_pr__pfet_01v8_lvt w=170 l=1   ad=49.3  as=49.3  pd=340.58 ps=340.58              $ S1's stack
 XNA  xa   xa   sa   vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.8 ad=8.7   as=8.7   pd=60.58  ps=60.58
-XTA  sa   vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
-XTTA sa   vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38                $ trim device, gate on vc
+XTA  sa   vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1.8 ad=2.088 as=2.088 pd=14.98   ps=14.98
+XTTA sa   vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1.8 ad=2.088 as=2.088 pd=14.98   ps=14.98                $ trim device, gate on vc
 
 *---- replica B ---------------------------------------------------------------
 XPB  xb   xb   vr   vr   sky130_fd_pr__pfet_01v8_lvt w=170 l=1   ad=49.3  as=49.3  pd=340.58 ps=340.58
 XNB  xb   xb   sb   vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.8 ad=8.7   as=8.7   pd=60.58  ps=60.58
-XTB  sb   vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
-XTTB sb   vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
+XTB  sb   vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1.8 ad=2.088 as=2.088 pd=14.98   ps=14.98
+XTTB sb   vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1.8 ad=2.088 as=2.088 pd=14.98   ps=14.98
 
 *---- replica C: vx, the plain S1 level -------------------------------------
 XPC  vx   vx   vr   vr   sky130_fd_pr__pfet_01v8_lvt w=170 l=1   ad=49.3  as=49.3  pd=340.58 ps=340.58
 XNC  vx   vx   sc   vss  sky130_fd_pr__nfet_01v8_lvt w=30  l=0.8 ad=8.7   as=8.7   pd=60.58  ps=60.58
-XTC  sc   vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
-XTTC sc   vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1.8 ad=1.276 as=1.276 pd=9.38   ps=9.38
+XTC  sc   vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1.8 ad=2.088 as=2.088 pd=14.98   ps=14.98
+XTTC sc   vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1.8 ad=2.088 as=2.088 pd=14.98   ps=14.98
 
 *---- reference drop I_R R = 1 uA x 32 kOhm -----------------------------------
 XRA  xa   ym   vss  sky130_fd_pr__res_high_po w=1 l=48.4                                                                  $ R/2, 16 kOhm
@@ -52,10 +52,10 @@ XM3  n0   n0   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=8   ad=2.32  as=2.3
 XM4  n1   n0   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=8   ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 *---- stage 2: common source onto vco -----------------------------------------
-XM6  vco  n1   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=8   ad=2.32  as=2.32  pd=16.58  ps=16.58  m=4  mult=4   $ 4 x XM4 at 4 x its current: no offset
-XM7  vco  pbt  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58   m=4  mult=4   $ 4 uA load; vc up to vdd - 0.15 V
+XM6  vco  n1   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=8   ad=2.32  as=2.32  pd=16.58  ps=16.58  m=8  mult=8   $ 8 x XM4 at 8 x its current: no offset
+XM7  vco  pbt  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58   m=8  mult=8   $ 8 uA: the vc pole near 5 MHz
 
 *---- Miller compensation -----------------------------------------------------
-XCC  n1   cz   sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                                                   $ 0.4 pF: n1 dominant
-XRZ  cz   vco  vss  sky130_fd_pr__res_high_po w=1 l=184                                                                 $ 60 kOhm: zero near the vc pole
+XCC  n1   cz   sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                                   $ 1.8 pF: n1 dominant
+XRZ  cz   vco  vss  sky130_fd_pr__res_high_po w=1 l=122                                                                 $ 40 kOhm: zero near 2.2 MHz
 .ends neeca_tune

@@ -538,3 +538,48 @@ def phase_margin(f, T, n_rhp_open: int = 0) -> PhaseMargin:
     if not stable:
         pm = -abs(pm)
     return PhaseMargin(float(pm), float(fc), bool(stable), n_ccw)
+
+
+def gain_margin_db(f, T) -> float:
+    """Gain margin (dB): the least -20 log10 |T| where T crosses the negative real axis with
+    |T| < 1, the phase unwrapped from the lowest frequency. With no such crossing in the data
+    the figure is -20 log10 |T| at the highest frequency, a lower bound of the margin."""
+    f = _freq_axis(f)
+    T = _complex_1d(T, "T", 3)
+    if T.shape != f.shape:
+        raise ValueError(f"f and T differ in length ({f.size} vs {T.size})")
+    if np.any(T == 0):
+        raise ValueError("T is zero at some frequency")
+    ph = np.degrees(np.unwrap(np.angle(T)))
+    lm = np.log10(np.abs(T))
+    x = np.log(f)
+    margins = []
+    for i in range(f.size - 1):
+        for k in range(int(np.floor(min(ph[i], ph[i + 1]) / 360.0)) - 1,
+                       int(np.ceil(max(ph[i], ph[i + 1]) / 360.0)) + 1):
+            level = -180.0 + 360.0 * k
+            if (ph[i] - level) * (ph[i + 1] - level) < 0 or ph[i] == level:
+                frac = 0.0 if ph[i] == level else (level - ph[i]) / (ph[i + 1] - ph[i])
+                g = lm[i] + frac * (lm[i + 1] - lm[i])
+                if g < 0:
+                    margins.append(-20.0 * g)
+    if margins:
+        return float(min(margins))
+    if lm[-1] >= 0:
+        raise ValueError("undecided: |T| >= 1 at the highest frequency; extend the sweep up")
+    return float(-20.0 * lm[-1])
+
+
+def peaking_db(f, T) -> float:
+    """Closed-loop peaking (dB): the highest |T / (1 + T)| over its value at the lowest
+    frequency."""
+    f = _freq_axis(f)
+    T = _complex_1d(T, "T", 3)
+    if T.shape != f.shape:
+        raise ValueError(f"f and T differ in length ({f.size} vs {T.size})")
+    if np.any(1.0 + T == 0):
+        raise ValueError("T passes through -1: marginal loop")
+    h = np.abs(T / (1.0 + T))
+    if h[0] == 0:
+        raise ValueError("T is zero at the lowest frequency")
+    return float(20.0 * math.log10(np.max(h) / h[0]))

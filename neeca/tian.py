@@ -98,18 +98,22 @@ def subckt_ports(text: str, name: str) -> list[str]:
 
 
 def break_joint(top_text: str, top: str, net: str, cells_text: str, new_name: str,
-                probe_lines: str = "") -> tuple[str, str]:
+                probe_lines: str = "", ports: tuple[str, str] = ("cmo", "cmi"),
+                shared: bool = False) -> tuple[str, str]:
     """(copy text, instance name) of subcircuit top renamed new_name, with its joint net cut.
 
-    The joint is the one instance of top whose ports cmo and cmi both sit on net, and no other
-    line may use net. In the copy, cmo goes to <net>o and cmi to <net>i, and probe_lines are
-    placed before .ends. The instance's subcircuit is looked up in cells_text or top_text. A
-    joint that is missing, ambiguous or not on cmo and cmi raises ValueError.
+    The joint is the one instance of top whose ports ports[0] (the driver) and ports[1] (the
+    load) both sit on net. In the copy the driver port goes to <net>o and the load port to
+    <net>i, and probe_lines are placed before .ends. With shared, other lines of top may use
+    net too (further loads), and move to <net>i with the joint's load port; without it, no other
+    line may use net. The instance's subcircuit is looked up in cells_text or top_text. A joint
+    that is missing, ambiguous or not on exactly those two ports raises ValueError.
     """
     lines, s, e = _subckt_block(top_text, top)
     body = lines[s + 1:e]
+    drv, load = (p.lower() for p in ports)
 
-    # the joint's line
+    # lines on the net
     tok = net.lower()
     users = [n for n, ln in enumerate(body)
              if not ln.lstrip().startswith("*") and tok in [t.lower() for t in ln.split()]]
@@ -119,36 +123,47 @@ def break_joint(top_text: str, top: str, net: str, cells_text: str, new_name: st
         raise ValueError(f"{top}: net {net} on a continuation line: not supported")
     if any(n + 1 < len(body) and body[n + 1].lstrip().startswith("+") for n in users):
         raise ValueError(f"{top}: an instance on net {net} continues on the next line: not supported")
-    if len(users) != 1:
+    if len(users) != 1 and not shared:
         raise ValueError(f"{top}: net {net} is used on {len(users)} lines; a joint is one instance")
 
-    # the instance's ports
-    ln = body[users[0]]
-    toks = ln.split()
-    if not toks[0].lower().startswith("x"):
-        raise ValueError(f"{top}: net {net} joins at {toks[0]}, not a subcircuit instance")
-    nodes = [t for t in toks[1:] if "=" not in t]
-    cell = nodes[-1]
-    nodes = nodes[:-1]
-    ports = subckt_ports(cells_text + "\n" + top_text, cell)
-    if len(ports) != len(nodes):
-        raise ValueError(f"{toks[0]}: {len(nodes)} nodes for {cell}'s {len(ports)} ports")
-    low = [p.lower() for p in ports]
-    if "cmo" not in low or "cmi" not in low:
-        raise ValueError(f"{cell} has no ports cmo and cmi")
-    at = [k for k, n in enumerate(nodes) if n.lower() == tok]
-    if sorted(at) != sorted([low.index("cmo"), low.index("cmi")]):
-        raise ValueError(f"{toks[0]}: net {net} is on ports "
-                         f"{[ports[k] for k in at]}, not on exactly cmo and cmi")
+    # the joint: the one instance with both ports on the net
+    joints = []
+    for n in users:
+        toks = body[n].split()
+        if not toks[0].lower().startswith("x"):
+            continue
+        nodes = [t for t in toks[1:] if "=" not in t]
+        cell, nodes = nodes[-1], nodes[:-1]
+        names = subckt_ports(cells_text + "\n" + top_text, cell)
+        if len(names) != len(nodes):
+            raise ValueError(f"{toks[0]}: {len(nodes)} nodes for {cell}'s {len(names)} ports")
+        low = [p.lower() for p in names]
+        at = [k for k, x in enumerate(nodes) if x.lower() == tok]
+        if drv in low and load in low and sorted(at) == sorted([low.index(drv), low.index(load)]):
+            joints.append((n, toks, nodes, cell, low))
+        elif not shared:
+            if drv not in low or load not in low:
+                raise ValueError(f"{cell} has no ports {ports[0]} and {ports[1]}")
+            raise ValueError(f"{toks[0]}: net {net} is on ports "
+                             f"{[names[k] for k in at]}, not on exactly {ports[0]} and {ports[1]}")
+    if not joints:
+        raise ValueError(f"{top}: no instance has both {ports[0]} and {ports[1]} on net {net}")
+    if len(joints) != 1:
+        raise ValueError(f"{top}: {len(joints)} instances join {ports[0]} and {ports[1]} on {net}")
 
     # the copy
-    nodes[low.index("cmo")] = f"{net}o"
-    nodes[low.index("cmi")] = f"{net}i"
+    n, toks, nodes, cell, low = joints[0]
+    nodes[low.index(drv)] = f"{net}o"
+    nodes[low.index(load)] = f"{net}i"
     params = [t for t in toks[1:] if "=" in t]
-    body[users[0]] = " ".join([toks[0]] + nodes + [cell] + params)
+    body[n] = " ".join([toks[0]] + nodes + [cell] + params)
+    for m in users:
+        if m != n:
+            body[m] = " ".join(f"{net}i" if t.lower() == tok else t for t in body[m].split())
     head = _SUBCKT.match(lines[s])
     out = [f".subckt {new_name} {head.group(2)}".rstrip(),
-           f"* copy of {top} with the joint {net} cut: {toks[0]} cmo on {net}o, cmi on {net}i"]
+           f"* copy of {top} with the joint {net} cut: {toks[0]} {ports[0]} on {net}o, "
+           f"{ports[1]} on {net}i"]
     out += body
     if probe_lines:
         out += probe_lines.rstrip("\n").splitlines()

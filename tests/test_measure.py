@@ -682,3 +682,61 @@ def test_pm_undecided_raises():
         m.phase_margin(f, T, n_rhp_open=-1)
     with pytest.raises(ValueError, match="differ in length"):
         m.phase_margin(f, T[:-1])
+
+
+# ---- gain margin and peaking -------------------------------------------------
+
+def three_pole(a, p):
+    f, s = sweep()
+    return f, a / np.prod([1 + s / pk for pk in p], axis=0)
+
+
+def test_gain_margin_three_equal_poles():
+    # three equal poles reach -180 deg at sqrt(3) p, where |T| = a / 8
+    p = 2 * np.pi * 1e5
+    f, T = three_pole(2.0, [p, p, p])
+    assert m.gain_margin_db(f, T) == pytest.approx(20 * math.log10(8 / 2.0), abs=0.05)
+    f, T = three_pole(4.0, [p, p, p])              # a factor of 2 costs 6 dB
+    assert m.gain_margin_db(f, T) == pytest.approx(20 * math.log10(8 / 4.0), abs=0.05)
+
+
+def test_gain_margin_two_poles_is_a_bound():
+    # two poles never reach -180 deg: the figure is -20 log |T| at the top of the data
+    f, s = sweep()
+    T = 100 / ((1 + s / 2e3) * (1 + s / 2e6))
+    assert m.gain_margin_db(f, T) == pytest.approx(-20 * math.log10(abs(T[-1])), rel=1e-9)
+
+
+def test_gain_margin_takes_the_least_crossing():
+    # the same loop with a second, higher -180 deg crossing: the lower |T| is not chosen
+    p = 2 * np.pi * 1e5
+    f, T = three_pole(2.0, [p, p, p])
+    f2, T2 = three_pole(2.0, [p, p, p, 50 * p, 50 * p])
+    assert m.gain_margin_db(f2, T2) < m.gain_margin_db(f, T) + 0.5
+
+
+def test_peaking_known_second_order():
+    # T = w0^2 / (s (s + 2 z w0)) closes to a second-order low pass: peak 1/(2 z sqrt(1 - z^2))
+    f, s = sweep()
+    w0 = 2 * np.pi * 1e5
+    for z, want in ((0.3, 1 / (2 * 0.3 * math.sqrt(1 - 0.09))), (0.5, 1 / (2 * 0.5 * math.sqrt(0.75)))):
+        T = w0 ** 2 / (s * (s + 2 * z * w0))
+        assert m.peaking_db(f, T) == pytest.approx(20 * math.log10(want), abs=0.05)
+    T = w0 ** 2 / (s * (s + 2 * 1.0 * w0))         # critically damped: no peak
+    assert m.peaking_db(f, T) == pytest.approx(0.0, abs=0.01)
+
+
+def test_margin_and_peaking_reject_garbled_data():
+    f, s = sweep()
+    T = 10 / (1 + s / 1e4)
+    bad = T.copy()
+    bad[5] = np.nan
+    for fn in (m.gain_margin_db, m.peaking_db):
+        with pytest.raises(ValueError):
+            fn(f, bad)
+        with pytest.raises(ValueError):
+            fn(f[:-1], T)
+        with pytest.raises(ValueError):
+            fn(f[::-1], T)
+    with pytest.raises(ValueError, match="undecided"):
+        m.gain_margin_db(f, 1e9 / (1 + s / 1e4))   # |T| still above 1 at the top
