@@ -1,15 +1,9 @@
-"""noise: NEECA's dynamic range at the 6 MHz setting, estimated from .noise (stretch row).
-
-Command bench, one ngspice session: the 6 MHz code search (.ac, as in trim); I_B by the device
-probe of pole 2's S1 PMOS; then .noise of the differential output voltage v(outp, outn) with the
-mixer's 100 kOhm made noiseless (the source resistance's noise is the mixer's, not the
-filter's); the 1 kOhm loads keep their noise. The output noise current density is
-onoise / 2 kOhm (the differential current (i(outp) - i(outn)) / 2), integrated from 1 kHz to
-the ripple-band edge; full scale is the tone bench's peak, I_B / 4, at 0 dB passband gain:
-dr_db = 20 log10((I_B/4/sqrt 2) / i_noise_rms). ngspice's devices are silent in transient, so
-this is a small-signal estimate and says so. Prints dr_db, and for the record noise_na_rms,
-ib_ua, code_6m. Exits non-zero when any simulation or measurement fails.
-"""
+# ==============================================================================
+# noise.py              dynamic range at the 6 MHz setting, from .noise
+# ==============================================================================
+# ngspice's devices are silent in transient, so the figure is a small-signal
+# estimate: the output noise current, onoise / 2 kOhm with the mixer's 100 kOhm
+# noiseless, integrated from 1 kHz to the edge, against a tone of peak I_B/4.
 
 import sys
 from pathlib import Path
@@ -22,7 +16,7 @@ from neeca import bench, measure  # noqa: E402
 from neeca.ngpipe import Session  # noqa: E402
 from neeca.spice import read_wrdata  # noqa: E402
 
-F_LO = 1e3
+F_LO = 1e3                   # bottom of the noise band
 
 
 def main() -> int:
@@ -60,6 +54,6 @@ def main() -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except Exception as exc:  # any failure is a failed bench, never a figure
+    except Exception as exc:  # a failure is a failed bench, never a figure
         print(f"noise: FAILED: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -1,22 +1,11 @@
-* offset: NEECA's differential output offset current before trim, at one code (128 by the row).
-* The supply and the 10 uA reference ramp from zero in 1 us, the bits follow the supply; no
-* input signal; .tran with uic to 20 us (no .op: a failed operating point would silently become a
-* transient one anyway). The output's DC current is read across the ADC driver's 1 kOhm loads:
-*   i_out = (v(outp) - v(outn)) / 2 kOhm, averaged over the last 2 us (18-20 us),
-*   offset_pct = 100 * i_out / (I_B / 4),
-* with I_B the end value of pole 2's S1 PMOS current (device probe; a probe that names no device
-* is an ngspice error and voids the run) and I_B/4 the full-scale signal current (the HD3 tone's
-* peak). Each mismatch sample is one run; the row takes 3 sigma of 30.
-* For the same samples it prints cm_max_mv, the largest |CM(X) - vx| of the three poles at the
-* end (CM(X) = (X+ + X-)/2): the CMFBs trim only the stacks on their own X, so they hold the
-* neutral mode X1 = -X2 = X3 under mismatch too (project row cm_mismatch, 20 mV as in startup).
-*
-* The bench environment is neeca/bench.py's, with the same values: supply through 0.5 Ohm,
-* 10 uA into iref with 10 MOhm beside it (Norton), bits from vdd-level sources through 1 kOhm
-* (here following the supply's 1 us ramp), the mixer (100 kOhm between inp and inn, 1 pF from
-* each to ground; no signal) and the ADC driver's input (1 kOhm to a vdd/2 source, 1 pF from each
-* output). signoff supplies the models and the leaf cells; the levels above are included here,
-* found through the sourcepath that signoff's .spiceinit sets to the project's root.
+* offset: NEECA output offset current before trim
+*==============================================================================
+* offset.sp                   output offset and CM spread, one mismatch sample
+*==============================================================================
+* A ramp from zero, no .op (a failed operating point would silently become a
+* transient one). offset_pct is the differential output current over its last
+* 2 us against I_B/4, the full-scale tone; cm_max_mv is the largest |CM(X) - vx|
+* of the three poles at the end. Each mismatch sample is one run.
 .include cells/neeca_int_end.sp
 .include cells/neeca_int_mid.sp
 .include cells/neeca.sp
@@ -26,7 +15,7 @@
 .param b0={floor(code/1)%2} b1={floor(code/2)%2} b2={floor(code/4)%2} b3={floor(code/8)%2}
 .param b4={floor(code/16)%2} b5={floor(code/32)%2} b6={floor(code/64)%2} b7={floor(code/128)%2}
 
-* ---- bench environment, ramped from zero ----
+*---- bench environment, ramped from zero -------------------------------------
 VSUP vsup 0 pwl(0 0 1u {vdd})
 RSUP vsup vdd 0.5
 IREF 0 iref pwl(0 0 1u 10u)
@@ -66,7 +55,6 @@ set num_threads=1
 tran 20n 20u 0 20n uic
 let iout = (v(outp) - v(outn)) / 2k
 let ibv = abs(@m.xdut.xp2.xs1pp.msky130_fd_pr__pfet_01v8_lvt[id])
-* every figure comes from a measure that must run: a failed one is an error and voids the run
 meas tran iout_avg avg iout from=18u to=20u
 meas tran ib_end find ibv at=19.98u
 meas tran vc_end find v(xdut.vc) at=19.98u

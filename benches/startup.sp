@@ -1,71 +1,59 @@
-* startup: NEECA from nothing. Supply and the 10 uA reference ramp from zero in 1 us, the code
-* bits follow the supply; no input signal; .tran with uic from an all-zero state (never from a
-* .op: the point is to start from nothing and see where the loops go). benches/startup_post.py
-* reads startup.txt and prints settle_us, bias_err_pct, the device-probe currents and margin_mv.
-*
-* The bench environment is neeca/bench.py's, with the same values: supply through 0.5 Ohm,
-* 10 uA into iref with 10 MOhm beside it (Norton), bits from vdd-level sources through 1 kOhm
-* with 1 ns edges (here the edge is the supply's 1 us ramp), the mixer (100 kOhm between inp
-* and inn, 1 pF from each to ground; its Norton current is zero here) and the ADC driver's input
-* (1 kOhm to a vdd/2 source, 1 pF from each output).
-*
-* Levels: signoff supplies the models and the listed leaf cells (neeca_cmfb, neeca_dac,
-* neeca_tune, neeca_outmir); the levels above are included here. A relative .include is found
-* through the sourcepath that signoff's .spiceinit sets to the project's root.
+* startup: NEECA from a supply and reference ramp
+*==============================================================================
+* startup.sp                       start-up from nothing, codes 16 and 255
+*==============================================================================
+* .tran with uic from an all-zero state, never from .op: the point is where the
+* loops go from nothing. benches/startup_post.py reads startup.txt and
+* startup_triode.txt and prints the figures. Relative includes are found through
+* the sourcepath that signoff's .spiceinit sets to the project's root.
 .include cells/neeca_int_end.sp
 .include cells/neeca_int_mid.sp
 .include cells/neeca.sp
 
 .param code=16
-* the code's bits, b0 the LSB
-.param b0={floor(code/1)%2} b1={floor(code/2)%2} b2={floor(code/4)%2} b3={floor(code/8)%2}
-.param b4={floor(code/16)%2} b5={floor(code/32)%2} b6={floor(code/64)%2} b7={floor(code/128)%2}
+.param b0={floor(code/1)%2}  b1={floor(code/2)%2}  b2={floor(code/4)%2}   b3={floor(code/8)%2}
+.param b4={floor(code/16)%2} b5={floor(code/32)%2} b6={floor(code/64)%2}  b7={floor(code/128)%2}
 
-* ---- bench environment, ramped from zero ----
-VSUP vsup 0 pwl(0 0 1u {vdd})
-RSUP vsup vdd 0.5
-* 10 uA into iref, Norton source with 10 MOhm, ramped with the supply
-IREF 0 iref pwl(0 0 1u 10u)
-RREF iref 0 10meg
-* bits: vdd-level sources through 1 kOhm, following the supply's ramp
-VB0 bs0 0 pwl(0 0 1u {b0*vdd})
-RB0 bs0 b0 1k
-VB1 bs1 0 pwl(0 0 1u {b1*vdd})
-RB1 bs1 b1 1k
-VB2 bs2 0 pwl(0 0 1u {b2*vdd})
-RB2 bs2 b2 1k
-VB3 bs3 0 pwl(0 0 1u {b3*vdd})
-RB3 bs3 b3 1k
-VB4 bs4 0 pwl(0 0 1u {b4*vdd})
-RB4 bs4 b4 1k
-VB5 bs5 0 pwl(0 0 1u {b5*vdd})
-RB5 bs5 b5 1k
-VB6 bs6 0 pwl(0 0 1u {b6*vdd})
-RB6 bs6 b6 1k
-VB7 bs7 0 pwl(0 0 1u {b7*vdd})
-RB7 bs7 b7 1k
-* the mixer, no signal: 100 kOhm between inp and inn, 1 pF from each side
-RMIX inp inn 100k
-CMIXP inp 0 1p
-CMIXN inn 0 1p
-* the ADC driver's input: 1 kOhm to vdd/2 (ramped with the supply) and 1 pF from each output
-VMID vmid 0 pwl(0 0 1u {vdd/2})
-RLP outp vmid 1k
-RLN outn vmid 1k
-CLP outp 0 1p
-CLN outn 0 1p
+*---- bench environment, ramped from zero -------------------------------------
+VSUP  vsup 0    pwl(0 0 1u {vdd})
+RSUP  vsup vdd  0.5
+IREF  0    iref pwl(0 0 1u 10u)
+RREF  iref 0    10meg
+VB0   bs0  0    pwl(0 0 1u {b0*vdd})
+RB0   bs0  b0   1k
+VB1   bs1  0    pwl(0 0 1u {b1*vdd})
+RB1   bs1  b1   1k
+VB2   bs2  0    pwl(0 0 1u {b2*vdd})
+RB2   bs2  b2   1k
+VB3   bs3  0    pwl(0 0 1u {b3*vdd})
+RB3   bs3  b3   1k
+VB4   bs4  0    pwl(0 0 1u {b4*vdd})
+RB4   bs4  b4   1k
+VB5   bs5  0    pwl(0 0 1u {b5*vdd})
+RB5   bs5  b5   1k
+VB6   bs6  0    pwl(0 0 1u {b6*vdd})
+RB6   bs6  b6   1k
+VB7   bs7  0    pwl(0 0 1u {b7*vdd})
+RB7   bs7  b7   1k
 
-XDUT inp inn outp outn iref b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 neeca
+*---- mixer, no signal --------------------------------------------------------
+RMIX  inp  inn  100k
+CMIXP inp  0    1p
+CMIXN inn  0    1p
 
-* ---- what the post script reads (startup.txt, columns in this order) ----
-* vc, vx; pole 1 X (inp, inn), pole 2 X, pole 3 X; the tuning replicas' X (xa, xb) and y, the
-* foot of the reference resistor: bias_err_pct is computed from these voltages.
-* Device probes (a probe that names no device is an ngspice error, and voids the run):
-*   I_B: pole 2's S1 PMOS, half p; replica A and B: their S1 NMOS (the stack current);
-*   I_dac: the tune cell's PMOS diode on idac, which carries all that the DAC sinks, and the
-*   DAC's eight bit switches (their sum is I_dac read in the DAC cell).
-* Triode margins: vgs, vth, vds of each stack family's main triode device (neeca/bench.py TRIODES).
-.save v(xdut.vc) v(xdut.vx) v(inp) v(inn) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n)
+*---- ADC driver's input ------------------------------------------------------
+VMID  vmid 0    pwl(0 0 1u {vdd/2})
+RLP   outp vmid 1k
+RLN   outn vmid 1k
+CLP   outp 0    1p
+CLN   outn 0    1p
+
+XDUT  inp inn outp outn iref b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 neeca
+
+*---- saved vectors -----------------------------------------------------------
+* A probe that names no device is an ngspice error and voids the run. The
+* triode record holds the schematic blocks' families only.
+.save v(xdut.vc) v(xdut.vx) v(xdut.vr) v(inp) v(inn) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n)
 + v(xdut.xtune.xa) v(xdut.xtune.xb) v(xdut.xtune.y)
 + @m.xdut.xp2.xs1pp.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xtune.xna.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -75,17 +63,10 @@ XDUT inp inn outp outn iref b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 neeca
 + @m.xdut.xdac.xs2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac.xs3.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xdac.xs4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac.xs5.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xdac.xs6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac.xs7.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xp1.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp1.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp1.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
-+ @m.xdut.xp1.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp1.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp1.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vds]
-+ @m.xdut.xp1.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp1.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp1.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xp2.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp2.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp2.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xp2.xs2tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp2.xs2tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp2.xs2tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xp2.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp2.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp2.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xp2.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp2.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp2.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vds]
-+ @m.xdut.xp3.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp3.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp3.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
-+ @m.xdut.xp3.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp3.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp3.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vds]
-+ @m.xdut.xp3.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp3.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp3.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
-+ @m.xdut.xp3.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp3.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp3.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xom.xstp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xom.xstp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xom.xstp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xtune.xta.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xtune.xta.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xtune.xta.msky130_fd_pr__nfet_01v8_lvt[vds]
@@ -96,10 +77,11 @@ set num_threads=1
 tran 20n 40u 0 20n uic
 set wr_singlescale
 set wr_vecnames
-* startup.txt: time, then the voltages (V) and the probe currents (A, as the probes sign them;
-* the post script takes magnitudes)
+
+*---- waveforms ---------------------------------------------------------------
 let vc = v(xdut.vc)
 let vx = v(xdut.vx)
+let vr = v(xdut.vr)
 let x1p = v(inp)
 let x1n = v(inn)
 let x2p = v(xdut.x2p)
@@ -114,18 +96,9 @@ let ira = @m.xdut.xtune.xna.msky130_fd_pr__nfet_01v8_lvt[id]
 let irb = @m.xdut.xtune.xnb.msky130_fd_pr__nfet_01v8_lvt[id]
 let idiode = @m.xdut.xtune.xd1.msky130_fd_pr__pfet_01v8_lvt[id]
 let idac = @m.xdut.xdac.xs0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xs1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xs2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xs3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xs4.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xs5.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xs6.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xs7.msky130_fd_pr__nfet_01v8[id]
-wrdata startup.txt vc vx x1p x1n x2p x2n x3p x3n xa xb y ib ira irb idiode idac
-* startup_triode.txt: time, then vgs, vth, vds of each family's main triode device, in
-* neeca/bench.py's TRIODES order (p1.s1 p1.o1 p2.s1 p2.s2 p2.o1 p2.o2 p3.s1 p3.o1 p3.o2 om.in om.out)
-let p1_s1_vgs = @m.xdut.xp1.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let p1_s1_vth = @m.xdut.xp1.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vth]
-let p1_s1_vds = @m.xdut.xp1.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
-let p1_sd_vgs = @m.xdut.xp1.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let p1_sd_vth = @m.xdut.xp1.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vth]
-let p1_sd_vds = @m.xdut.xp1.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vds]
-let p1_o1_vgs = @m.xdut.xp1.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let p1_o1_vth = @m.xdut.xp1.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vth]
-let p1_o1_vds = @m.xdut.xp1.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
+wrdata startup.txt vc vx vr x1p x1n x2p x2n x3p x3n xa xb y ib ira irb idiode idac
+
+*---- triode record -----------------------------------------------------------
 let p2_s1_vgs = @m.xdut.xp2.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let p2_s1_vth = @m.xdut.xp2.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vth]
 let p2_s1_vds = @m.xdut.xp2.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
@@ -138,18 +111,6 @@ let p2_o1_vds = @m.xdut.xp2.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 let p2_o2_vgs = @m.xdut.xp2.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let p2_o2_vth = @m.xdut.xp2.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vth]
 let p2_o2_vds = @m.xdut.xp2.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vds]
-let p3_s1_vgs = @m.xdut.xp3.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let p3_s1_vth = @m.xdut.xp3.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vth]
-let p3_s1_vds = @m.xdut.xp3.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
-let p3_sd_vgs = @m.xdut.xp3.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let p3_sd_vth = @m.xdut.xp3.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vth]
-let p3_sd_vds = @m.xdut.xp3.xsdtp.msky130_fd_pr__nfet_01v8_lvt[vds]
-let p3_o1_vgs = @m.xdut.xp3.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let p3_o1_vth = @m.xdut.xp3.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vth]
-let p3_o1_vds = @m.xdut.xp3.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
-let p3_o2_vgs = @m.xdut.xp3.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let p3_o2_vth = @m.xdut.xp3.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vth]
-let p3_o2_vds = @m.xdut.xp3.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 let om_in_vgs = @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let om_in_vth = @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vth]
 let om_in_vds = @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vds]
@@ -162,6 +123,6 @@ let tune_vds = @m.xdut.xtune.xta.msky130_fd_pr__nfet_01v8_lvt[vds]
 let rail_vgs = @m.xdut.xrail.xrt.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let rail_vth = @m.xdut.xrail.xrt.msky130_fd_pr__nfet_01v8_lvt[vth]
 let rail_vds = @m.xdut.xrail.xrt.msky130_fd_pr__nfet_01v8_lvt[vds]
-wrdata startup_triode.txt p1_s1_vgs p1_s1_vth p1_s1_vds p1_sd_vgs p1_sd_vth p1_sd_vds p1_o1_vgs p1_o1_vth p1_o1_vds p2_s1_vgs p2_s1_vth p2_s1_vds p2_s2_vgs p2_s2_vth p2_s2_vds p2_o1_vgs p2_o1_vth p2_o1_vds p2_o2_vgs p2_o2_vth p2_o2_vds p3_s1_vgs p3_s1_vth p3_s1_vds p3_sd_vgs p3_sd_vth p3_sd_vds p3_o1_vgs p3_o1_vth p3_o1_vds p3_o2_vgs p3_o2_vth p3_o2_vds om_in_vgs om_in_vth om_in_vds om_sink_vgs om_sink_vth om_sink_vds tune_vgs tune_vth tune_vds rail_vgs rail_vth rail_vds
+wrdata startup_triode.txt p2_s1_vgs p2_s1_vth p2_s1_vds p2_s2_vgs p2_s2_vth p2_s2_vds p2_o1_vgs p2_o1_vth p2_o1_vds p2_o2_vgs p2_o2_vth p2_o2_vds om_in_vgs om_in_vth om_in_vds om_sink_vgs om_sink_vth om_sink_vds tune_vgs tune_vth tune_vds rail_vgs rail_vth rail_vds
 .endc
 .end

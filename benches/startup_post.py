@@ -1,43 +1,13 @@
-"""Start-up figures of NEECA, from what benches/startup.sp wrote in $SIGNOFF_DIR.
-
-Inputs (wrdata with wr_singlescale and wr_vecnames; the header line must name these columns):
-  startup.txt         time vc vx x1p x1n x2p x2n x3p x3n xa xb y ib ira irb idiode idac
-  startup_triode.txt  time, then <fam>_vgs <fam>_vth <fam>_vds for each family of
-                      neeca/bench.py TRIODES (p1_s1 ... om_out), in that order
-
-Node names are neeca_tune's: replica A's X is xa (it gains I_dac/2), replica B's X is xb (it
-loses I_dac/2), the reference resistor R runs from xa through vx (its middle) to y, and the sink
-on y pulls I_R through it. The error amplifier holds xb = y, so that xa - xb = I_dac / g = I_R R.
-
-Figures (end values are the last sample of the run):
-
-* bias_err_pct = 100 |(v(xa) - v(xb)) - (v(xa) - v(y))| / (v(xa) - v(y))
-               = 100 |v(y) - v(xb)| / (v(xa) - v(y)):
-  the replicas' X difference against the reference drop I_R R measured across R, at the end.
-  Voltages, not currents: I_dac is injected into the replicas, so a current balance holds by
-  Kirchhoff's law whatever vc does. Near 0 when the loop regulates; with vc stuck at vdd the
-  difference is a few mV (about -90 %), with vc at 0 the replicas' X part by a PMOS Vsg (over
-  +1000 %). A reference drop that is not positive (no I_R) raises: no figure is printed.
-  The signed value is printed as bias_err_signed_pct.
-* settle_us: the time after which vc, CM(X) - vx of each pole (CM(X) = (X+ + X-)/2; pole 1's X
-  is the top's inp/inn, pole 2's xdut.x2p/x2n, pole 3's xdut.x3p/x3n) and I_dac all stay
-  within their bands around their end values: 10 mV for the voltages, 1 % for I_dac
-  (neeca.measure.settle_time; the latest of them, neeca.measure.worst). If the end state misses
-  the replica condition (bias_err_pct > 2) or any |CM(X) - vx| at the end exceeds 20 mV, the
-  run's length is printed instead, so a latched circuit fails its row; the settling time itself
-  is then kept as settle_raw_us.
-* margin_mv: the smallest triode margin vgs - vth - vds (neeca.measure.triode_margin) over the
-  stack families' main triode devices at the end, in mV; each family's as margin_<fam>_mv.
-* Device probes at the end, magnitudes in uA: ib_ua (pole 2's S1 PMOS: I_B), irep_a_ua and
-  irep_b_ua (the replicas' S1 NMOS: their stack currents), idac_ua (the sum of neeca_dac's bit
-  switches) and idac_diode_ua (neeca_tune's PMOS diode on idac, the same current from the other
-  side); cm1_mv .. cm3_mv (CM(X) - vx at the end) and vc_v.
-
-A missing, empty or garbled file, a column that is not the expected one, a NaN or a short record
-exits non-zero with a message on stderr and prints no figure.
-
-Usage: python3 benches/startup_post.py [DIR]   (DIR defaults to $SIGNOFF_DIR)
-"""
+# ==============================================================================
+# startup_post.py                  start-up figures from the bench's records
+# ==============================================================================
+# bias_err_pct is taken from voltages, the replicas' X difference (xa - xb)
+# against the drop I_R R read across R (xa - y): I_dac is injected into the
+# replicas, so any current balance would hold by Kirchhoff's law whatever vc does.
+# A run whose end state misses the replica condition, or has a CM(X) - vx over
+# 20 mV, prints its length as settle_us, so a latched circuit fails its row.
+#
+# Usage: python3 benches/startup_post.py [DIR]   (DIR defaults to $SIGNOFF_DIR)
 
 from __future__ import annotations
 
@@ -51,21 +21,21 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from neeca.bench import TRIODES, emit  # noqa: E402
+from neeca.bench import END_POLES, TRIODES, emit  # noqa: E402
 from neeca.measure import settle_time, triode_margin, worst  # noqa: E402
 from neeca.spice import read_wrdata  # noqa: E402
 
-WAVES = "startup.txt"
-TRIODE_FILE = "startup_triode.txt"
-COLUMNS = ["vc", "vx", "x1p", "x1n", "x2p", "x2n", "x3p", "x3n", "xa", "xb", "y",
-           "ib", "ira", "irb", "idiode", "idac"]
-FAMILIES = [fam.replace(".", "_") for fam, _, _ in TRIODES]
+WAVES          = "startup.txt"
+TRIODE_FILE    = "startup_triode.txt"
+COLUMNS        = ["vc", "vx", "vr", "x1p", "x1n", "x2p", "x2n", "x3p", "x3n", "xa", "xb", "y",
+                  "ib", "ira", "irb", "idiode", "idac"]
+FAMILIES       = [fam.replace(".", "_") for fam, _, _ in TRIODES if not fam.startswith(END_POLES)]
 TRIODE_COLUMNS = [f"{fam}_{q}" for fam in FAMILIES for q in ("vgs", "vth", "vds")]
 
-TOL_V = 0.010  # settling band of the voltages (vc, CM(X) - vx)
-TOL_REL = 0.01  # settling band of I_dac, relative to its end value
-BIAS_MAX_PCT = 2.0  # the replica condition (row startup_bias)
-CM_MAX_V = 0.020  # the largest |CM(X) - vx| of a regulated end state
+TOL_V          = 0.010       # settling band of the voltages (vc, vr, CM(X) - vx)
+TOL_REL        = 0.01        # settling band of I_dac, relative to its end value
+BIAS_MAX_PCT   = 2.0         # the replica condition (row startup_bias)
+CM_MAX_V       = 0.020       # the largest |CM(X) - vx| of a regulated end state
 
 
 def read_columns(path: Path, names: list[str]) -> tuple[np.ndarray, dict]:
@@ -104,7 +74,8 @@ def figures(t, w: dict, tri: dict) -> dict:
     if idac_end == 0:
         raise ValueError("I_dac is zero at the end: a relative settling band has no width")
 
-    times = {"vc": settle_time(t, w["vc"], end["vc"], TOL_V)}
+    times = {"vc": settle_time(t, w["vc"], end["vc"], TOL_V),
+             "vr": settle_time(t, w["vr"], end["vr"], TOL_V)}
     for k, v in cm.items():
         times[k] = settle_time(t, v, cm_end[k], TOL_V)
     times["idac"] = settle_time(t, w["idac"], idac_end, TOL_REL * abs(idac_end))
@@ -126,6 +97,7 @@ def figures(t, w: dict, tri: dict) -> dict:
     }
     out.update({f"{k}_mv": v * 1e3 for k, v in cm_end.items()})
     out["vc_v"] = end["vc"]
+    out["vr_v"] = end["vr"]
     for name, col in (("ib_ua", "ib"), ("irep_a_ua", "ira"), ("irep_b_ua", "irb"),
                       ("idac_ua", "idac"), ("idac_diode_ua", "idiode")):
         out[name] = abs(end[col]) * 1e6

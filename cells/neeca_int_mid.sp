@@ -13,10 +13,10 @@ XS1TP s1p  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as
 XS1RP s1p  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as=2.088   pd=14.98   ps=14.98
 
 *---- half p: S2, cross stack from X- ----------------------------------------
-XS2PP inp  inn vr   vr  sky130_fd_pr__pfet_01v8_lvt w=179.35 l=1   ad=52.0115 as=52.0115 pd=359.28 ps=359.28  $ 1.055 x S1: cancels S1 and the gds on X2
+XS2PP inp  inn vr   vr  sky130_fd_pr__pfet_01v8_lvt w=182.4  l=1   ad=52.896  as=52.896  pd=365.38 ps=365.38  $ 1.073 x S1: cancels S1 and the gds on X2
 XS2NP inp  inn s2p  vss sky130_fd_pr__nfet_01v8_lvt w=31.65  l=0.8 ad=9.1785  as=9.1785  pd=63.88  ps=63.88
-XS2TP s2p  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.706 ad=2.088   as=2.088   pd=14.98  ps=14.98
-XS2RP s2p  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.706 ad=2.088   as=2.088   pd=14.98  ps=14.98   $ trim on cmi, as S1's
+XS2TP s2p  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.678 ad=2.088   as=2.088   pd=14.98  ps=14.98
+XS2RP s2p  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.678 ad=2.088   as=2.088   pd=14.98  ps=14.98   $ trim on cmi, as S1's
 
 *---- half p: O1 into pole 1 -------------------------------------------------
 XO1PP o1p  inp vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170    l=1   ad=49.3    as=49.3    pd=340.58 ps=340.58  $ mirror of S1, 1:1
@@ -37,10 +37,10 @@ XS1TN s1n  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as
 XS1RN s1n  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as=2.088   pd=14.98   ps=14.98
 
 *---- half n: S2 -------------------------------------------------------------
-XS2PN inn  inp vr   vr  sky130_fd_pr__pfet_01v8_lvt w=179.35 l=1   ad=52.0115 as=52.0115 pd=359.28 ps=359.28  $ twin of the half-p device
+XS2PN inn  inp vr   vr  sky130_fd_pr__pfet_01v8_lvt w=182.4  l=1   ad=52.896  as=52.896  pd=365.38 ps=365.38  $ twin of the half-p device
 XS2NN inn  inp s2n  vss sky130_fd_pr__nfet_01v8_lvt w=31.65  l=0.8 ad=9.1785  as=9.1785  pd=63.88  ps=63.88
-XS2TN s2n  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.706 ad=2.088   as=2.088   pd=14.98  ps=14.98
-XS2RN s2n  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.706 ad=2.088   as=2.088   pd=14.98  ps=14.98
+XS2TN s2n  vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.678 ad=2.088   as=2.088   pd=14.98  ps=14.98
+XS2RN s2n  cmi vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.678 ad=2.088   as=2.088   pd=14.98  ps=14.98
 
 *---- half n: O1 -------------------------------------------------------------
 XO1PN o1n  inn vr   vr  sky130_fd_pr__pfet_01v8_lvt w=170    l=1   ad=49.3    as=49.3    pd=340.58 ps=340.58  $ twin of the half-p device

@@ -16,7 +16,9 @@ CELLS    = ROOT / "cells"
 # renumbers the devices of an extracted netlist.
 PROBE_IB = "@m.xdut.xp2.xs1pp.msky130_fd_pr__pfet_01v8_lvt[id]"
 
-# main triode device of each stack family (family, instance path, model)
+# main triode device of each stack family (family, instance path, model); the end poles'
+# families are probed only while neeca_int_end is a schematic, because signoff renumbers the
+# devices of a drawn block
 TRIODES = [
     ("p1.s1",   "xdut.xp1.xs1tp",   "nfet_01v8_lvt"),
     ("p1.sd",   "xdut.xp1.xsdtp",   "nfet_01v8_lvt"),
@@ -34,6 +36,7 @@ TRIODES = [
     ("tune",    "xdut.xtune.xta",   "nfet_01v8_lvt"),
     ("rail",    "xdut.xrail.xrt",   "nfet_01v8_lvt"),
 ]
+END_POLES = ("p1.", "p3.")
 
 
 # ---- signoff variables -------------------------------------------------------
@@ -172,12 +175,22 @@ def set_code(sess, vdd: float, code: int) -> None:
         sess.cmd(f"alter vb{k} dc = {vdd if b else 0}")
 
 
-def triode_margins(sess) -> dict:
+def triode_families(netlist_text: str) -> list:
+    """TRIODES without the end poles' families when neeca_int_end is drawn (its subcircuit in
+    the netlist holds no device named xs1tp)."""
+    m = re.search(r"^\s*\.subckt\s+neeca_int_end\b(.*?)^\s*\.ends", netlist_text,
+                  re.M | re.S | re.I)
+    if m is None or re.search(r"^\s*xs1tp\b", m.group(1), re.M | re.I):
+        return list(TRIODES)
+    return [t for t in TRIODES if not t[0].startswith(END_POLES)]
+
+
+def triode_margins(sess, families=TRIODES) -> dict:
     """Triode margin vgs - vth - vds (V) of each family's main triode device at .op. A probe
     that names no device fails in ngspice, and so does the bench."""
     sess.cmd("op")
     out = {}
-    for fam, path, model in TRIODES:
+    for fam, path, model in families:
         dev = f"@m.{path}.msky130_fd_pr__{model}"
         var = "tm_" + fam.replace(".", "_")
         sess.cmd(f"let {var} = {dev}[vgs] - {dev}[vth] - {dev}[vds]")

@@ -303,10 +303,21 @@ def gain_tone_db(t, i_out, t_in, i_in, f0, n_periods) -> float:
     and gives GAIN_FLOOR_DB, never a magnitude.
     """
     c_out, c_in = _tone_pair(t, i_out, t_in, i_in, f0, n_periods)
-    in_phase = (c_out * c_in.conjugate()).real / abs(c_in) ** 2
-    if not in_phase > 0:
+    return gain_in_phase_db(c_out / c_in)
+
+
+def gain_in_phase_db(h) -> float:
+    """20 log10 Re(h) of a complex gain h, or GAIN_FLOOR_DB where Re(h) is not positive (a
+    swapped output pair, or a response more than 90 deg off)."""
+    try:
+        h = complex(h)
+    except (TypeError, ValueError):
+        raise ValueError(f"gain: not a number: {h!r}") from None
+    if not (math.isfinite(h.real) and math.isfinite(h.imag)):
+        raise ValueError(f"gain: not finite: {h}")
+    if not h.real > 0:
         return GAIN_FLOOR_DB
-    return float(max(20.0 * math.log10(in_phase), GAIN_FLOOR_DB))
+    return float(max(20.0 * math.log10(h.real), GAIN_FLOOR_DB))
 
 
 def phase_tone_deg(t, i_out, t_in, i_in, f0, n_periods) -> float:

@@ -232,3 +232,16 @@ def test_results_table_reads_its_own_corner(tmp_path):
     _bench_logs(tmp_path, corner="ss_cold")
     with pytest.raises(ValueError, match="no such file"):
         rt.main(["results_table", "tt", str(tmp_path)])
+
+
+# ---- triode families ---------------------------------------------------------
+
+def test_triode_families_follow_the_drawn_core():
+    schematic = ".subckt neeca_int_end a b\nXS1TP s1p vc vss vss nfet\n.ends neeca_int_end\n"
+    drawn = ".subckt neeca_int_end a b\nX0 s1p vc vss vss nfet\nX1 a b c d pfet\n.ends neeca_int_end\n"
+    all_fams = [t[0] for t in bench.TRIODES]
+    assert [t[0] for t in bench.triode_families(schematic)] == all_fams
+    kept = [t[0] for t in bench.triode_families(drawn)]
+    assert kept == [f for f in all_fams if not f.startswith(("p1.", "p3."))]
+    assert "p2.s1" in kept and "om.in" in kept and "p1.s1" not in kept
+    assert [t[0] for t in bench.triode_families("")] == all_fams   # no core: schematic levels

@@ -740,3 +740,17 @@ def test_margin_and_peaking_reject_garbled_data():
             fn(f[::-1], T)
     with pytest.raises(ValueError, match="undecided"):
         m.gain_margin_db(f, 1e9 / (1 + s / 1e4))   # |T| still above 1 at the top
+
+
+# ---- in-phase gain of a complex transfer -------------------------------------
+
+def test_gain_in_phase_known_and_swapped():
+    assert m.gain_in_phase_db(1.0) == pytest.approx(0.0)
+    assert m.gain_in_phase_db(0.5) == pytest.approx(-6.0206, abs=1e-3)     # a factor of 2
+    h = 1.0 * np.exp(-1j * math.radians(20))
+    assert m.gain_in_phase_db(h) == pytest.approx(20 * math.log10(math.cos(math.radians(20))))
+    assert m.gain_in_phase_db(-h) == m.GAIN_FLOOR_DB                       # outputs swapped
+    assert m.gain_in_phase_db(1j) == m.GAIN_FLOOR_DB                       # 90 deg off
+    for bad in (float("nan"), complex(1, float("inf")), "x", None):
+        with pytest.raises(ValueError):
+            m.gain_in_phase_db(bad)

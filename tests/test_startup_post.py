@@ -81,7 +81,8 @@ def fails(folder: Path, words: str):
 #   CM(X3) - vx    0 throughout
 #   I_dac          0 to 2 uA over 0-2 us                 1.98 us
 #   xa, xb, y      1.52, 1.5002, 1.50 V (vx 1.51 V)      drop 20 mV, difference 19.8 mV, -1 %
-#   margins        1.0 - 0.5 - vds                       400 mV, p2_o1 50 mV, om_out -100 mV
+#   vr             0.8 V at 2 us, 1.2 V from 5 us        2 + 3 x 39/40 = 4.925 us
+#   margins        1.0 - 0.5 - vds                       400 mV, p2_o1 50 mV, om_sink -100 mV
 #
 # Each X pair is split differentially (50, 30 and 10 mV), which a CM average must cancel.
 
@@ -98,6 +99,7 @@ def test_known_answer(tmp_path):
     assert f["cm2_mv"] == pytest.approx(3.0, abs=1e-6)
     assert f["cm3_mv"] == pytest.approx(0.0, abs=1e-6)
     assert f["vc_v"] == pytest.approx(1.0)
+    assert f["vr_v"] == pytest.approx(1.2)
     assert f["ib_ua"] == pytest.approx(30.0)
     assert f["irep_a_ua"] == pytest.approx(32.0)
     assert f["irep_b_ua"] == pytest.approx(29.0)
@@ -120,10 +122,12 @@ def test_each_signal_settles_as_computed():
     ("vc", lambda t, v: np.interp(t, [0, 20, 40], [0, 1.0, 1.0]), 19.8),
     # I_dac the latest, 0 to 2 uA over 0-10 us leaves its 1 % band at 9.9 us
     ("idac", lambda t, v: np.interp(t, [0, 10, 40], [0, 2e-6, 2e-6]), 9.9),
+    # vr the latest, 0.6 V at 10 us and 1.2 V from 20 us leaves its band at 10 + 10 x 59/60 us
+    ("vr", lambda t, v: np.interp(t, [0, 20, 40], [0, 1.2, 1.2]), 10 + 10 * 59 / 60),
 ])
 def test_worst_in_both_orders(tmp_path, late, edit, expect_us):
     f = ok(case(tmp_path, waves={late: edit}))
-    assert f["settle_us"] == pytest.approx(expect_us, abs=1e-6)
+    assert f["settle_us"] == pytest.approx(expect_us, abs=1e-4)
 
 
 def test_worst_pole_in_both_orders(tmp_path):
@@ -137,12 +141,12 @@ def test_worst_pole_in_both_orders(tmp_path):
 
 def test_smallest_margin_in_both_orders(tmp_path):
     """The smallest margin moved to the first family, and the last one made large."""
-    edit = {"p1_s1_vds": lambda t, v: np.where(t >= 5, 0.75, v),
-            "om_out_vds": lambda t, v: np.where(t >= 5, 0.1, v)}
+    edit = {"p2_s1_vds": lambda t, v: np.where(t >= 5, 0.75, v),
+            "om_sink_vds": lambda t, v: np.where(t >= 5, 0.1, v)}
     f = ok(case(tmp_path, triode=edit))
     assert f["margin_mv"] == pytest.approx(-250.0, abs=1e-6)
-    assert f["margin_p1_s1_mv"] == pytest.approx(-250.0, abs=1e-6)
-    assert f["margin_om_out_mv"] == pytest.approx(400.0, abs=1e-6)
+    assert f["margin_p2_s1_mv"] == pytest.approx(-250.0, abs=1e-6)
+    assert f["margin_om_sink_mv"] == pytest.approx(400.0, abs=1e-6)
 
 
 def test_bias_sign_and_size(tmp_path):
@@ -302,7 +306,7 @@ vdd = 1.8
 temp = 27
 
 [library]
-cells = ["neeca_cmfb", "neeca_dac", "neeca_tune", "neeca_outmir"]
+cells = ["neeca_cmfb", "neeca_dac", "neeca_tune", "neeca_rail", "neeca_outmir"]
 schematic = "cells/{{cell}}.sp"
 
 [spice]

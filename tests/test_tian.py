@@ -204,7 +204,7 @@ def test_break_joint_faults():
     with pytest.raises(ValueError, match="missing"):           # no cm1 in the netlist
         tian.break_joint(top.replace("cm1 cm1", "cmx cmx"), "neeca", "cm1", cells, "c")
     with pytest.raises(ValueError, match="used on 2 lines"):   # joint on two instances
-        tian.break_joint(top.replace("CWVX vx vss", "CWVX cm1 vss"), "neeca", "cm1", cells, "c")
+        tian.break_joint(top.replace("CWVX  vx ", "CWVX  cm1 "), "neeca", "cm1", cells, "c")
     with pytest.raises(ValueError, match="not on exactly cmo and cmi"):  # joint on other ports
         tian.break_joint(top.replace("vss vx cm1 cm1", "cm1 vx cm1 vdd"), "neeca", "cm1", cells, "c")
     with pytest.raises(ValueError, match="no subcircuit"):     # the top missing
@@ -213,6 +213,40 @@ def test_break_joint_faults():
         tian.break_joint(top, "neeca", "cm1", "", "c")
     with pytest.raises(ValueError, match="no ports cmo"):
         tian.break_joint(top, "neeca", "cm1", cells.replace(" cmo cmi ", " cmA cmB "), "c")
+
+
+def loop_cells():
+    return "\n".join((CELLS / f"{c}.sp").read_text()
+                     for c in ("neeca_int_end", "neeca_int_mid", "neeca_tune", "neeca_rail",
+                               "neeca_outmir"))
+
+
+def test_break_joint_shared_net():
+    """The tuning joint: vco of XTUNE to <net>o, every other use of vc to <net>i."""
+    top = (CELLS / "neeca.sp").read_text()
+    copy, name = tian.break_joint(top, "neeca", "vc", loop_cells(), "cut", "",
+                                  ("vco", "vc"), shared=True)
+    assert name == "XTUNE"
+    rows = {ln.split()[0]: ln.split() for ln in copy.splitlines()
+            if ln.strip() and not ln.lstrip().startswith(("*", "."))}
+    assert rows["XTUNE"][3:5] == ["vco", "vci"]
+    assert "vci" in rows["XP1"] and "vc" not in rows["XP1"]
+    assert rows["XP3"].count("vci") == 2 and rows["CWVC"][1] == "vci"
+    assert not any("vc" in r for r in rows.values())
+    # without shared, the same net is refused
+    with pytest.raises(ValueError, match="used on"):
+        tian.break_joint(top, "neeca", "vc", loop_cells(), "cut", "", ("vco", "vc"))
+
+
+def test_break_joint_named_ports():
+    """The rail joint: ro to rgo, ri to rgi; a wrong port name is refused."""
+    top = (CELLS / "neeca.sp").read_text()
+    copy, name = tian.break_joint(top, "neeca", "rg", loop_cells(), "cut", "", ("ro", "ri"))
+    assert name == "XRAIL"
+    row = [ln.split() for ln in copy.splitlines() if ln.startswith("XRAIL")][0]
+    assert row[4:6] == ["rgo", "rgi"]
+    with pytest.raises(ValueError, match="no ports"):
+        tian.break_joint(top, "neeca", "rg", loop_cells(), "cut", "", ("ro", "rx"))
 
 
 # ---- open-loop count ---------------------------------------------------------
