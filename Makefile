@@ -1,13 +1,16 @@
 # NEECA: third-order 0.5 dB Chebyshev current-mode low-pass filter, SKY130.
 #   make                      the main job at the typical corner: the 1.5 and 6 MHz codes, the
 #                             results table, and docs/response_tt.png
-#   make test                 the CI command: pytest, `signoff run` on each configuration in
-#                             signoff/, then the pending list
+#   make test                 the CI command: pytest, the layout, `signoff run` on each
+#                             configuration in signoff/, then the pending list
+#   make layout               the end-pole core's GDS, build/layout/neeca_int_end.gds
 #   make sim BENCH=x CORNER=y one bench at one corner (signoff sim)
 #   make pytest               the measurement code's tests alone
 # Python packages (numpy, scipy, pytest, matplotlib) go into build/venv on first use.
 
 SHELL   := /bin/bash
+# The layout script needs the klayout module, which the tools' Python has; taken before the venv.
+LAYOUT_PY := $(or $(PYTHON_EXE),$(shell command -v python3))
 VENV    := $(CURDIR)/build/venv
 PY      := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
@@ -17,7 +20,7 @@ BENCH   ?= trim
 CORNER  ?= tt
 TT_RUN  := build/signoff/neeca.sim.trim/spec/trim/tt
 
-.PHONY: all check-env venv test pytest signoff sim clean
+.PHONY: all check-env venv test pytest layout signoff sim clean
 
 # signoff sim exits 1 when a row is missed (triode_margin_1m5 stands pending); the run goes on,
 # and results_table.py fails if a bench printed no figure (a crashed or missing run).
@@ -45,7 +48,10 @@ venv: $(PY)
 pytest: venv
 	$(PY) -m pytest -q tests
 
-signoff: check-env venv
+layout:
+	$(LAYOUT_PY) layout/neeca_int_end.py
+
+signoff: check-env venv layout
 	@rc=0; for c in $(CONFIGS); do \
 	    echo "=== signoff run $$c"; \
 	    signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
@@ -54,7 +60,7 @@ signoff: check-env venv
 	done; \
 	echo "=== signoff/pending (open items)"; cat signoff/pending; exit $$rc
 
-test: check-env pytest signoff
+test: check-env pytest layout signoff
 
 sim: check-env venv
 	signoff sim signoff/neeca.toml $(BENCH) --corner $(CORNER)
