@@ -4,6 +4,7 @@
 #   make test                 the CI command: pytest, the layout, `signoff run` on each
 #                             configuration in signoff/, then the pending list
 #   make layout               the end-pole core's GDS, build/layout/neeca_int_end.gds
+#   make layout-png           doc/neeca_int_end.png, drawn from that GDS
 #   make sim BENCH=x CORNER=y one bench at one corner (signoff sim)
 #   make pytest               the measurement code's tests alone
 # Python packages (numpy, scipy, pytest, matplotlib) go into build/venv on first use.
@@ -20,7 +21,7 @@ BENCH   ?= trim
 CORNER  ?= tt
 TT_RUN  := build/signoff/neeca.sim.trim/spec/trim/tt
 
-.PHONY: all check-env venv test pytest layout signoff sim clean
+.PHONY: all check-env venv test pytest layout layout-png signoff sim clean
 
 # signoff sim exits 1 when a row is missed (triode_margin_1m5 stands pending); the run goes on,
 # and results_table.py fails if a bench printed no figure (a crashed or missing run).
@@ -50,6 +51,9 @@ pytest: venv
 
 layout:
 	$(LAYOUT_PY) layout/neeca_int_end.py
+
+layout-png: layout
+	klayout -zz -r tools/layout_png.py -rd gds=build/layout/neeca_int_end.gds -rd png=doc/neeca_int_end.png
 
 signoff: check-env venv layout
 	@rc=0; for c in $(CONFIGS); do \
