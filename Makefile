@@ -3,8 +3,9 @@
 # ==============================================================================
 
 # ---- settings ----------------------------------------------------------------
-
 SHELL   := /bin/bash
+# The layout script needs the klayout module, which the tools' Python has; taken before the venv.
+LAYOUT_PY := $(or $(PYTHON_EXE),$(shell command -v python3))
 VENV    := $(CURDIR)/build/venv
 PY      := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
@@ -16,7 +17,7 @@ JOBS    ?=                     # signoff's cores, its default if empty
 CORES   := $(if $(JOBS),-j $(JOBS))
 TT_RUN  := build/signoff/neeca.sim.trim/spec/trim/tt
 
-.PHONY: all check-env venv test pytest signoff sim clean blocks
+.PHONY: all check-env venv test pytest layout layout-png signoff sim clean blocks
 
 # ---- main run at tt ----------------------------------------------------------
 
@@ -61,7 +62,13 @@ venv: $(PY)
 pytest: venv
 	$(PY) -m pytest -q tests
 
-signoff: check-env venv
+layout:
+	$(LAYOUT_PY) layout/neeca_int_end.py
+
+layout-png: layout
+	klayout -zz -r tools/layout_png.py -rd gds=build/layout/neeca_int_end.gds -rd png=doc/neeca_int_end.png
+
+signoff: check-env venv layout
 	@rc=0; for c in $(CONFIGS); do \
 	    echo "=== signoff run $$c"; \
 	    signoff run $$c $(CORES) | tee build/signoff-$$(basename $$c .toml).log; \
@@ -70,7 +77,7 @@ signoff: check-env venv
 	done; \
 	echo "=== signoff/pending (open items)"; cat signoff/pending; exit $$rc
 
-test: check-env pytest signoff
+test: check-env pytest layout signoff
 
 # ---- one bench and clean-up --------------------------------------------------
 
