@@ -24,7 +24,7 @@ STACK_N_L       = 0.8
 STACK_N_FINGER  = 7.5
 S1_N_W          = 30.0
 SD_N_W          = 15.0
-TRIODE_W        = 4.4
+TRIODE_W        = 7.2
 TRIODE_L        = 1.8
 PMOS_ROWS       = 5
 
