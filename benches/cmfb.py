@@ -39,7 +39,11 @@ def main(argv=None) -> int:
     ap.add_argument("--poles", default="1,2,3")
     ap.add_argument("--tran", type=float, default=150e-6, help="held transient, s")
     ap.add_argument("--keep", action="store_true", help="write each T and Y to the run folder")
+    ap.add_argument("--core", action="store_true",
+                    help="the end-pole core's row: poles 1 and 3, the worse as pm_deg")
     args = ap.parse_args(argv)
+    if args.core:
+        args.poles = "1,3"
     try:
         poles = [int(p) for p in args.poles.split(",")]
     except ValueError:
@@ -66,12 +70,14 @@ def main(argv=None) -> int:
         loop.report(f"pole {k}", r)
         bench.emit(f"pm{k}_deg", r["pm"].pm_deg)
         bench.emit(f"gm{k}_db", r["gm_db"])
-        bench.emit(f"peak{k}_db", r["peak_db"])
+        bench.emit(f"peak{k}_db", round(r["peak_db"], 4))   # 1e-4 dB is below any reading
         bench.emit(f"t{k}_db", r["t0_db"])
         if np.isfinite(r["pm"].f_unity):
             bench.emit(f"f{k}_mhz", r["pm"].f_unity / 1e6)
         bench.emit(f"n{k}_rhp", r["n_rhp"])
         bench.emit(f"dx{k}_mv", 1e3 * r["cm_err"])
+    if args.core and not failed:
+        bench.emit("pm_deg", min(r["pm"].pm_deg for r in results.values()))
     if failed:
         raise loop.LoopError("; ".join(failed))
     return 0
