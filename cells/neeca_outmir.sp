@@ -1,44 +1,88 @@
 *==============================================================================
-* neeca_outmir.sp                      output mirror, gain 2.25, first cut
+* neeca_outmir.sp                     output mirror, gain 19/8
 *==============================================================================
-* Nothing on vr faces the outputs: NMOS sinks on their own triode devices take the
-* NMOS half, the PMOS half is folded into an NMOS mirror at the opposite output,
-* and PMOS sources from vdd return the DC, set by a replica of the sinks.
+* The NMOS half of each diode's signal is mirrored 19:8 by a sink into its own
+* output, the PMOS half by a fold into the opposite output. Nothing on vr faces an
+* output. The PMOS sources from vdd copy a replica of one output's sinks.
+* The PMOS sources and all cascodes are long (L 1.2), because their gates are off
+* X_m. At L 0.45 their DIBL moved the sources 25 % away from the replica (code 16).
+* The cascode gates come from replicas held at 80 % of their saturated current,
+* under a diode at several times the cascodes' current density.
 .subckt neeca_outmir inp inn outp outn vc vr vdd vss
 
-*---- half p: input diode on X_m+ ---------------------------------------------
-XIPP inp  inp  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=85     l=0.5 ad=24.65  as=24.65  pd=170.58 ps=170.58  $ S1's W/L at L 0.5
-XINP inp  inp  sip  vss  sky130_fd_pr__nfet_01v8_lvt w=18.75  l=0.5 ad=5.4375 as=5.4375 pd=38.08  ps=38.08
-XITP sip  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276  as=1.276  pd=9.38   ps=9.38    $ as a stack's triode pair
-XIRP sip  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276  as=1.276  pd=9.38   ps=9.38
+*---- half p: input diode on X_m+ --------------------------------------------
+XIPP inp  inp  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=8   l=0.7  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=8  mult=8   $ 8 units; L 0.7 for low DIBL on a diode
+XINP inp  inp  sip  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38  ps=5.38  m=8  mult=8   $ Vgs with XIPP leaves Vds below V_T
+XITP sip  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.8  ad=0.435 as=0.435 pd=3.58  ps=3.58  m=8  mult=8   $ 12 um: triode margin above S1's
 
-*---- half p: sink at outp, fold to outn --------------------------------------
-XSNP outp inp  ssp  vss  sky130_fd_pr__nfet_01v8_lvt w=42.19  l=0.5 ad=12.235 as=12.235 pd=84.96  ps=84.96   $ 2.25 x the input NMOS
-XSTP ssp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=9.9    l=1.8 ad=2.871  as=2.871  pd=20.38  ps=20.38   $ 2.25 x its triode pair
-XSRP ssp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=9.9    l=1.8 ad=2.871  as=2.871  pd=20.38  ps=20.38
-XFPP fdp  inp  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=191.25 l=0.5 ad=55.46  as=55.46  pd=383.08 ps=383.08  $ 2.25 x the input PMOS
-XFDP fdp  fdp  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=20     l=0.5 ad=5.8    as=5.8    pd=40.58  ps=40.58   $ fold diode
-XFSP outn fdp  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=20     l=0.5 ad=5.8    as=5.8    pd=40.58  ps=40.58   $ fold sink, 1:1
-XPSP outp qd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=80     l=0.5 ad=23.2   as=23.2   pd=160.58 ps=160.58  $ 4 x the replica diode
+*---- half p: sink into outp -------------------------------------------------
+XSNP dsp  inp  ssp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38  ps=5.38  m=19 mult=19  $ 19 input units: the ratio
+XSTP ssp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.8  ad=0.435 as=0.435 pd=3.58  ps=3.58  m=19 mult=19  $ 19 triode units
+XSCP outp vcn  dsp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1.2  ad=0.696 as=0.696 pd=5.38  ps=5.38  m=76 mult=76  $ cascode at 1/32 of XBC's density
 
-*---- half n ------------------------------------------------------------------
-XIPN inn  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=85     l=0.5 ad=24.65  as=24.65  pd=170.58 ps=170.58
-XINN inn  inn  sin  vss  sky130_fd_pr__nfet_01v8_lvt w=18.75  l=0.5 ad=5.4375 as=5.4375 pd=38.08  ps=38.08
-XITN sin  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276  as=1.276  pd=9.38   ps=9.38
-XIRN sin  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4.4    l=1.8 ad=1.276  as=1.276  pd=9.38   ps=9.38
-XSNN outn inn  ssn  vss  sky130_fd_pr__nfet_01v8_lvt w=42.19  l=0.5 ad=12.235 as=12.235 pd=84.96  ps=84.96
-XSTN ssn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=9.9    l=1.8 ad=2.871  as=2.871  pd=20.38  ps=20.38
-XSRN ssn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=9.9    l=1.8 ad=2.871  as=2.871  pd=20.38  ps=20.38
-XFPN fdn  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=191.25 l=0.5 ad=55.46  as=55.46  pd=383.08 ps=383.08
-XFDN fdn  fdn  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=20     l=0.5 ad=5.8    as=5.8    pd=40.58  ps=40.58
-XFSN outp fdn  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=20     l=0.5 ad=5.8    as=5.8    pd=40.58  ps=40.58
-XPSN outn qd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=80     l=0.5 ad=23.2   as=23.2   pd=160.58 ps=160.58
+*---- half p: fold into outn -------------------------------------------------
+XFPP fap  inp  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=8   l=0.7  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=19 mult=19  $ 19 input units: the ratio
+XFDP fap  fap  sfp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38  ps=5.38  m=19 mult=19  $ the input NMOS x 19/8: fap sits at X_m
+XFTP sfp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.8  ad=0.435 as=0.435 pd=3.58  ps=3.58  m=19 mult=19
+XFSP fkp  fap  sgp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38  ps=5.38  m=19 mult=19  $ 1:1, the twin of XSNP
+XFUP sgp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.8  ad=0.435 as=0.435 pd=3.58  ps=3.58  m=19 mult=19
+XFKP outn vcn  fkp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1.2  ad=0.696 as=0.696 pd=5.38  ps=5.38  m=76 mult=76  $ as XSCP
 
-*---- replica of one output's DC ----------------------------------------------
-* Two quarter sinks on X_m+ and X_m-: the signal cancels, the DC is N/2 x I_in.
-XQAP qd   inp  sqa  vss  sky130_fd_pr__nfet_01v8_lvt w=10.55  l=0.5 ad=3.06   as=3.06   pd=21.68  ps=21.68   $ N/4 x the input NMOS
-XQTA sqa  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4.95   l=1.8 ad=1.4355 as=1.4355 pd=10.48  ps=10.48   $ N/4 x its triode pair, one device
-XQAN qd   inn  sqb  vss  sky130_fd_pr__nfet_01v8_lvt w=10.55  l=0.5 ad=3.06   as=3.06   pd=21.68  ps=21.68
-XQTB sqb  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4.95   l=1.8 ad=1.4355 as=1.4355 pd=10.48   ps=10.48
-XQP  qd   qd   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=20     l=0.5 ad=5.8    as=5.8    pd=40.58  ps=40.58   $ replica diode
+*---- half p: source into outp -----------------------------------------------
+XPSP psp  pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=1.2  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=38 mult=38  $ 9.5 x the replica: both sinks' DC
+XPCP outp vcp  psp  vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=1.2  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=38 mult=38  $ cascode at 1/4 of XCC's density
+
+*---- half n: input diode on X_m- --------------------------------------------
+XIPN inn  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=8   l=0.7  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=8  mult=8   $ twin of the half-p device
+XINN inn  inn  sin  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38  ps=5.38  m=8  mult=8
+XITN sin  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.8  ad=0.435 as=0.435 pd=3.58  ps=3.58  m=8  mult=8
+
+*---- half n: sink into outn -------------------------------------------------
+XSNN dsn  inn  ssn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38  ps=5.38  m=19 mult=19  $ twin of the half-p device
+XSTN ssn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.8  ad=0.435 as=0.435 pd=3.58  ps=3.58  m=19 mult=19
+XSCN outn vcn  dsn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1.2  ad=0.696 as=0.696 pd=5.38  ps=5.38  m=76 mult=76
+
+*---- half n: fold into outp -------------------------------------------------
+XFPN fan  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=8   l=0.7  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=19 mult=19  $ twin of the half-p device
+XFDN fan  fan  sfn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38  ps=5.38  m=19 mult=19
+XFTN sfn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.8  ad=0.435 as=0.435 pd=3.58  ps=3.58  m=19 mult=19
+XFSN fkn  fan  sgn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38  ps=5.38  m=19 mult=19
+XFUN sgn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.8  ad=0.435 as=0.435 pd=3.58  ps=3.58  m=19 mult=19
+XFKN outp vcn  fkn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1.2  ad=0.696 as=0.696 pd=5.38  ps=5.38  m=76 mult=76
+
+*---- half n: source into outn -----------------------------------------------
+XPSN psn  pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=1.2  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=38 mult=38  $ twin of the half-p device
+XPCN outn vcp  psn  vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=1.2  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=38 mult=38
+
+*---- replica of one output's sinks ------------------------------------------
+* One sink unit and one fold-sink unit a half, so the signal cancels and qd
+* carries 4/38 of an output's DC at the sinks' drain voltage.
+XQNP qd   inp  sqp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38  ps=5.38                   $ one sink unit
+XQTP sqp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.8  ad=0.435 as=0.435 pd=3.58  ps=3.58
+XQFP qd   fap  srp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38  ps=5.38                   $ one fold-sink unit
+XQUP srp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.8  ad=0.435 as=0.435 pd=3.58  ps=3.58
+XQNN qd   inn  sqn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38  ps=5.38
+XQTN sqn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.8  ad=0.435 as=0.435 pd=3.58  ps=3.58
+XQFN qd   fan  srn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38  ps=5.38
+XQUN srn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.8  ad=0.435 as=0.435 pd=3.58  ps=3.58
+XQK  pg   vcn  qd   vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1.2  ad=0.696 as=0.696 pd=5.38  ps=5.38  m=16 mult=16  $ XSCP's density
+XQC  pg   vcp  qs   vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=1.2  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=4  mult=4   $ XPCP's density
+XQS  qs   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=1.2  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=4  mult=4   $ XPSP's density
+
+*---- NMOS cascode bias ------------------------------------------------------
+XBPP vcn  inp  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=8   l=0.7  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=4  mult=4   $ 4 input units a half: 8 units' current
+XBPN vcn  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=8   l=0.7  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=4  mult=4
+XBC  vcn  vcn  bs   vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1.2  ad=0.696 as=0.696 pd=5.38  ps=5.38                   $ one unit at 32 x the cascodes' density
+XBNP bs   inp  sbp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38  ps=5.38  m=5  mult=5   $ 5 sink units for 4 units' current: 80 %
+XBTP sbp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.8  ad=0.435 as=0.435 pd=3.58  ps=3.58  m=4  mult=4   $ 4 triode units: source at the sinks' level
+XBNN bs   inn  sbn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38  ps=5.38  m=5  mult=5
+XBTN sbn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.8  ad=0.435 as=0.435 pd=3.58  ps=3.58  m=4  mult=4
+
+*---- PMOS cascode bias ------------------------------------------------------
+XCNP vcp  inp  scp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38  ps=5.38  m=2  mult=2   $ 2 sink units a half: 4 units' current
+XCTP scp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.8  ad=0.435 as=0.435 pd=3.58  ps=3.58  m=2  mult=2
+XCNN vcp  inn  scn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.45 ad=0.696 as=0.696 pd=5.38  ps=5.38  m=2  mult=2
+XCTN scn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.8  ad=0.435 as=0.435 pd=3.58  ps=3.58  m=2  mult=2
+XCC  vcp  vcp  cs   vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=1.2  ad=2.32  as=2.32  pd=16.58 ps=16.58                  $ one unit at 4 x the cascodes' density
+XCS  cs   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=1.2  ad=2.32  as=2.32  pd=16.58 ps=16.58 m=5  mult=5   $ 5 source units for 4 units' current: 80 %
 .ends neeca_outmir
