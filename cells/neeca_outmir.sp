@@ -1,7 +1,7 @@
 *==============================================================================
-* neeca_outmir.sp                     output mirror, gain 12/5
+* neeca_outmir.sp                     output mirror, gain 19/7
 *==============================================================================
-* The NMOS half of each diode's signal is mirrored 12:5 by a sink into its own
+* The NMOS half of each diode's signal is mirrored 19:7 by a sink into its own
 * output, the PMOS half by a fold into the opposite output. Nothing on vr faces an
 * output. The PMOS sources from vdd copy a replica of one output's sinks.
 * The PMOS sources and all cascodes are long (L 1.2), because their gates are off
@@ -11,52 +11,52 @@
 .subckt neeca_outmir inp inn outp outn vc vr vdd vss
 
 *---- half p: input diode on X_m+ --------------------------------------------
-XIPP inp  inp  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.7  ad=3.712  as=3.712  pd=26.18 ps=26.18 m=5  mult=5   $ 5 units; L 0.7 for low DIBL on a diode
-XINP inp  inp  sip  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=5  mult=5   $ Vgs with XIPP leaves Vds below V_T
-XITP sip  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=5  mult=5   $ 12 um: triode margin above S1's
+XIPP inp  inp  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.7  ad=3.712  as=3.712  pd=26.18 ps=26.18 m=7  mult=7   $ 7 units; L 0.7 for low DIBL on a diode
+XINP inp  inp  sip  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=7  mult=7   $ Vgs with XIPP leaves Vds below V_T
+XITP sip  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=7  mult=7   $ 2.4 um a unit: triode margin above S1's
 
 *---- half p: sink into outp -------------------------------------------------
-XSNP dsp  inp  ssp  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=12 mult=12  $ 12 input units: the ratio
-XSTP ssp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=12 mult=12  $ 12 triode units
-XSCP outp vcn  dsp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=48 mult=48  $ cascode at 1/24 of XBC's density
+XSNP dsp  inp  ssp  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=19 mult=19  $ 19 input units: the ratio
+XSTP ssp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=19 mult=19  $ 19 triode units
+XSCP outp vcn  dsp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=76 mult=76  $ cascode at 1/24 of XBC's density
 
 *---- half p: fold into outn -------------------------------------------------
-XFPP fap  inp  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.7  ad=3.712  as=3.712  pd=26.18 ps=26.18 m=12 mult=12  $ 12 input units: the ratio
-XFDP fap  fap  sfp  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=12 mult=12  $ the input NMOS x 12/5: fap sits at X_m
-XFTP sfp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=12 mult=12
-XFSP fkp  fap  sgp  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=12 mult=12  $ 1:1, the twin of XSNP
-XFUP sgp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=12 mult=12
-XFKP outn vcn  fkp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=48 mult=48  $ as XSCP
+XFPP fap  inp  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.7  ad=3.712  as=3.712  pd=26.18 ps=26.18 m=19 mult=19  $ 19 input units: the ratio
+XFDP fap  fap  sfp  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=19 mult=19  $ the input NMOS x 19/7: fap sits at X_m
+XFTP sfp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=19 mult=19
+XFSP fkp  fap  sgp  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=19 mult=19  $ 1:1, the twin of XSNP
+XFUP sgp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=19 mult=19
+XFKP outn vcn  fkp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=76 mult=76  $ as XSCP
 
 *---- half p: source into outp -----------------------------------------------
-XPSP psp  pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1.2  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=24 mult=24  $ 6 x the replica: both sinks' DC
-XPCP outp vcp  psp  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1.2  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=24 mult=24  $ cascode at 1/4 of XCC's density
+XPSP psp  pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1.2  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=38 mult=38  $ 9.5 x the replica: both sinks' DC
+XPCP outp vcp  psp  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1.2  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=38 mult=38  $ cascode at 1/4 of XCC's density
 
 *---- half n: input diode on X_m- --------------------------------------------
-XIPN inn  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.7  ad=3.712  as=3.712  pd=26.18 ps=26.18 m=5  mult=5   $ twin of the half-p device
-XINN inn  inn  sin  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=5  mult=5
-XITN sin  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=5  mult=5
+XIPN inn  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.7  ad=3.712  as=3.712  pd=26.18 ps=26.18 m=7  mult=7   $ twin of the half-p device
+XINN inn  inn  sin  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=7  mult=7
+XITN sin  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=7  mult=7
 
 *---- half n: sink into outn -------------------------------------------------
-XSNN dsn  inn  ssn  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=12 mult=12  $ twin of the half-p device
-XSTN ssn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=12 mult=12
-XSCN outn vcn  dsn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=48 mult=48
+XSNN dsn  inn  ssn  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=19 mult=19  $ twin of the half-p device
+XSTN ssn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=19 mult=19
+XSCN outn vcn  dsn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=76 mult=76
 
 *---- half n: fold into outp -------------------------------------------------
-XFPN fan  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.7  ad=3.712  as=3.712  pd=26.18 ps=26.18 m=12 mult=12  $ twin of the half-p device
-XFDN fan  fan  sfn  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=12 mult=12
-XFTN sfn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=12 mult=12
-XFSN fkn  fan  sgn  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=12 mult=12
-XFUN sgn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=12 mult=12
-XFKN outp vcn  fkn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=48 mult=48
+XFPN fan  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.7  ad=3.712  as=3.712  pd=26.18 ps=26.18 m=19 mult=19  $ twin of the half-p device
+XFDN fan  fan  sfn  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=19 mult=19
+XFTN sfn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=19 mult=19
+XFSN fkn  fan  sgn  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=19 mult=19
+XFUN sgn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=19 mult=19
+XFKN outp vcn  fkn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=76 mult=76
 
 *---- half n: source into outn -----------------------------------------------
-XPSN psn  pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1.2  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=24 mult=24  $ twin of the half-p device
-XPCN outn vcp  psn  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1.2  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=24 mult=24
+XPSN psn  pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1.2  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=38 mult=38  $ twin of the half-p device
+XPCN outn vcp  psn  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1.2  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=38 mult=38
 
 *---- replica of one output's sinks ------------------------------------------
 * One sink unit and one fold-sink unit a half, so the signal cancels and qd
-* carries 4/24 of an output's DC at the sinks' drain voltage.
+* carries 4/38 of an output's DC at the sinks' drain voltage.
 XQNP qd   inp  sqp  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26                $ one sink unit
 XQTP sqp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38
 XQFP qd   fap  srp  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26                $ one fold-sink unit
