@@ -63,8 +63,8 @@ XO2RN so2n vc2 vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1.8 ad=2.088 as=2.08
 *---- C1, floating, common centroid ------------------------------------------
 * Eight units, four with the top plate on each side, so both halves see the same
 * plate parasitics. C1 with the gates and the mixer's 1 pF sets the edge.
-XC1A inp inn sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=4 mult=4  $ 5.9 pF, top on inp
-XC1B inn inp sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=4 mult=4  $ 5.9 pF, top on inn
+XC1A inp inn sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3 m=4 mult=4  $ 5.2 pF, top on inp
+XC1B inn inp sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3 m=4 mult=4  $ 5.2 pF, top on inn
 
 *---- common-mode feedback ----------------------------------------------------
 XCM  inp inn vx cmo iref vdd vss neeca_cmfb

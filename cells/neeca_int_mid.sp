@@ -55,8 +55,8 @@ XO2TN so2n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as
 XO2RN so2n vc  vss  vss sky130_fd_pr__nfet_01v8_lvt w=7.2    l=1.8 ad=2.088   as=2.088   pd=14.98   ps=14.98
 
 *---- C2, floating ------------------------------------------------------------
-XC2A inp inn sky130_fd_pr__cap_mim_m3_1 w=41.5 l=41.5  $ 3.5 pF, top on inp
-XC2B inn inp sky130_fd_pr__cap_mim_m3_1 w=41.5 l=41.5  $ 3.5 pF, top on inn
+XC2A inp inn sky130_fd_pr__cap_mim_m3_1 w=38.4 l=38.4  $ 3.0 pF, top on inp
+XC2B inn inp sky130_fd_pr__cap_mim_m3_1 w=38.4 l=38.4  $ 3.0 pF, top on inn
 
 *---- common-mode feedback ----------------------------------------------------
 XCM  inp inn vx cmo iref vdd vss neeca_cmfb

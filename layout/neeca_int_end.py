@@ -29,7 +29,7 @@ TRIODE_L        = 1.8
 PMOS_ROWS       = 5
 
 # floating capacitor C1
-C1_UNIT         = 27.0
+C1_UNIT         = 25.3
 C1_UNITS        = 8
 C1_COLUMNS      = 4
 

@@ -108,7 +108,7 @@ def parse_static(log):
     for r in rows.values():
         if r["irr"] <= 0:
             raise TuneError(f"no reference drop (I_R R = {r['irr']} V)")
-        r["gt"] = r["idac"] / r["irr"]
+        r["gt"] = 2 * r["idac"] / r["irr"]          # full I_dac into each replica
         r["err"] = 100 * (r["g3"] / r["gt"] - 1) if r["idac"] > 1e-9 else float("nan")
     return rows
 

@@ -1,8 +1,8 @@
-* tune: static block bench of neeca_dac + neeca_tune (fixture in tune_common.inc).
-* For each code: vc, I_dac, the reference drop I_R R = xa - y, the conductance of a third,
-* separate S1 replica on vc (1/Re(Z) by .ac) against the target I_dac/(I_R R), and the
-* tuning block's supply current (Vddt; the DAC's current is the one it sinks from tune).
-* tune.py runs it at each corner and prints the table.
+* tune: static block bench of the tuning generator
+*==============================================================================
+* tune.sp                       tuning generator, static figures a code
+*==============================================================================
+* tune.py reads the OP and G3 lines of each code and prints the table.
 .include hdr.spice
 .param code=0
 .include tune_common.inc

@@ -1,7 +1,7 @@
-* tune_startup: neeca_dac + neeca_tune from a supply and iref ramp (0 to full in 1 us).
-* Prints the waveforms' samples for tune.py, which finds when vc, I_dac and the replica
-* difference stay within 1 % of their end values and checks the end state against the
-* replica condition (xa - xb = xa - y), so a latched loop fails.
+* tune_startup: tuning generator from a supply and iref ramp
+*==============================================================================
+* tune_startup.sp                 tuning generator start-up, one code
+*==============================================================================
 .include hdr.spice
 .param code=255
 .include tune_common.inc
