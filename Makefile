@@ -17,7 +17,7 @@ JOBS    ?=                     # signoff's cores, its default if empty
 CORES   := $(if $(JOBS),-j $(JOBS))
 TT_RUN  := build/signoff/neeca.sim.trim/spec/trim/tt
 
-.PHONY: all check-env venv test pytest layout layout-png signoff sim clean blocks
+.PHONY: all check-env venv test pytest layout layout-png signoff sim clean blocks crossings
 
 # ---- main run at tt ----------------------------------------------------------
 
@@ -93,3 +93,11 @@ clean:
 blocks: check-env venv
 	$(PY) tools/corner_headers.py build/hdr
 	$(PY) benches/blocks/tune.py tt ss_cold ss_hot ff_cold ff_hot
+	$(PY) benches/blocks/outmir.py
+	$(PY) benches/blocks/integrator.py
+
+# the specification's crossings and the mixer at 0 and 2 pF, once outside CI; logs in build/
+crossings: check-env venv layout
+	signoff sim benches/crossings.toml trim $(CORES) --out build/crossings-trim | tee build/crossings-trim.log
+	signoff sim benches/crossings.toml startup outdc loops --at code=16,255 $(CORES) --out build/crossings-codes | tee build/crossings-codes.log
+	signoff sim signoff/neeca.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at cmix=0,2e-12 $(CORES) --out build/mixer-cap | tee build/mixer-cap.log

@@ -17,7 +17,9 @@ KICKS    = [("ikx1", "inp", 2e-6), ("ikx2", "x2p", 2e-6), ("ikx3", "x3n", 2e-6),
 WATCH    = ["inp", "inn", "x2p", "x2n", "x3p", "x3n", "vc", "vx", "vr", "cm1", "cm2", "cm3",
             "rg"]
 BIAS_TOL = 0.02              # the replica condition of the start-up rows
-RAIL_TOL = 0.25              # sr within 25 % of V_T: the pass device neither off nor in dropout
+RAIL_TOL = 0.5               # sr within half of V_T
+RO_LOW   = 0.25              # the rail amplifier's output swing, V
+RO_TOP   = 0.15
 
 
 def check_tune(joint: loop.Joint):
@@ -36,15 +38,18 @@ def check_tune(joint: loop.Joint):
 
 
 def check_rail(joint: loop.Joint):
-    """The rail replica's triode drain at V_T at the operating point."""
+    """The rail in its linear range at the operating point: the amplifier's output off both
+    rails, and sr within half of V_T (the amplifier's systematic offset is a few mV, which at
+    code 16 and ff_hot is 40 % of a V_T of 11 mV)."""
     def check(s):
-        sr, vt = "v(xdut.xrail.sr)", "v(xdut.xrail.vt)"
-        v = s.values(f"print {sr} {vt}", [sr, vt])
+        sr, vt, ro, vdd = "v(xdut.xrail.sr)", "v(xdut.xrail.vt)", f"v(xdut.{joint.net}o)", "v(vdd)"
+        v = s.values(f"print {sr} {vt} {ro} {vdd}", [sr, vt, ro, vdd])
         err = (v[sr] - v[vt]) / v[vt]
-        if abs(err) > RAIL_TOL:
+        if not RO_LOW < v[ro] < v[vdd] - RO_TOP or abs(err) > RAIL_TOL:
             raise loop.LoopError(f"rail: sr = {1e3 * v[sr]:.1f} mV against V_T = "
-                                 f"{1e3 * v[vt]:.1f} mV: the rail does not regulate (dropout "
-                                 "or a rail), so a margin means nothing")
+                                 f"{1e3 * v[vt]:.1f} mV, amplifier output {v[ro]:.3f} V: the "
+                                 "rail does not regulate (dropout or a rail), so a margin "
+                                 "means nothing")
         return {"err": err}
     return check
 

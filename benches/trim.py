@@ -34,7 +34,8 @@ def main(argv=None) -> int:
     env = bench.signoff_env()
     deck = env.dir / "trim.sp"
     deck.write_text(bench.deck(env, f"trim at {env.corner}",
-                               bench.environment(env.vdd, 0, ac_in=1.0)))
+                               bench.environment(env.vdd, 0, ac_in=1.0,
+                                                 cmix=bench.mixer_cap())))
     curves = {}
     families = bench.triode_families(env.netlist.read_text() + "\n" + "\n".join(
         p.read_text() for p in bench.upper_levels(env.netlist.read_text())))

@@ -42,7 +42,7 @@ XA3  d1   d1   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=4    ad=1.16  as=1.
 XA4  ro   d1   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=4    ad=1.16  as=1.16  pd=8.58   ps=8.58   m=4  mult=4
 
 *---- pass device and compensation --------------------------------------------
-XPS  vr   ri   vdd  vdd  sky130_fd_pr__pfet_01v8     w=100 l=0.15 ad=29    as=29    pd=200.58 ps=200.58              $ standard Vt: off at ff_hot, code 16; 2 mA at ss_cold
+XPS  vr   ri   vdd  vdd  sky130_fd_pr__pfet_01v8     w=200 l=0.15 ad=58    as=58    pd=400.58 ps=400.58              $ standard Vt: off at ff_hot, code 16; 4 mA at ss_cold
 XCM  ri   vr   sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7                                                                  $ 0.15 pF Miller: splits the ri and vr poles
 XCV  vr   vss  sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                                                    $ 10 pF on vr for CM transients
 .ends neeca_rail

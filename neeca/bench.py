@@ -116,8 +116,23 @@ def code_bits(code: int) -> list[int]:
     return [(int(code) >> k) & 1 for k in range(8)]
 
 
+def mixer_cap() -> float:
+    """The mixer's capacitance from each input to ground (F): 1 pF, or SIGNOFF_CMIX when a run
+    sets the parameter cmix (the mixer at 0 and 2 pF, run outside CI)."""
+    text = os.environ.get("SIGNOFF_CMIX")
+    if text is None:
+        return 1e-12
+    try:
+        c = float(text)
+    except ValueError:
+        raise BenchError(f"garbled SIGNOFF_CMIX = {text!r}") from None
+    if not 0 <= c < 1e-10:
+        raise BenchError(f"SIGNOFF_CMIX = {text!r}: not a mixer capacitance in F")
+    return c
+
+
 def environment(vdd: float, code: int, ac_in: float = 0.0, tran_in: str | None = None,
-                top: str = "neeca", quiet_source: bool = False) -> str:
+                top: str = "neeca", quiet_source: bool = False, cmix: float = 1e-12) -> str:
     """SPICE lines of the bench environment around XDUT, an instance of top.
 
     The supply comes through 0.5 Ohm and iref is a 10 uA Norton source with 10 MOhm. The code
@@ -145,8 +160,8 @@ def environment(vdd: float, code: int, ac_in: float = 0.0, tran_in: str | None =
         "* the mixer: a Norton current into inp (out of inn), 100 kOhm, 1 pF from each side",
         f"IIN inn inp {src}",
         "RMIX inp inn 100k" + (" noisy=0" if quiet_source else ""),
-        "CMIXP inp 0 1p",
-        "CMIXN inn 0 1p",
+        f"CMIXP inp 0 {cmix:g}",
+        f"CMIXN inn 0 {cmix:g}",
         "* the ADC driver's input: 1 kOhm to vdd/2 and 1 pF from each output",
         f"VMID vmid 0 {vdd / 2}",
         "RLP outp vmid 1k",

@@ -245,3 +245,18 @@ def test_triode_families_follow_the_drawn_core():
     assert kept == [f for f in all_fams if not f.startswith(("p1.", "p3."))]
     assert "p2.s1" in kept and "om.in" in kept and "p1.s1" not in kept
     assert [t[0] for t in bench.triode_families("")] == all_fams   # no core: schematic levels
+
+
+def test_mixer_cap_default_and_parameter(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CMIX", raising=False)
+    assert bench.mixer_cap() == 1e-12
+    assert "CMIXP inp 0 1e-12" in bench.environment(1.8, 16)
+    monkeypatch.setenv("SIGNOFF_CMIX", "2e-12")
+    assert bench.mixer_cap() == 2e-12
+    assert "CMIXN inn 0 2e-12" in bench.environment(1.8, 16, cmix=bench.mixer_cap())
+    monkeypatch.setenv("SIGNOFF_CMIX", "0")
+    assert bench.mixer_cap() == 0
+    for bad in ("2p", "-1e-12", "1"):
+        monkeypatch.setenv("SIGNOFF_CMIX", bad)
+        with pytest.raises(bench.BenchError):
+            bench.mixer_cap()

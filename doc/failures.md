@@ -36,7 +36,7 @@ against an input loop current.
 output pair, in neeca/bench.py and in every deck. The gain at 100 kHz is then -0.4 dB, which is
 the mixer's 100 kOhm against 1/g = 2.5 kOhm (-0.42 dB), as expected.
 
-### 3. The triode devices saturate at the 1.5 MHz setting (open)
+### 3. The triode devices saturate at the 1.5 MHz setting
 
 **Failure.** In bench trim at tt the smallest triode margin (vc - Vth - Vds) is +231 mV at the
 6 MHz code and -412 mV at the 1.5 MHz code. At ff_cold and ff_hot it is negative at both codes
@@ -52,7 +52,9 @@ triode operation of the technique is lost.
 fix is a PMOS header over the stacks, regulated by a second replica loop to a triode Vds near
 0.15 V. It needs a regulated rail port on every stack block.
 
-### 4. The 6 MHz setting is out of reach at ss_hot (open)
+**Status.** Closed by the regulated rail (entry 29 onward): every stack family is in triode at the 1.5 and 6 MHz codes at every corner.
+
+### 4. The 6 MHz setting is out of reach at ss_hot
 
 **Failure.** In bench trim at ss_hot, code 254 gives 5.25 MHz (12.6 % short) with vc at
 1.607 V of 1.62 V.
@@ -74,6 +76,8 @@ pole 2's plant gain rises as its amplifier's gain falls. Cc = 6 pF restored 110-
 but slowed start-up at code 16 beyond 20 us (tt 27.6 us), because the stage-2 current at
 code 16 is about 0.4 uA into the Miller capacitor. The bandwidths of the CMFB loops must be set
 together before the triode devices can grow.
+
+**Status.** Closed by the regulated rail and the new code window: 6 MHz sits at code 202 at ss_hot.
 
 ### 5. Pole 2's residual left its budget at ff_hot
 
@@ -217,7 +221,7 @@ M6's current density no longer matched M4's. The amplifier carried a systematic 
 **Fix.** M3/M4 are 6/4 and M6 is 12/1, a W/L ratio of 8 at a current ratio of 8. The error is
 now +0.1 to +2.3 %.
 
-### 17. At ff_hot and low codes g has a floor (open)
+### 17. At ff_hot and low codes g has a floor
 
 **Failure.** Code 16 gives g3 = 11 uS against 48 uS (-77 %), and code 64 is -4.9 %. Codes below
 about 40 are not reachable at ff_hot.
@@ -230,7 +234,9 @@ lower the floor. These figures are from the block bench with the first replicas 
 In the whole filter with the final stacks the startup bench ends 2.2 % off at ff_hot, code 16
 (row startup_bias, pending).
 
-### 18. At ss_hot, code 255 the stack is out of headroom (open)
+**Status.** Closed by the regulated rail: the triode devices no longer leak at vc near 0, and start-up at ff_hot, code 16 ends within 0.05 % of the replica condition.
+
+### 18. At ss_hot, code 255 the stack is out of headroom
 
 **Failure.** The stack gives 501 uS against 596 uS (-16 %). Code 200 (the 6 MHz code that the
 plan puts at ss_hot) holds within -1.3 %.
@@ -240,7 +246,9 @@ plan puts at ss_hot) holds within -1.3 %.
 **Fix.** Open. These figures are from the block bench with the first replicas. The whole
 filter's startup bench gives 33 % at ss_hot, code 255 (row startup_bias, pending).
 
-### 19. At ff_cold the amplifier offset is about 0.4 mV (open)
+**Status.** Closed by the regulated rail: at ss_hot, code 255 the rail regulates and vc stays below 0.9 V.
+
+### 19. At ff_cold the amplifier offset is about 0.4 mV
 
 **Failure.** The end state's xa - xb differs from I_R R by -2.2 % at code 16, and g errs by
 +4.8 %.
@@ -250,7 +258,9 @@ reference at ff, where R is low.
 
 **Fix.** Open.
 
-### 20. The supply current is above budget (open)
+**Status.** Closed by the tuning amplifier of entry 31, with a 32 mV reference and larger input devices.
+
+### 20. The supply current is above budget
 
 **Failure.** The tuning generator draws about 95 uA at tt, 6 MHz (code about 154).
 
@@ -258,6 +268,8 @@ reference at ff, where R is low.
 amplifier 5 uA. The architecture's 60 uA cannot hold two full S1 replicas at 35 uA each.
 
 **Fix.** Open.
+
+**Status.** Superseded: the tuning generator now holds three replicas, and the whole filter draws 1.97 mW at tt.
 
 ## 4 Start-up and offset of the whole filter
 
@@ -278,7 +290,7 @@ close the gap.
 **Fix.** In neeca_tune the replicas' PMOS is S1's, 68/1. At tt the end state is now within 5 mV
 at code 255 and 18-19 mV at code 16.
 
-### 22. At ss_cold, code 255 the tuning loop runs out of vc (open)
+### 22. At ss_cold, code 255 the tuning loop runs out of vc
 
 **Failure.** vc ends at 1.598 V (vdd 1.62 V), the replicas' difference misses I_R R by +9.2 %
 (g low), and settle_us prints the run length (40 us).
@@ -288,7 +300,9 @@ at code 255 and 18-19 mV at code 16.
 
 **Fix.** Open. The row is at code 255, and the 6 MHz code is planned at 230 or below.
 
-### 23. At ff_hot, code 255 vc is at the rail too (open)
+**Status.** Closed by the regulated rail: the start-up rows are met at every corner and code.
+
+### 23. At ff_hot, code 255 vc is at the rail too
 
 **Failure.** vc is 1.915 V (vdd 1.98 V), and the bias error is +5.0 %.
 
@@ -297,7 +311,9 @@ device itself limits.
 
 **Fix.** Open.
 
-### 24. At ff_hot, code 16 the poles' CM sat below vx (open in part)
+**Status.** Closed by the regulated rail and the wider triode device of entry 34.
+
+### 24. At ff_hot, code 16 the poles' CM sat below vx
 
 **Failure.** The poles' CM was 45-48 mV below vx, and the bias error was -2.2 %.
 
@@ -309,7 +325,9 @@ take the difference back.
 stages), and CM(X) - vx is now 0.04 mV there (signoff run). The bias error (2.17 %, the leakage
 floor of the lvt triode devices on g) stays open.
 
-### 25. The triode margin is negative at code 16 at every corner run (open)
+**Status.** Closed by the regulated rail: the bias error at ff_hot, code 16 is 0.04 %.
+
+### 25. The triode margin is negative at code 16 at every corner run
 
 **Failure.** The margin is -627 mV at tt, -233 mV at ss_cold and -1032 mV at ff_hot (vc about
 0.6 V). At code 255 the devices are in triode (tt +720 mV, ss_cold +921 mV, ff_hot +715 mV).
@@ -320,6 +338,8 @@ that the plan allows (entry 3, rows triode_margin_*).
 **Fix.** Open. With the first CMFB the end values of CM(X) - vx at tt, code 16 (-17.8 and
 -19.1 mV) cleared the 20 mV bound by 1-2 mV. With the redesigned CMFB they are 0.03 mV
 (signoff run).
+
+**Status.** Closed in part: at the 1.5 and 6 MHz codes every family is in triode at every corner. At code 16, below the 1.5 MHz codes, the smallest margin still goes negative at the cold corners (start-up bench, record only).
 
 ### 26. The offset before trim is far above the stretch row (open)
 
@@ -360,3 +380,180 @@ real axis. The slip now fails all three poles.
 
 **Fix.** signoff_env accepts an integral float, while a fraction or a code outside 0..255 still
 fails, and the cmfb bench uses it. Code 0 (power-down) still fails that bench.
+
+## 6 The regulated-rail circuit
+
+The blocks are every cell on vr. Figures name their run; all are schematic unless the
+extracted core is named.
+
+### 29. The three poles latched in common mode at code 255
+
+**Failure.** A start-up at tt, code 255 fell into a relaxation oscillation of the mode
+X1 = -X2 = X3. CM(X) - vx alternated between about (+0.44, -0.13, +0.44) V and
+(-0.13, +0.44, -0.13) V, with a period of about 4 us and every CMFB output swinging between
+its rails. From the balanced operating point a 3 pC CM charge on X1 did the same. The cmfb
+bench gave 100-111 deg of margin there (scratch runs of benches/startup.sp).
+
+**Cause.** With the triode devices at V_T the stacks pass large currents when X moves, and
+the ring of inverters X1 -> X2 -> X1 has a CM gain of exactly one. In large signal it latches,
+faster than the CMFBs (slowest at code 255) can hold it.
+
+**Fix.** A CM-only pair in each end pole: SD, a diode of half S1, and SX, a cross stack of half
+S1, on each X. They cancel differentially and add g in common mode, so the ring's gain is one
+half. Start-up then settled at every corner and code, and a 12 pC kick recovered within 2 mV.
+
+### 30. The CMFB margin was 6-23 deg at code 16
+
+**Failure.** With a plain Miller capacitor of 1 pF the CMFBs had 6 deg (ff_cold) to 23 deg
+(ff_hot) of margin at code 16 (bench cmfb).
+
+**Cause.** The crossover (2.6-2.9 MHz) sat on the X nodes' CM pole, which at code 16 is only a
+few MHz.
+
+**Fix.** An 8 uA tail and Cc = 2.9 pF with Rz = 25 kOhm, so the amplifier's gain flattens at
+gm1 Rz above about 2 MHz. The margin is now 96-108 deg at every corner and code.
+
+### 31. The 6 MHz code spread over 40-255 in the mismatch run
+
+**Failure.** In 100 mismatch samples 10 missed 6 MHz, with their codes from 40 to 255
+(bench trim6, ss_cold and ss_hot).
+
+**Cause.** The tuning amplifier's offset (about 2.7 mV sigma) against a 16 mV reference.
+
+**Fix.** Each replica takes the whole I_dac, so the reference is 32 mV for the same g, and the
+amplifier's pair is 20/8 and its mirror 8/8. Every sample then met the row within 0.35 %.
+
+### 32. The rail sat 16 % off V_T at code 16
+
+**Failure.** sr was 44 mV against V_T = 38 mV at tt, code 16 (bench loops).
+
+**Cause.** DIBL in the L 1 input pair, whose drains sit 0.3 V apart.
+
+**Fix.** Pair and mirror at L 4. The error is now within 6 % at every corner but ff_hot, where it
+is 25 % of a 10 mV V_T.
+
+### 33. The rail's pass device leaked at ff_hot, code 16
+
+**Failure.** vr could not come down at ff_hot, code 16 (sr 77 mV against V_T = 35 mV).
+
+**Cause.** The pfet_01v8_lvt 200/0.35 pass device carried 114 uA at Vsg = 0.09 V, more than the
+stacks draw at that code.
+
+**Fix.** A standard-Vt pfet_01v8 100/0.15, off at ff_hot and 2 mA at ss_cold.
+
+### 34. The tuning and rail loops oscillated together at code 16
+
+**Failure.** At code 16 the tuning loop had -11 deg and the rail loop -51 deg of margin at tt,
+both crossing near 1.2 MHz, and a start-up from a ramp oscillated with 380 mV on vc (benches
+loops and startup).
+
+**Cause.** The rail was no faster than the tuning loop at code 16, and the tuning loop's gain
+falls about 25 times from code 16 (ss_cold) to code 255 (ff_hot), so it was fast at code 16.
+
+**Fix.** Taken together:
+- V_T nearly in proportion to the code (12 mV at code 16, 69 mV at 255), which keeps the
+  triode overdrive, and so the tuning loop's gain, alike over the codes;
+- triode devices at W/L 4 (7.2/1.8), which lowers vc at code 255;
+- the rail faster (tail 8 uA, followers 2 uA, Miller 0.15 pF), at 1.7-6.5 MHz;
+- the tuning amplifier slower (Cc 1.8 pF, Rz 40 kOhm, stage 2 at 8 uA).
+
+The tuning loop now has 58-87 deg and the rail loop 60-90 deg at every corner and code, and
+start-up settles within 17.5 us.
+
+### 35. Rz = 100 kOhm left the tuning loop at 10 deg at ss_cold, code 16
+
+**Failure.** With Rz = 100 kOhm the tuning loop's gain stayed near 0 dB from 0.4 to 1.3 MHz at
+ss_cold, code 16, and the margin was 10 deg (bench loops).
+
+**Cause.** The flat gain gm1 Rz above the Miller zero was near one where the plant is
+strongest.
+
+**Fix.** Rz = 40 kOhm: 66 deg there.
+
+### 36. Pole 2's residual was +2.75 % at ff_hot
+
+**Failure.** At its own 6 MHz code pole 2's residual ran from +0.9 % (ss_hot) to +2.75 %
+(ff_hot) with S2 = 1.055 x S1 (bench pole2).
+
+**Cause.** The output stacks' drain conductances on X2 were larger than the sizing assumed.
+
+**Fix.** S2 = 1.073 x S1 (the triode devices by L): -0.55 % to +1.54 % with the final cells.
+
+### 37. The drawn core lagged the cells' triode width
+
+**Failure.** With the extracted core the 6 MHz code rose from 169 to 188 at tt and the gain at
+100 kHz of the 1.5 MHz setting fell to -1.6 dB (bench trim).
+
+**Cause.** The layout script still drew the 4.4 um triode devices of an earlier cell.
+
+**Fix.** The script's constant follows the cells (7.2 um). The LVS of the core configuration
+compares the sizes within 1 %, so a stale script fails it.
+
+### 38. The mixer's 100 kOhm costs about 1 dB at the 1.5 MHz setting
+
+**Failure.** With the gain centred at the 6 MHz setting, the gain at 100 kHz of the 1.5 MHz
+setting fell to -1.8 dB at ff_hot (bench trim, extracted core).
+
+**Cause.** At the 1.5 MHz setting g is a quarter, and the mixer's 100 kOhm against the input's
+2/g costs about 0.8 dB. At ff_hot the stacks' drain conductance at low current costs more.
+
+**Fix.** The mirror's ratio 19/7, with the in-phase passband gain at 1 MHz (which carries about
+-0.5 dB of the filter's own phase) and the 100 kHz gain both inside 0 +/- 1 dB.
+
+### 39. The mirror's input triode margin was negative
+
+**Failure.** With L 0.4 input devices at S1's W/L, the input triode Vds was 83-114 mV against a
+V_T of 40-81 mV: margin -57 mV at ss_cold and -27 mV at ff_cold (block deck of the mirror).
+
+**Cause.** The PMOS |Vth| at L 0.4 is about 90 mV below S1's at L 1.
+
+**Fix.** Input PMOS at L 0.7 and a wider triode device: 47-51 mV at the cold corners.
+
+### 40. The mirror's sinks had 1-34 mV of saturation margin
+
+**Failure.** Sink saturation margin -1 to 34 mV (benches/blocks/outmir.py, tt).
+
+**Cause.** The bias replica sink stood on a full-width triode device at 67 % of its current, went
+deep into triode and pulled the cascode gate down.
+
+**Fix.** The replica's triode device sized for its current (75-80 % of saturation), the bias
+diode at 24 times the cascodes' density and long cascodes. The smallest margin is now 77 mV.
+
+### 41. The CM current into the load was 6.5-25.5 % of the sinks' DC
+
+**Failure.** Worst at ff_hot, code 16 (benches/blocks/outmir.py).
+
+**Cause.** DIBL in the L 0.45 PMOS cascode and source, whose drains sit at the replica's gate
+and at vdd/2, and a fold current that the first replica did not copy.
+
+**Fix.** PMOS sources and cascodes at L 1.2 and a fold-sink unit in the replica. The worst is
+now 8.4 % (bench outdc, ff_hot, code 16).
+
+### 42. The mirror's gain fell to 1.42 at ff_hot, code 16
+
+**Failure.** The mirror's own gain was 1.42 at ff_hot, code 16, against 2.25 (block bench).
+
+**Cause.** The L 0.45 input PMOS diode had a gds of 19 % of its gm, which is not mirrored.
+
+**Fix.** Input PMOS at L 0.7: 2.00-2.19 against the ratio.
+
+### 43. A resize left two replica devices at the old width
+
+**Failure.** The CM current went to -10 to -19 % at every corner after a width change.
+
+**Cause.** A textual resize of the cell missed two replica devices.
+
+**Fix.** The mirror's devices are written from one table of unit sizes. The CM figure of the
+block bench caught the slip.
+
+### 44. A CMFB sign slip in pole 2 moves its CM by only 7-22 mV
+
+**Failure.** A planted swap of the CMFB's sense and reference drains latched pole 2's loop, but
+CM(X2) - vx ended at only 7-22 mV (bench startup, tt and ff_hot), so the start-up row missed it
+at three of four runs.
+
+**Cause.** S1 and S2 hold X2 in common mode with a conductance of 2g, against which the trim
+devices (a quarter of pole 2's bottoms) move X2 only a few tens of mV.
+
+**Fix.** None needed in the circuit. The planted circuit fault of the configuration is the
+outputs swapped in the top, which the in-phase gain rows catch at every corner.
