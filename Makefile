@@ -37,10 +37,10 @@ all: check-env venv
 	        echo "note: signoff sim $$b at tt exited with status $$status; going on to the results table"; \
 	    fi; \
 	done
-	@echo "results at tt (schematic):"
+	@echo "results at tt (poles 1 and 3 extracted, the rest schematic):"
 	@$(PY) tools/results_table.py tt build/signoff
 	@$(PY) tools/plot_response.py $(TT_RUN)/response.txt doc/response_tt.png \
-	    "NEECA at tt, 1.8 V, 27 C (schematic, bench trim)"
+	    "NEECA at tt, 1.8 V, 27 C (extracted core, bench trim)"
 	@echo "wrote doc/response_tt.png"
 
 # ---- tools and packages ------------------------------------------------------

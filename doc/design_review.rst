@@ -1,28 +1,18 @@
 NEECA design review
 ===================
 
-1 Design under review
----------------------
+The plan of NEECA was reviewed three times (R1-R28), and the regulated-rail circuit once more
+by a reviewer given only the specification and the changed plan (N1-N5). Faults found while
+the circuit was closed are F1-F7, each with its entry in doc/failures.md. Table 1 lists every
+item with the test or run that covers it. Severity is high where the filter or a required
+check would not work, medium where a binding row is at risk, and low where only a stretch row
+or a record is concerned. Figures come from ``signoff run`` of signoff/neeca.toml and
+signoff/neeca_core.toml at the five corners, with poles 1 and 3 as the extracted core and the
+other blocks as schematics, unless another run is named.
 
-NEECA is a fully differential third-order 0.5 dB Chebyshev current-mode low-pass filter on
-SKY130, tuned from 1.5 to 6 MHz by an 8-bit code through the triode devices under every
-inverter stack. Its plan was reviewed before design work, which gave items R1 to R12. A second
-reading of the plan and the specification, without simulation, raised three more cases, and
-each of them was then run on the schematic (section 3).
-
-2 Findings
-----------
-
-Every finding is listed in Table 1 with the test or run that covers it. Severity is high where
-the filter, its technique or a required check would not work, medium where a binding row is at
-risk, and low where only a stretch row or a record is concerned. A status is met (with its
-run), pending (with its figure, and the row or item stands in signoff/pending), printed (a
-record or stretch row), or later (the part is not built). Figures are schematic, from
-``signoff run signoff/neeca.toml`` at the five corners unless another run is named.
-
-.. list-table:: Table 1. Findings of the design review
+.. list-table:: Table 1. Review items and faults
    :header-rows: 1
-   :widths: 7 20 8 23 22 20
+   :widths: 5 24 7 22 22 20
 
    * - ID
      - Failing case
@@ -31,160 +21,242 @@ record or stretch row), or later (the part is not built). Figures are schematic,
      - Test or run
      - Status
    * - R1
-     - The common-mode loops were positive feedback, and the neutral mode X1 = -X2 = X3 had
-       to be held.
+     - CM loops were positive feedback; the neutral mode X1 = -X2 = X3 must be held.
      - high
-     - The CMFBs hold the neutral mode.
-     - Startup rows (ramp from zero with ``uic``, every CM(X) - vx at the end against a 20 mV
-       bound). Cmfb rows judged by Nyquist, with the open-loop RHP poles counted
-       (benches/cmfb.py, neeca/tian.py).
-     - Met at tt (CM(X) - vx 0.03-0.3 mV at codes 16 and 255), and CM(X) - vx is within
-       1.2 mV at the end of every corner and code. Cmfb rows met at every corner and code
-       (worst pm2 73 deg, ff_cold, code 16). Startup rows pending at five corner-codes (the
-       tuning range, R9).
+     - Current-mirror integrators, each X diode-loaded; the CMFBs hold the neutral mode.
+     - Startup rows (ramp from zero, CM(X) - vx within 20 mV at the end); cmfb rows by Nyquist with open-loop RHP poles counted.
+     - Met: CM(X) - vx within 0.21 mV at every corner-code end; CMFB margins 96-108 deg.
    * - R2
-     - The mixer's 1 pF sits inside the termination loop.
+     - The mixer's 1 pF on pole 1's summing node.
      - medium
-     - None needed, because the ripple row holds with the 1 pF in place.
-     - ripple_6m at every corner (trim).
-     - Met, 0.34-0.50 dB at the five corners. The run with the mixer at 0 and 2 pF outside CI
-       is pending (item mixer_cap).
+     - Absorbed in C1: X1 is the integrating node.
+     - ripple_6m at every corner; trim with the mixer at 0 and 2 pF (make crossings).
+     - Met: ripple 0.47-0.68 dB; 0.44-0.71 dB at 0 and 2 pF.
    * - R3
      - The CMFB loop could not be broken where it was measured.
      - high
-     - cmo and cmi are ports, joined in ``neeca`` (nets cm1 to cm3).
-     - The cmfb bench breaks one joint with a Tian probe in the top's netlist.
-     - Met, pm1 to pm3 at codes 16 and 255 at the five corners. The planted sense-sign slip
-       (a failing pm) comes with the faults (later).
+     - cmo and cmi are ports, joined in neeca.
+     - Bench cmfb (Tian probe in the top's netlist); bench corecmfb on the drawn core.
+     - Met: pm1-pm3 96-108 deg; core_cmfb_pm 96-102 deg extracted.
    * - R4
      - No bench could read I_B or the replica and DAC currents.
-     - high
-     - Device probes. Tone, noise and startup read pole 2's S1 PMOS, the replicas' NMOS, the
-       DAC's switches and the tune cell's idac diode.
-     - A probe naming no device voids the run, shown once on startup
-       (tests/test_startup_post.py).
-     - Met. Tone prints ib_ua (37.1 uA at tt), and startup prints I_B, both replicas'
-       currents and I_dac at every corner-code.
+     - medium
+     - Device probes on schematic blocks; a drawn block is read through ports.
+     - tone, noise, startup print ib_ua; a misspelt probe fails the run (tests).
+     - Met.
    * - R5
      - settle_us could pass a latched circuit.
      - high
-     - settle_us is taken against the end state, which must meet the replica condition
-       (bias_err_pct, from voltages) with every CM(X) - vx within 20 mV, or else the run's
-       length is printed.
-     - tests/test_startup_post.py, with vc forced to vdd and to 0 (both fail).
-     - Met at tt (12.1 and 9.9 us). Pending at corners (startup_settle).
+     - End state must meet the replica condition and CM(X) - vx <= 20 mV, else the run length.
+     - tests/test_startup_post.py with vc forced to vdd and to 0.
+     - Met: both forced cases fail; start-up 6.2-17.4 us.
    * - R6
-     - The triode devices leave triode above ss_cold.
+     - Triode devices left triode above ss_cold.
      - high
-     - None built. The planned fix is the regulated PMOS header (doc/failures.md, entry 3).
-     - Trim prints margin_1m5_mv and margin_6m_mv, and tone and startup print margin_mv
-       (vgs - vth - vds of every stack family) at each corner. Project rows
-       triode_margin_6m and triode_margin_1m5.
-     - Pending. +231 mV at tt, 6 MHz, and negative at the fast corners (-247, -57 mV) and at
-       every 1.5 MHz code (doc/failures.md, entry 3).
+     - The regulated rail vr (R15).
+     - triode_margin_1m5 and triode_margin_6m rows.
+     - Met: 36.8 mV (ss_cold, 1.5 MHz) and 84.0 mV (ss_cold, 6 MHz) at least.
    * - R7
      - The model could not reach 3 %.
      - medium
-     - None yet, because the model is not built.
-     - Row model_cutoff.
-     - Later. The model is not built.
+     - Model parameters from block runs at each corner.
+     - model_cutoff row.
+     - Later: the model is not built (signoff/pending).
    * - R8
-     - The code window.
-     - medium
-     - None. The codes are a record, and the shortfall at ss_hot stands in row edge_6m.
-     - Trim prints code_1m5 and code_6m at each corner.
-     - Printed. The 1.5 MHz codes are 20-52 and the 6 MHz codes 118-254. ss_hot cannot reach
-       6 MHz (pending edge_6m). The 256-code sweep target is later (item sweep256).
+     - The code window failed with a current DAC.
+     - high
+     - The tuning generator servoes g: g = code / (9 R).
+     - trim prints code_1m5 and code_6m; the 256-code sweep target.
+     - Met: 6 MHz at codes 111-202, 1.5 MHz at 28-50; sweep256 pending.
    * - R9
      - Headroom at ss_cold, code 255.
-     - medium
-     - None. Code 255's g does not fit at ss_cold, and the 6 MHz code is planned at 230 or
-       below (doc/failures.md, entry 22).
-     - Startup at code 255, ss_cold, with vc_v, margin_mv and bias_err_pct printed.
-     - Pending. vc reaches its top (1.60 V of 1.62 V), and the bias error is 10.4 %.
+     - high
+     - Moderate inversion stacks on vr; the rail regulates there.
+     - Startup at code 255, ss_cold.
+     - Met: 0.13 % bias error, vr 1.40 V at 1.62 V.
    * - R10
-     - Pole 2's residual conductance, and the output mirror's r_out.
+     - Pole 2 lossy; mirror output resistance.
      - medium
-     - S2 = 1.078 x S1, and the output mirror's output stack is 2.06 x its input
-       (doc/failures.md, entries 5 and 6).
-     - Bench pole2 prints resid_pct at each corner (project row pole2_residual, +-2 %), and
-       the passband_gain row.
-     - Met at every corner. Pole 2's residual is -1.64 % (ff_cold) to +1.67 % (ff_hot), and
-       the passband gain -0.80 dB (ss_cold) to +0.08 dB (ff_cold).
+     - S2 cancels S1 and the gds on X2; cascoded mirror.
+     - pole2_residual row; passband_gain; r_out in the mirror's block bench.
+     - Met: residual -0.55 to +1.54 %; r_out 757 kOhm or more.
    * - R11
-     - 60 dB of dynamic range is out of reach.
+     - 60 dB of dynamic range out of reach.
      - low
-     - None. It is a stretch row, and more I_B at fixed g is the only lever.
-     - Noise prints dr_db at each corner (stretch).
-     - Printed, 44.8-47.5 dB (stretch, gates nothing, listed as dynamic_range).
+     - Kept as a printed stretch row.
+     - noise.dr_db.
+     - Printed: 40.3-42.5 dB (stretch, pending).
    * - R12
-     - DAC bits with m alone share one mismatch draw.
+     - DAC bits made with m alone share one draw.
+     - medium
+     - Bits are m = mult = 2^k units.
+     - mismatch rows (trim6, 50 samples at ss_cold and ss_hot).
+     - Met: every sample within 0.35 %.
+   * - R13
+     - A CMFB that trims every stack cannot move the neutral mode.
      - high
-     - Every DAC bit is m = mult = 2^k units (cells/neeca_dac.sp), and every mirror ratio in
-       ``neeca_tune`` is m = mult of one unit.
-     - The mismatch rows run it (trim6, 50 samples at ss_cold and ss_hot).
-     - Met by construction.
-   * - case 1
-     - The CMFBs trim along directions orthogonal to the neutral mode.
+     - Only the stacks on the pole's own X are trimmed.
+     - cm_mismatch row (30 samples).
+     - Met: 12.7 mV of 20.
+   * - R14
+     - A bias error from currents is an identity.
      - high
-     - Only S1 (and S2) carry cmi, and the trim gates of the output stacks and the replicas
-       are on vc.
-     - Project row cm_mismatch (offset bench, 30 mismatch samples, tt, code 128).
-     - Met. The largest magnitude of CM(X) - vx is 13.8 mV against 20 mV.
-   * - case 2
-     - A bias error taken from currents is an identity.
+     - bias_err_pct from the replicas' X difference against I_R R.
+     - Unit tests with vc forced to vdd and to 0.
+     - Met.
+   * - R15
+     - The triode devices saturate at the 1.5 MHz code.
      - high
-     - bias_err_pct is taken from the replicas' X difference against I_R R.
-     - Tests force vc to vdd and to 0 (tests/test_startup_post.py).
-     - Met. The tests pass, and both forced cases fail the row.
-   * - case 3
-     - The triode devices saturate at 1.5 MHz, even at tt.
+     - Regulated rail vr holding the triode Vds at V_T.
+     - triode_margin rows at every corner.
+     - Met (R6).
+   * - R16
+     - Mirror PMOS on vr faced the outputs.
      - high
-     - None built. The regulated header is not built (item header).
-     - Rows triode_margin_1m5 and triode_margin_6m.
-     - Pending. -412 mV at tt, 1.5 MHz.
-
-The passband gains in R10 are magnitudes of the fundamental, as bench tone measured them before
-its gain became the part in phase with the input. With the in-phase part, bench tone gives
--0.874 dB at tt (``signoff sim signoff/neeca.toml tone --corner tt``), and the other corners
-have not been run again.
-
-3 Cases from the second review
-------------------------------
-
-3.1 The CMFB could not define the neutral mode
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In common mode a unit gate shift on pole 1, 2 or 3 puts currents (1,1,0), (1,2,1) or (0,1,1)
-into X1, X2, X3. Each is orthogonal to the one unrestored mode (1,-1,1), so a CMFB that trims
-every stack of its pole pushes along directions that cannot move that mode.
-
-The design trims only the stacks whose drains are on the pole's own X, which are S1 in the end
-poles and S1 and S2 in pole 2 (``cmi``). Every output stack carries the same trim device with
-its gate on ``vc``, as do the tuning replicas, so at balance ``cmi`` settles at ``vc``. The three
-CMFB directions are then (1,0,0), (0,2,0) and (0,0,1), which span the common-mode space. This is
-shown by the startup bench's CM(X) - vx at the end of a ramp (within 1.2 mV at every corner and
-code, no mismatch) and by the project row ``cm_mismatch``. In 30 mismatch samples (offset
-bench, tt, code 128) the largest magnitude of CM(X) - vx over the three poles is 13.8 mV,
-against 20 mV.
-
-3.2 A start-up bias figure taken from currents is an identity
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The DAC current is injected into the replica, so the replica's current step equals I_dac by
-Kirchhoff's law whatever vc is, and a loop stuck at a rail would pass. The startup bench
-computes ``bias_err_pct`` from voltages instead, as the replicas' X difference (xa - xb)
-against the drop I_R R across the reference resistor, both read in the run. A netlist copy
-with vc forced to vdd and one with vc forced to 0 must both fail the 2 % row (tests/).
-
-3.3 The triode devices saturate at the 1.5 MHz setting
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With the stack current programmed, the supply left over drops across the triode device. One
-size cannot keep it in triode from the 6 MHz setting at ss_cold to the 1.5 MHz setting at tt.
-Bench trim at tt confirms it, with the smallest triode margin (vc - Vth - Vds) at +231 mV for
-the 6 MHz code and -412 mV at the 1.5 MHz code (schematic). The project's rows
-``triode_margin_6m`` and ``triode_margin_1m5`` (min 0 mV, every corner) gate it and stand in
-signoff/pending while unmet. The regulated PMOS header (a second replica loop holding the
-triode Vds near 0.15 V) is not built, because it adds a port to every stack block, and it stays
-the planned fix.
+     - NMOS sinks and PMOS sources from vdd face the outputs; PMOS half folded.
+     - out_sat and out_cm rows; rail_pm and startup at code 16, ff_hot.
+     - Met: 77 mV, 7.6 % at worst (ff_hot, code 16).
+   * - R17
+     - Code 255 is hardest at ff_hot.
+     - high
+     - Triode device sized at ff_hot code 255 and checked at ff_cold's 1.5 MHz code.
+     - startup at code 255, ff_hot; triode margin rows.
+     - Met: vc 0.97 V at ff_hot, code 255.
+   * - R18
+     - At V_T the stack NMOS loses its degeneration.
+     - medium
+     - Stack L 1 / 0.8: output stack gds about 2 % of g; S2 re-derived.
+     - pole2_residual at each corner's own 6 MHz code; passband_gain.
+     - Met (R10).
+   * - R19
+     - A CMFB tail on vc grew with the code.
+     - high
+     - Tails of the CMFB, tuning and rail amplifiers from iref.
+     - cmfb{k}_gain rows at codes 16 and 255.
+     - Met: DC loop gain 30.2 dB at least.
+   * - R20
+     - The mirror's r_out and P/N ratio moved the gain.
+     - medium
+     - Cascoded mirror of like devices.
+     - gain_100k_1m5 row; block bench r_out.
+     - Met: -0.79 to +0.32 dB.
+   * - R21
+     - Pole 2's CM loop had 6 dB of gain margin.
+     - medium
+     - PI compensation (flat gain above 2 MHz) and the CM-only pair.
+     - cmfb{k}_gm and cmfb{k}_peak rows.
+     - Met: gain margin 33 dB at least, peaking 0 dB.
+   * - R22
+     - No row saw the output's sign.
+     - medium
+     - Gain from the part in phase with the input.
+     - Unit test with swapped outputs; fault outputs_swapped.
+     - Met: the fault reads -120 dB.
+   * - R23
+     - Pole 2's residual was read at a fixed code.
+     - low
+     - Bench pole2 searches each corner's 6 MHz code first.
+     - pole2_residual row.
+     - Met (R10).
+   * - R24
+     - The gain budget missed four losses.
+     - high
+     - Mirror ratio 19/7 from runs of the whole filter.
+     - passband_gain and gain_100k_1m5 rows.
+     - Met: -0.03 to +0.58 dB (in phase) and -0.79 to +0.32 dB.
+   * - R25
+     - r_out of 100 kOhm needs cascodes; a long sink is in another bin.
+     - high
+     - Cascoded sinks, fold and sources; short matched devices.
+     - Block bench r_out and CM current; out rows.
+     - Met (R16, R20).
+   * - R26
+     - Long devices slow the mirror's node and add delay in the loop.
+     - medium
+     - Stack L 1; mirror devices 0.45-0.7 um (PMOS L 0.7 for the diode's gds).
+     - Integrator excess phase at 6 MHz (doc/verification.md); ripple_6m.
+     - Met: -0.12 to -0.33 deg; X_m pole 88-118 MHz at the 6 MHz codes.
+   * - R27
+     - A fixed V_T cannot hold both triode ends.
+     - high
+     - V_T rises with the code (12 to 69 mV); the code window moved down.
+     - Triode margin rows; startup at code 255, ff_hot.
+     - Met (R6).
+   * - R28
+     - The CMFB gain count missed the trim's degeneration.
+     - medium
+     - Trim gain scales with V_T, so the loop gain no longer falls with the code.
+     - cmfb{k}_gain rows.
+     - Met: 30.2-54.7 dB over codes and corners.
+   * - F1
+     - The three poles latched in common mode at code 255 (failures 29).
+     - high
+     - CM-only pair SD and SX in the end poles.
+     - Startup rows at every corner; kick runs (failures 29).
+     - Met.
+   * - F2
+     - The tuning and rail loops oscillated together at code 16 (failures 34).
+     - high
+     - Rail faster, tuning loop slower, V_T nearly in proportion to the code.
+     - tune_pm and rail_pm rows (bench loops).
+     - Met: 57 and 61 deg at least.
+   * - F3
+     - The rail's lvt pass device leaked at ff_hot, code 16 (failures 33).
+     - medium
+     - Standard-Vt pass device.
+     - rail_pm at ff_hot, code 16; loops' range check.
+     - Met.
+   * - F4
+     - The tuning amplifier's offset spread the 6 MHz code over 40-255 (failures 31).
+     - high
+     - 32 mV reference, larger amplifier devices.
+     - mismatch rows.
+     - Met.
+   * - F5
+     - The drawn core lagged the cells' sizes (failures 37).
+     - medium
+     - Constants in the script follow the cells.
+     - LVS of signoff/neeca_core.toml (sizes within 1 %).
+     - Met.
+   * - F6
+     - A CMFB sign slip in pole 2 moves its CM by only 7-22 mV (failures 44).
+     - low
+     - None in the circuit; the planted fault is the swapped outputs.
+     - Start-up row catches it at tt, code 255 only.
+     - Recorded.
+   * - F7
+     - Start-up at ss, 1.62 V, -40 C, res and cap low, code 255 took 25.8 us (doc/verification.md).
+     - medium
+     - Pass device 200/0.15.
+     - make crossings.
+     - Met outside CI (14.5 us); listed in pending as no CI row.
+   * - N1
+     - Amplifiers outside the stacks use lvt devices; the specification grants lvt to the stacks.
+     - medium
+     - None: the specification restricts no other block's devices, and standard-Vt pairs do not fit 0.4-0.7 V inputs at 1.62 V.
+     - cmfb, loops and startup rows at every corner.
+     - Met; the reading of the specification is the owner's to confirm.
+   * - N2
+     - The tuning amplifier needs stated compensation and a crossover below the rail's.
+     - high
+     - Miller 1.8 pF with 40 kOhm; the rail leads by 3.6 times or more.
+     - tune_pm and rail_pm rows.
+     - Met (F2).
+   * - N3
+     - SD and SX add one stack's gds to the termination and a stack's gate charge to X.
+     - low
+     - Counted in the mirror ratio and C1.
+     - passband_gain, gain_100k_1m5.
+     - Met (R24).
+   * - N4
+     - g = code / (9 R) is a chord, not the small-signal g.
+     - low
+     - The edge is searched by code; the block bench prints g against the target.
+     - benches/blocks/tune.py.
+     - Met: within 6.9 % at code 16 and 2.5 % above code 64.
+   * - N5
+     - The 1.5 MHz code at ff_cold is 28, a 3.6 % step.
+     - low
+     - None: the edge stays within half a step.
+     - edge_1m5 at ff_cold.
+     - Met: 1.2 %.

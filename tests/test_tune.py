@@ -91,11 +91,11 @@ def static_log():
 def test_static_known_answer():
     rows = tune.parse_static(static_log())
     assert set(rows) == {0, 16, 64, 128, 200, 255}
-    assert rows[16]["gt"] == pytest.approx(5e-5, rel=1e-12)
+    assert rows[16]["gt"] == pytest.approx(1e-4, rel=1e-12)      # 2 I_dac / (I_R R)
     assert rows[16]["err"] == pytest.approx(0.0, abs=1e-9)
     assert rows[64]["err"] == pytest.approx(10.0, rel=1e-9)      # g3 above the target
     assert rows[128]["err"] == pytest.approx(-10.0, rel=1e-9)    # g3 below it
-    assert rows[255]["gt"] == pytest.approx(6.4e-4, rel=1e-12)   # I_R R of 25 mV
+    assert rows[255]["gt"] == pytest.approx(1.28e-3, rel=1e-12)  # I_R R of 25 mV
     assert rows[255]["err"] == pytest.approx(-25.0, rel=1e-9)
     assert math.isnan(rows[0]["err"])                             # code 0 is off
     assert rows[200]["itune"] == pytest.approx(7.0e-5)
@@ -103,10 +103,10 @@ def test_static_known_answer():
 
 @pytest.mark.parametrize("old, new, words", [
     ("OP 64 0.8 4e-06", "OP 64 0.8 4e-O6", "unparsed"),
-    ("G3 128 3.6e-04", "G3 128 nan", "non-finite"),
+    ("G3 128 7.2e-04", "G3 128 nan", "non-finite"),
     ("OP 200 1.2 1.25e-05 0.02 0.02 7.0e-05 3.4e-05 1.5", "OP 200 1.2 1.25e-05 0.02", "unparsed"),
-    ("G3 255 4.8e-04\n", "", "incomplete"),
-    ("OP 16 0.6 1e-06 0.02 0.0198 1.2e-05 3.1e-05 1.5\nG3 16 5e-05\n", "", "incomplete"),
+    ("G3 255 9.6e-04\n", "", "incomplete"),
+    ("OP 16 0.6 1e-06 0.02 0.0198 1.2e-05 3.1e-05 1.5\nG3 16 1e-04\n", "", "incomplete"),
     ("OP 0 0 0 0.02 0.0 2e-06 3e-05 1.5\nG3 0 1e-08\n", "G3 0 1e-08\n", "before its OP"),
     ("OP 255 1.6 1.6e-05 0.025", "OP 255 1.6 1.6e-05 0.0", "no reference drop"),
 ])

@@ -18,7 +18,7 @@ from neeca.spice import run  # noqa: E402
 
 HDR_DIR = Path(os.environ.get("NEECA_HDR_DIR", ROOT / "build" / "hdr"))
 RUN_DIR = Path(os.environ.get("NEECA_RUN_DIR", ROOT / "build" / "blocks"))
-CODES   = {"tt": 174, "ss_cold": 213, "ss_hot": 229, "ff_cold": 126, "ff_hot": 139}
+CODES   = {"tt": 153, "ss_cold": 187, "ss_hot": 202, "ff_cold": 111, "ff_hot": 123}
 F_FIT   = 100e3
 F_EDGE  = 6e6
 PAIR    = re.compile(r"^(re|im)(\d)\s*=\s*(\S+)", re.M)

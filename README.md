@@ -4,127 +4,132 @@ NEECA is a fully differential third-order 0.5 dB Chebyshev low-pass channel filt
 baseband of a multi-standard receiver, on SKY130 (1.62-1.98 V, -40 to 85 C). It sits between
 the quadrature mixer's current output and the ADC driver, works in current mode, and is tuned
 from 1.5 to 6 MHz by an 8-bit code on pins, through one voltage vc on the triode NMOS devices
-under every inverter stack: no capacitor is switched. Every stack is a complementary inverter
-(two saturated devices) standing on one triode NMOS whose gate is vc.
+under every inverter stack. No capacitor is switched. Every stack is a complementary inverter
+(two saturated devices) standing on a triode NMOS, and every stack runs from a regulated rail
+vr that holds its triode device's Vds at V_T.
 
-The requirements are in the specification (kept beside the project, with the locked limits that
-`signoff/*.limits.toml` copy unchanged); the plan is its architecture; design failures met on
-the way are in [docs/failures.md](docs/failures.md); the design review's items and where each
-stands are in [docs/review.md](docs/review.md) and [doc/design_review.rst](doc/design_review.rst).
+The requirements are in the specification, kept beside the project with the locked limits that
+`signoff/*.limits.toml` copy unchanged. The design review and the faults found while the
+circuit was closed are in [doc/design_review.rst](doc/design_review.rst), the design failures
+met on the way in [doc/failures.md](doc/failures.md), and the runs made outside CI in
+[doc/verification.md](doc/verification.md).
 
-## Block diagram
+## 1 Block diagram
 
 ```
- mixer Norton current                                                          ADC driver input
- inp/inn ==> X1 [pole 1: neeca_int_end] ==+V1==> X2 [pole 2: neeca_int_mid] ==+I2==> X3 [pole 3: neeca_int_end] ==> [neeca_outmir x2] ==> outp/outn
-              C1, S1 diode = Rs        <==-I2==    C2, S2 cancels S1's loss  <==-V3==  C3, S1 diode = RL
-              CMFB (cm1)                           CMFB (cm2)                          CMFB (cm3)
- b0..b7 --> [neeca_dac: I_dac = code x iref/180] --idac--> [neeca_tune: g = I_dac / (I_R R)] --> vc (every triode gate), vx (CM reference)
- iref (10 uA) --^
+ mixer Norton current                                                               ADC driver input
+ inp/inn ==> X1 [pole 1: neeca_int_end] ==+V1==> X2 [pole 2: neeca_int_mid] ==+I2==> X3 [pole 3: neeca_int_end] ==> [neeca_outmir] ==> outp/outn
+              C1, S1 diode = Rs        <==-I2==    C2, S2 cancels S1's loss  <==-V3==  C3, S1 diode = RL          gain 19/7
+ b0..b7 --> [neeca_dac] --idac--> [neeca_tune: g = code / (9 R)] --> vc (every triode gate), vx (CM reference)
+ iref (10 uA)      \--irail--> [neeca_rail: S1 replica, V_T = 12-69 mV] --> vr (every stack's rail)
 ```
 
-Each pole is a current-mirror integrator: the floating MIM capacitor sits on the diode input node
-X, output stacks mirror S1 into the next pole (i_out = -g v_X), a '+' path is a crossing of the
-pair. Pole 2's cross-coupled stack S2 (1.078 x S1) cancels S1's conductance and every drain
-conductance on X2, so pole 2 is lossless. Each pole's CMFB (`neeca_cmfb`, two stages) senses
-CM(X) against vx and drives the trim triode devices of the stacks on its own X (S1, and S2 in
-pole 2); its output `cmo` and the trim gates `cmi` are two ports joined in the top (nets cm1..3),
-so a bench can break the loop. `neeca_tune` servoes the stacks' conductance g, not their current:
-two S1 replicas on vc, the DAC current split across them, and an amplifier that holds their X
-difference at I_R R across a res_high_po, so g = I_dac / (I_R R) and the edge goes as
-code / (R C). Code 0 turns every stack off.
+Each pole is a current-mirror integrator: the floating MIM capacitor sits on the diode input
+node X, and the output stacks mirror S1 into the next pole. A '+' path is a crossing of the
+pair. In the end poles a CM-only pair (SD, a diode of half S1, and SX, a cross stack of half
+S1) gives the common mode X1 = -X2 = X3 a restoring conductance, so the three poles cannot latch.
+Each pole's CMFB (`neeca_cmfb`) senses CM(X) against vx and trims the stacks on its own X. Its
+output `cmo` and the trim gates `cmi` are joined in the top, as are the tuning amplifier's
+output and vc and the rail amplifier's output and the pass gate, so a bench can break any loop.
+`neeca_tune` servoes the stacks' conductance g, not their current, so the edge goes as
+code / (R C). The output mirror's outputs face only NMOS sinks on their own triode devices and
+PMOS sources from vdd. Poles 1 and 3 are one drawn hard core, `layout/neeca_int_end.py`.
 
-## Results
+![layout of the end-pole core](doc/neeca_int_end.png)
 
-Schematic (transistors, kit models, junction areas, ideal wire-load estimates), typical corner
-(tt, 1.8 V, 27 C). The first table is `make`'s run (benches trim and tone through `signoff sim`);
-the second is the tt part of a whole `signoff run signoff/neeca.toml`, whose figures at every
-corner are in build/signoff/neeca/spec/table.md after a run; rows still unmet are in
-signoff/pending.
+## 2 Results
 
-| figure | value | unit | limit | bench |
-|---|---|---|---|---|
-| code of the 6 MHz setting | 162 |  | record | trim, tt, schematic |
-| ripple-band edge at that code | 6.01 | MHz | record | trim, tt, schematic |
-| distance from 6 MHz | 0.106 | % | <= 5 | trim, tt, schematic |
-| passband ripple, 6 MHz setting | 0.444 | dB | <= 1.0 | trim, tt, schematic |
-| attenuation at 3x the edge, 6 MHz setting | 30.2 | dB | >= 25 | trim, tt, schematic |
-| code of the 1.5 MHz setting | 40 |  | record | trim, tt, schematic |
-| ripple-band edge at that code | 1.49 | MHz | record | trim, tt, schematic |
-| distance from 1.5 MHz | 0.568 | % | <= 5 | trim, tt, schematic |
-| attenuation at 3x the edge, 1.5 MHz setting | 28.9 | dB | >= 25 | trim, tt, schematic |
-| smallest triode margin, 6 MHz code | 231 | mV | >= 0 (project) | trim, tt, schematic |
-| smallest triode margin, 1.5 MHz code | -412 | mV | >= 0 (project) | trim, tt, schematic |
-| HD3, 1 MHz tone of peak I_B/4, 6 MHz setting | -63.9 | dBc | <= -38 | tone, tt, schematic |
-| passband gain at 1 MHz | -0.325 | dB | -1 .. +1 | tone, tt, schematic |
-| supply power, idle, 6 MHz setting | 1.91 | mW | <= 3.4 | tone, tt, schematic |
-| stack bias I_B (pole 2's S1, device probe) | 37.1 | uA | record | tone, tt, schematic |
+Table 1 gives the worst figure of every row over the five corners (tt, ss_cold, ss_hot, ff_cold,
+ff_hot), from `signoff run signoff/neeca.toml` and `signoff run signoff/neeca_core.toml`. Poles
+1 and 3 are the extracted core (capacitance only), and every other block is its schematic with
+kit models, junction areas and wire-load estimates.
 
-Other benches at tt, from the whole `signoff run signoff/neeca.toml` (schematic):
+Table 1. Worst figures over the corners.
 
-| figure | value | limit | bench |
+| row | worst | where | limit |
 |---|---|---|---|
-| CMFB phase margin, poles 1 / 2 / 3, code 16 | 110 / 86 / 111 deg | >= 45 | cmfb, tt |
-| CMFB phase margin, poles 1 / 2 / 3, code 255 | 116 / 145 / 117 deg | >= 45 | cmfb, tt |
-| start-up settling from a supply and iref ramp, codes 16 / 255 | 12.1 / 9.9 us | <= 20 | startup, tt |
-| tuning error after start-up (replicas' X difference against I_R R), codes 16 / 255 | 1.19 / 0.75 % | <= 2 | startup, tt |
-| CM(X) - vx at the end of start-up, codes 16 / 255 | 0.03 / 0.32 mV | <= 20 (bench) | startup, tt |
-| pole 2's residual conductance, code 180 | -0.38 % of g | +-2 (project) | pole2, tt |
-| dynamic range over the 6 MHz band (.noise estimate) | 47.4 dB | >= 60 (stretch) | noise, tt |
-| output offset before trim, 3 sigma of 30 samples, code 128 | +64 / -52 % of full scale | +-5 (stretch) | offset, tt |
-| largest CM(X) - vx over 30 mismatch samples, code 128 | 13.8 mV | <= 20 (project) | offset, tt |
+| edge at 6 MHz, typical | 0.24 % | tt | <= 5 % |
+| edge at 1.5 / 6 MHz | 1.20 / 0.42 % | ff_cold | <= 5 % |
+| ripple, 6 MHz setting | 0.68 dB | ss_hot | <= 1.0 dB |
+| attenuation at 3 x the edge, 1.5 / 6 MHz | 27.2 / 30.7 dB | ff_hot | >= 25 dB |
+| HD3, 1 MHz tone of I_B/4 peak | -73.2 dBc | ss_cold | <= -38 dBc |
+| passband gain (in phase with the input) | -0.03 to +0.58 dB | ff_hot, ss_cold | 0 +/- 1 dB |
+| power, 6 MHz setting | 1.97 mW | tt | <= 3.4 mW |
+| mismatch, 50 samples at ss_cold and ss_hot: edge / ripple | 0.35 % / 1.07 dB | ss_hot, ss_cold | <= 5 % / 1.5 dB |
+| CMFB phase margin, codes 16 and 255 | 96 deg | ff_cold, code 16 | >= 45 deg |
+| core's CMFB phase margin (drawn core) | 96 deg | ff_cold, code 16 | >= 45 deg |
+| start-up settling / bias error | 17.4 us / 0.13 % | ff_hot / ss_cold, code 255 | <= 20 us / 2 % |
+| tuning / rail loop phase margin | 57 / 61 deg | ss_cold code 16 / ff_cold code 255 | >= 45 deg |
+| dynamic range (stretch) | 40.3 dB | ff_cold | >= 60 dB, unmet |
+| output offset, 3 sigma (stretch) | 110 % | tt, code 128 | 5 %, unmet |
 
-At the other four corners edge_6m (ss_hot, 5.25 MHz at code 254), the mismatch run at ss_hot,
-start-up at code 255 (slow corners, ff_hot) and at code 16 (fast corners), and the triode
-margins miss; each stands in signoff/pending with its figure and cause. The rest (ripple,
-attenuation, HD3, passband gain, CMFB margins, pole 2's residual) holds at all five corners.
+The project's own rows in signoff/neeca.toml hold too: pole 2's residual -0.55 to +1.54 % of g,
+triode margins at least 36.8 mV (1.5 MHz code) and 84.0 mV (6 MHz code), CM(X) - vx under
+mismatch 12.7 mV, CMFB DC loop gain at least 30.2 dB, gain margin at least 33 dB and no CM
+peaking, gain at 100 kHz of the 1.5 MHz setting -0.79 to +0.32 dB, and output saturation margin
+77 mV and CM current 7.6 % at worst (ff_hot, code 16). The 6 MHz setting takes code 111
+(ff_cold) to 202 (ss_hot), tt 153, and the 1.5 MHz setting code 28 to 50.
 
-![response at tt](docs/response_tt.png)
+`make` runs the trim and tone benches at tt and prints their table (figure 1 is its plot).
 
-## Set-up
+![response at tt](doc/response_tt.png)
+
+## 3 Pins (`neeca`)
+
+The pins are listed in Table 2.
+
+Table 2. Pins.
+
+| pin | direction | function |
+|---|---|---|
+| inp, inn | in (current) | the mixer's differential output current, into X1 of pole 1 |
+| outp, outn | out (current) | the differential output current into the ADC driver's input at vdd/2 |
+| iref | in (current) | 10 uA reference, sunk into the DAC's master diode |
+| b0..b7 | in (logic) | the tuning code, b0 the LSB, vdd-level and static |
+| vdd, vss | supply | 1.62-1.98 V |
+
+The input current i_in is the loop current into inp and out of inn. The output current is
+i_out = (i(outp) - i(outn)) / 2, where i(outp) is the current from the mirror into the load at
+outp, and the passband gain i_out / i_in is positive: an input current into inp gives more
+current out of outp into its load. The benches read i_out as (v(outp) - v(outn)) / 2 kOhm and take
+the gain from the part of the output's fundamental in phase with the input, so a swapped output
+pair reads -120 dB. Code 0 turns every stack off (its current falls below 0.1 uA); the
+amplifiers stay biased from iref.
+
+## 4 Set-up
 
 ```
-make          # the main job at tt: 1.5 and 6 MHz codes, results, docs/response_tt.png
-make test     # the CI command: pytest, signoff run on each configuration, pending list
+make             # trim and tone at tt, their results table and doc/response_tt.png
+make test        # the CI command: pytest, the core's layout, signoff run on each configuration
+make sim BENCH=x CORNER=y   # one bench at one corner
+make blocks      # block benches of the tuning generator, output mirror and integrator
+make crossings   # the specification's corner crossings and the mixer at 0 and 2 pF
+make layout-png  # doc/neeca_int_end.png from the core's GDS
 ```
 
 `make` installs numpy, scipy, pytest and matplotlib into build/venv on first use. It needs
-PDK_ROOT (the parent of sky130A), ngspice and signoff on PATH, and fails with a clear message
-without them. `make sim BENCH=x CORNER=y` runs one bench at one corner; `make blocks` runs the
-tuning generator's block bench at the five corners.
+PDK_ROOT (the parent of sky130A), ngspice, klayout's Python module and `signoff` on PATH, and
+fails with a clear message without them.
 
-## Pins (`neeca`)
+## 5 Sign-off
 
-| pin | direction | what |
-|---|---|---|
-| inp, inn | in (current) | the mixer's differential output current; X1 of pole 1, about 1.2 V (tt) |
-| outp, outn | out (current) | the differential output current into the ADC driver's input at vdd/2 |
-| iref | in (current) | 10 uA reference, sunk into the DAC's master diode |
-| b0..b7 | in (logic) | the tuning code, b0 the LSB, vdd-level; static. Code 0 is power-down |
-| vdd, vss | supply | 1.62-1.98 V |
+The project needs the `signoff` command, which is installed on this machine and is not part of
+the project. `make test` runs `signoff run` whole on each configuration in signoff/
+(`neeca.toml`, the whole filter, kind models; `neeca_core.toml`, the drawn end-pole core, kind
+analog), after pytest and the layout, and prints signoff/pending, the list of every row not yet
+met and every part not yet built, each with its reason. Only the last line `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
 
-Passband gain is i_out / i_in with i_out = (i(outp) - i(outn)) / 2, the loop current of the
-output pair, in the same sense as the input's loop current into inp and out of inn.
+CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone with 8 cores the
+last run took CI_MINUTES.
 
-## Sign-off
+## 6 Layout of the project
 
-The project needs the `signoff` command (installed on this machine; not part of the project):
-`make test` runs `signoff run` whole on each configuration in signoff/ (`neeca.toml`, the whole
-filter, kind models; `neeca_core.toml`, the end-pole core to be drawn, kind analog) after
-pytest, and prints signoff/pending, the list of every row not yet met and every part not yet
-built, each with its reason. Only the last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that all that failed is on the pending list.
-
-CI (`.ci/run`) installs what it uses and runs `make test`; on a clean clone with 8 cores `make test`
-took 4 to 5 minutes (pytest about 30 s, then the two `signoff run`s, which run the benches in
-parallel), and the whole `.ci/run` 5 to 6 minutes with the first install of the Python packages.
-
-## Layout of the project
-
-- `cells/`: one hand-written SPICE subcircuit a block (`neeca`, `neeca_int_end`, `neeca_int_mid`,
-  `neeca_cmfb`, `neeca_dac`, `neeca_tune`, `neeca_outmir`).
-- `benches/`: the sign-off benches (command benches in Python driving one ngspice session; plain
-  decks), and `benches/blocks/` for block benches outside signoff.
+- `cells/`: one hand-written SPICE subcircuit a block (`neeca`, `neeca_int_end`,
+  `neeca_int_mid`, `neeca_cmfb`, `neeca_dac`, `neeca_tune`, `neeca_rail`, `neeca_outmir`).
+- `layout/`: the core's klayout.db script.
+- `benches/`: the sign-off benches, and `benches/blocks/` for block benches outside signoff.
 - `neeca/`: measurement and search code (numpy, scipy), tested in `tests/`.
 - `signoff/`: the configurations, the locked limits (copied unchanged) and the pending list.
-- `tools/`: the response plot and the corner headers of the block benches.
+- `tools/`: the results table, the plots and the block benches' corner headers.
+- `doc/`: the design review, the failure record and the runs outside CI.

@@ -457,8 +457,8 @@ falls about 25 times from code 16 (ss_cold) to code 255 (ff_hot), so it was fast
 - the rail faster (tail 8 uA, followers 2 uA, Miller 0.15 pF), at 1.7-6.5 MHz;
 - the tuning amplifier slower (Cc 1.8 pF, Rz 40 kOhm, stage 2 at 8 uA).
 
-The tuning loop now has 58-87 deg and the rail loop 60-90 deg at every corner and code, and
-start-up settles within 17.5 us.
+The tuning loop now has 57-87 deg and the rail loop 61-96 deg at every corner and code, and
+start-up settles within 17.4 us (signoff run signoff/neeca.toml).
 
 ### 35. Rz = 100 kOhm left the tuning loop at 10 deg at ss_cold, code 16
 
@@ -527,7 +527,7 @@ diode at 24 times the cascodes' density and long cascodes. The smallest margin i
 and at vdd/2, and a fold current that the first replica did not copy.
 
 **Fix.** PMOS sources and cascodes at L 1.2 and a fold-sink unit in the replica. The worst is
-now 8.4 % (bench outdc, ff_hot, code 16).
+now 7.6 % (bench outdc, ff_hot, code 16).
 
 ### 42. The mirror's gain fell to 1.42 at ff_hot, code 16
 
