@@ -53,8 +53,7 @@ def main(argv=None) -> int:
     env = bench.signoff_env(need_code=True)
     if env.code == 0:
         raise bench.BenchError("code 0 is the power-down state: no CMFB loop to measure")
-    text = env.netlist.read_text()
-    cells = text + "\n" + "\n".join(p.read_text() for p in bench.upper_levels(text))
+    cells = bench.cells_text(env)
 
     # each pole's joint, the others closed
     results, failed = {}, []

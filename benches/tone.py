@@ -26,9 +26,7 @@ def main() -> int:
     body += ".save v(outp) v(outn) i(vsup)\n"
     deck = env.dir / "tone.sp"
     deck.write_text(bench.deck(env, f"tone at {env.corner}", body))
-    text = env.netlist.read_text()
-    families = bench.triode_families(text + "\n" + "\n".join(
-        p.read_text() for p in bench.upper_levels(text)))
+    families = bench.triode_families(bench.cells_text(env))
 
     with Session(deck, env.dir, timeout=1200) as s:
         code, _, _ = bench.find_code(s, env, 6e6)

@@ -37,8 +37,7 @@ def main(argv=None) -> int:
                                bench.environment(env.vdd, 0, ac_in=1.0,
                                                  cmix=bench.mixer_cap())))
     curves = {}
-    families = bench.triode_families(env.netlist.read_text() + "\n" + "\n".join(
-        p.read_text() for p in bench.upper_levels(env.netlist.read_text())))
+    families = bench.triode_families(bench.cells_text(env))
 
     with Session(deck, env.dir) as s:
         for name in (["6m"] if args.only6 else ["1m5", "6m"]):

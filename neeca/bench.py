@@ -109,6 +109,12 @@ def upper_levels(netlist_text: str) -> list[Path]:
     return files
 
 
+def cells_text(env: Env) -> str:
+    """signoff's netlist of the listed cells with the levels above it from cells/."""
+    text = env.netlist.read_text()
+    return text + "\n" + "\n".join(p.read_text() for p in upper_levels(text))
+
+
 def code_bits(code: int) -> list[int]:
     """b0 (LSB) .. b7 of an 8-bit code."""
     if not 0 <= int(code) <= 255:

@@ -6,7 +6,6 @@ import cmath
 import math
 import os
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
+from neeca import blocks  # noqa: E402
 from neeca.spice import run  # noqa: E402
 
 HDR_DIR = Path(os.environ.get("NEECA_HDR_DIR", ROOT / "build" / "hdr"))
@@ -26,7 +26,8 @@ PAIR    = re.compile(r"^(re|im)(\d)\s*=\s*(\S+)", re.M)
 
 def excess_phase_deg(h_fit: complex, h_edge: complex) -> float:
     """arg H(edge) less the arg of H(0) / (1 + j w tau), with H(0) and tau from H at F_FIT
-    (where the excess phase is negligible): 1/H = (1 + j w tau) / H(0)."""
+    (where the excess phase is negligible): 1/H = (1 + j w tau) / H(0). The fit takes a delay d
+    into tau, so a delay shows as -360 f d x^2 / (1 + x^2) degrees, x = F_EDGE over the pole."""
     inv = 1 / h_fit
     h0 = 1 / inv.real
     tau = inv.imag * h0 / (2 * math.pi * F_FIT)
@@ -37,13 +38,10 @@ def excess_phase_deg(h_fit: complex, h_edge: complex) -> float:
 def main(corners) -> int:
     print("corner   code  excess phase at 6 MHz (deg)", flush=True)
     for corner in corners:
-        folder = RUN_DIR / f"integrator_{corner}"
-        folder.mkdir(parents=True, exist_ok=True)
-        deck = (HERE / "integrator.sp").read_text().replace("../../cells", str(ROOT / "cells"))
-        deck = deck.replace(".param code=174", f".param code={CODES[corner]}")
-        (folder / "integrator.sp").write_text(deck)
-        shutil.copy(HDR_DIR / f"hdr_{corner}.spice", folder / "hdr.spice")
-        log = run(folder / "integrator.sp", folder)
+        deck = blocks.prepare(HERE / "integrator.sp", RUN_DIR / f"integrator_{corner}",
+                              HDR_DIR / f"hdr_{corner}.spice",
+                              {".param code=153": f".param code={CODES[corner]}"})
+        log = run(deck)
         vals = {(k, int(i)): float(v) for k, i, v in PAIR.findall(log)}
         if len(vals) != 4:
             raise RuntimeError(f"{corner}: {len(vals)} of 4 values in the log")

@@ -12,7 +12,7 @@
 .include ../../cells/neeca_tune.sp
 .include ../../cells/neeca_rail.sp
 .include ../../cells/neeca_int_end.sp
-.param code=174
+.param code=153
 .param b0={floor(code/1)%2}  b1={floor(code/2)%2}  b2={floor(code/4)%2}  b3={floor(code/8)%2}
 .param b4={floor(code/16)%2} b5={floor(code/32)%2} b6={floor(code/64)%2} b7={floor(code/128)%2}
 

@@ -13,6 +13,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
+from neeca import blocks  # noqa: E402
 from neeca.spice import SimulationError, run  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -69,16 +70,13 @@ def worst_saturation(figures: dict) -> tuple[str, float]:
 # ---- one corner --------------------------------------------------------------
 
 def run_corner(corner: str, header_dir: Path, run_dir: Path) -> dict:
-    header = header_dir / f"hdr_{corner}.spice"
-    if not header.is_file():
-        raise OutmirError(f"{header}: no such header (python3 tools/corner_headers.py {header_dir})")
-    folder = run_dir / f"outmir_{corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    text = (HERE / DECK).read_text().replace("../../cells", str(ROOT / "cells"))
-    (folder / DECK).write_text(text)
-    (folder / "hdr.spice").write_text(f".include {header}\n")
     try:
-        log = run(folder / DECK, timeout=900)
+        deck = blocks.prepare(HERE / DECK, run_dir / f"outmir_{corner}",
+                              header_dir / f"hdr_{corner}.spice")
+    except ValueError as exc:
+        raise OutmirError(str(exc)) from None
+    try:
+        log = run(deck, timeout=900)
     except SimulationError as exc:
         raise OutmirError(f"{corner}: {exc}") from None
     try:
