@@ -17,11 +17,11 @@ JOBS    ?=                     # signoff's cores, its default if empty
 CORES   := $(if $(JOBS),-j $(JOBS))
 TT_RUN  := build/signoff/neeca.sim.trim/spec/trim/tt
 
-.PHONY: all check-env venv test pytest layout layout-png signoff sim clean blocks crossings
+.PHONY: all check-env venv test pytest layout layout-png signoff sim clean blocks crossings model sweep im3
 
 # ---- main run at tt ----------------------------------------------------------
 
-# signoff sim exits 1 when a row is missed (triode_margin_1m5 stands pending). The run goes on
+# signoff sim exits 1 when a row is missed. The run goes on
 # after a plain note, and results_table.py fails the target if a bench printed no figure. Each
 # bench's old logs are removed first, so that the table never reads a stale one.
 all: check-env venv
@@ -48,7 +48,7 @@ all: check-env venv
 check-env:
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set (the sky130A kit's parent folder)"; exit 1; }
 	@test -d "$$PDK_ROOT/sky130A/libs.tech/combined" || { echo "error: no sky130A kit under PDK_ROOT=$$PDK_ROOT"; exit 1; }
-	@for t in ngspice signoff python3; do command -v $$t >/dev/null || { echo "error: $$t is not on PATH"; exit 1; }; done
+	@for t in ngspice openvaf signoff python3; do command -v $$t >/dev/null || { echo "error: $$t is not on PATH"; exit 1; }; done
 
 $(PY):
 	python3 -m venv $(VENV)
@@ -101,3 +101,23 @@ crossings: check-env venv layout
 	signoff sim benches/crossings.toml trim $(CORES) --out build/crossings-trim | tee build/crossings-trim.log
 	signoff sim benches/crossings.toml startup outdc loops --at code=16,255 $(CORES) --out build/crossings-codes | tee build/crossings-codes.log
 	signoff sim signoff/neeca.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at cmix=0,2e-12 $(CORES) --out build/mixer-cap | tee build/mixer-cap.log
+
+# ---- model records outside CI ------------------------------------------------
+
+# the compiled model and its five corner libraries, fitted by the model bench
+model: check-env venv layout
+	mkdir -p build/model
+	openvaf model/neeca_int.va -o build/model/neeca_int.osdi
+	signoff sim signoff/neeca.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot $(CORES) --out build/model-run | tee build/model-run.log
+	$(PY) tools/model_lib.py build/model-run/spec/model model
+
+# the model at all 256 codes at the five corners, the transistors at six codes beside it
+sweep: check-env venv layout
+	signoff sim benches/records.toml sweep $(CORES) --out build/records-sweep | tee build/records-sweep.log
+	$(PY) tools/sweep_report.py build/records-sweep/spec/sweep doc/code_sweep.csv doc/code_edge.png
+
+# two-tone IM3 on the model at the five corners, and once on the transistors at tt
+im3: check-env venv layout
+	signoff sim benches/records.toml im3 $(CORES) --out build/records-im3 | tee build/records-im3.log
+	signoff sim benches/records.toml im3tr --corner tt $(CORES) --out build/records-im3tr | tee build/records-im3tr.log
+	$(PY) tools/plot_im3.py build/records-im3tr/spec/im3tr/tt doc/im3_tt.png

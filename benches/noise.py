@@ -44,8 +44,7 @@ def main() -> int:
         psd = ion ** 2
         i_pk = ib / 4
         dr = measure.dynamic_range_db(fn, psd, F_LO, edge, i_pk)
-        band = (fn >= F_LO) & (fn <= edge)
-        rms = float(np.sqrt(np.trapezoid(psd[band], fn[band])))
+        rms = i_pk / np.sqrt(2) / 10 ** (dr / 20)           # the same integral, up to the edge
         bench.emit("noise_na_rms", rms * 1e9)
         bench.emit("dr_db", dr)
     return 0

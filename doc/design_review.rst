@@ -3,7 +3,8 @@ NEECA design review
 
 The plan of NEECA was reviewed three times (R1-R28), and the regulated-rail circuit once more
 by a reviewer given only the specification and the changed plan (N1-N5). Faults found while
-the circuit was closed are F1-F7, each with its entry in doc/failures.md. Table 1 lists every
+the circuit was closed are F1-F7, and those found while the model was built and the datasheet
+written are F8-F12, each with its entry in doc/failures.md where it is a design failure. Table 1 lists every
 item with the test or run that covers it. Severity is high where the filter or a required
 check would not work, medium where a binding row is at risk, and low where only a stretch row
 or a record is concerned. Figures come from ``signoff run`` of signoff/neeca.toml and
@@ -60,14 +61,14 @@ other blocks as schematics, unless another run is named.
      - The model could not reach 3 %.
      - medium
      - Model parameters from block runs at each corner.
-     - model_cutoff row.
-     - Later: the model is not built (signoff/pending).
+     - model_cutoff row (bench model: block runs of benches/model_rig.inc, fit, the model filter at the transistors' 1.5 and 6 MHz codes).
+     - Met: 0.01-0.45 % at the five corners (model against extracted core).
    * - R8
      - The code window failed with a current DAC.
      - high
      - The tuning generator servoes g: g = code / (9 R).
-     - trim prints code_1m5 and code_6m; the 256-code sweep target.
-     - Met: 6 MHz at codes 111-202, 1.5 MHz at 28-50; sweep256 pending.
+     - trim prints code_1m5 and code_6m; tune_step row (the model at all 256 codes in bench model); make sweep (doc/verification.md).
+     - Met: 6 MHz at codes 111-202, 1.5 MHz at 28-50; largest step in the band 3.74 % (ff_cold) against 4.2 %.
    * - R9
      - Headroom at ss_cold, code 255.
      - high
@@ -174,8 +175,8 @@ other blocks as schematics, unless another run is named.
      - Long devices slow the mirror's node and add delay in the loop.
      - medium
      - Stack L 1; mirror devices 0.45-0.7 um (PMOS L 0.7 for the diode's gds).
-     - Integrator excess phase at 6 MHz (doc/verification.md); ripple_6m.
-     - Met: -0.12 to -0.33 deg; X_m pole 88-118 MHz at the 6 MHz codes.
+     - Integrator excess phase at 6 MHz (doc/verification.md); ripple_6m; the model carries each output's lag and the mirror's input pole (model_cutoff).
+     - Met: -0.12 to -0.33 deg; X_m pole 88-118 MHz at the 6 MHz codes; model_cutoff 0.45 % at worst.
    * - R27
      - A fixed V_T cannot hold both triode ends.
      - high
@@ -260,3 +261,39 @@ other blocks as schematics, unless another run is named.
      - None: the edge stays within half a step.
      - edge_1m5 at ff_cold.
      - Met: 1.2 %.
+   * - F8
+     - Pole 2 alone in the model's block runs latched in differential mode at ss_hot (failures 45).
+     - medium
+     - 10 kOhm through 1 MH across X2 in the rig only; the circuit is unchanged, because in the filter the neighbours' outputs close the DC path.
+     - Bench model at every corner (the fit stops on a response that is not a first-order lag).
+     - Met: pole 2's O1 gain 1.01 g.
+   * - F9
+     - Quadratic laws in g put the model's 1.5 MHz edge 27 % off at ff_hot (failures 47).
+     - high
+     - Laws Q0 + Q1 u + Q2 u^2 + QI / u; g(vc) and the tuning map from the knots' own table.
+     - model_cutoff row; each law's largest residual printed by bench model (fit_*_pct).
+     - Met: 0.45 % at worst.
+   * - F10
+     - By magnitude the passband gain at 1 MHz, 6 MHz setting, is 1.27 dB at ss_cold and 1.22 dB at ss_hot; the highest passband gain is 1.50 dB at ss_hot. The row takes the part in phase with the input (0.58 dB at worst), because the output lags by about 22 deg at 1 MHz.
+     - medium
+     - None in this change: the row's figure is the in-phase gain by the plan's definition. Any lower mirror ratio that brings 1.27 dB under 1 dB also takes the 1.5 MHz setting's gain at 100 kHz (-0.79 dB at ff_hot) below -1 dB.
+     - Read from the trim bench's .ac responses of the sign-off run (doc/datasheet.rst, Table 5).
+     - Open: listed in signoff/pending (gain_magnitude).
+   * - F11
+     - The noise bench's noise_na_rms stopped at the last frequency point below the edge, 0.2 dB under the integral that gives dr_db.
+     - low
+     - noise_na_rms is derived from dr_db's own integral, up to the edge.
+     - Bench noise.
+     - Met (the figure is printed, no row).
+   * - F12
+     - The triode-margin rows do not read poles 1 and 3 when the core is extracted, because extraction renumbers the devices.
+     - low
+     - None: the schematic block benches and the startup bench of the schematic core read them; the datasheet says so.
+     - triode_margin_1m5 and triode_margin_6m over pole 2, the mirror, the tuning generator and the rail.
+     - Recorded.
+   * - T1
+     - Planted circuit fault for the model: the tuning generator's reference resistor half drawn at l 4.84 for 48.4 (tests/faults/tune_resistor_slip.patch).
+     - medium
+     - The model's 256-code sweep in bench model gives the largest edge step over 1.5-6 MHz.
+     - tune_step row, [[fault]] in signoff/neeca.toml.
+     - Caught: see the fault's run in the sign-off report.

@@ -286,6 +286,30 @@ def hd3_dbc(t, y, f0, n_periods) -> float:
     return float(20.0 * math.log10(h3 / h1))
 
 
+def im3_dbc(t, y, f_base, m1, m2, n_periods) -> float:
+    """Two-tone IM3 (dBc) of tones at m1 f_base and m2 f_base (m1 < m2 < 2 m1), from the
+    coherent spectrum over the last n_periods periods of f_base: the larger product at
+    2 f1 - f2 or 2 f2 - f1 over the smaller tone, 20 log10. A tone missing (below 1e-3 of the
+    other) raises; exactly zero products give -inf."""
+    for name, m in (("m1", m1), ("m2", m2)):
+        if int(m) != m or m < 1:
+            raise ValueError(f"{name} must be a positive integer, got {m!r}")
+    m1, m2 = int(m1), int(m2)
+    if not m1 < m2 < 2 * m1:
+        raise ValueError(f"tones {m1} and {m2} x f_base: need m1 < m2 < 2 m1")
+    x, _ = _coherent_spectrum(t, y, f_base, n_periods)
+    k = int(n_periods)
+    if (2 * m2 - m1) * k >= x.size:
+        raise ValueError("the upper product lies above the spectrum's top")
+    tones = [abs(x[m1 * k]), abs(x[m2 * k])]
+    prods = [abs(x[(2 * m1 - m2) * k]), abs(x[(2 * m2 - m1) * k])]
+    if min(tones) <= 1e-3 * max(tones) or max(tones) == 0:
+        raise ValueError("a tone is missing from the window")
+    if max(prods) == 0:
+        return float("-inf")
+    return float(20.0 * math.log10(max(prods) / min(tones)))
+
+
 def _tone_pair(t, i_out, t_in, i_in, f0, n_periods):
     c_out = fundamental(t, i_out, f0, n_periods)
     c_in = fundamental(t_in, i_in, f0, n_periods)

@@ -23,10 +23,11 @@ class Session:
     by an echo of a marker, and its reply is what was printed before the marker.
     """
 
-    def __init__(self, deck, cwd, timeout: float = 600.0, ngspice: str = "ngspice"):
+    def __init__(self, deck, cwd, timeout: float = 600.0, ngspice: str = "ngspice",
+                 log_name: str = "session.log"):
         self.cwd = Path(cwd)
         self.timeout = timeout
-        self.log = open(self.cwd / "session.log", "w")
+        self.log = open(self.cwd / log_name, "w")
         env = dict(os.environ)
         self.proc = subprocess.Popen([ngspice, "-p", "-n"], cwd=self.cwd, env=env,
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,

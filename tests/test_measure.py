@@ -754,3 +754,66 @@ def test_gain_in_phase_known_and_swapped():
     for bad in (float("nan"), complex(1, float("inf")), "x", None):
         with pytest.raises(ValueError):
             m.gain_in_phase_db(bad)
+
+
+# ---- two-tone IM3 -------------------------------------------------------------
+
+def _two_tone(a1, a2, p_lo, p_hi, fb=200e3, m1=5, m2=6, n=8, jitter=False):
+    t = np.linspace(0, n / fb, 64 * n * 8 + 1)
+    if jitter:
+        t = np.sort(np.concatenate([t, t[1:-1] + 0.3 * (t[1] - t[0])]))
+    w = 2 * np.pi * fb
+    y = (a1 * np.sin(m1 * w * t) + a2 * np.sin(m2 * w * t + 0.4)
+         + p_lo * np.sin((2 * m1 - m2) * w * t + 1.0) + p_hi * np.sin((2 * m2 - m1) * w * t))
+    return t, y
+
+
+def test_im3_known_products():
+    t, y = _two_tone(1.0, 1.0, 1e-3, 0.0)
+    assert m.im3_dbc(t, y, 200e3, 5, 6, 8) == pytest.approx(-60.0, abs=0.05)
+    t, y = _two_tone(1.0, 1.0, 0.0, 2e-3, jitter=True)
+    assert m.im3_dbc(t, y, 200e3, 5, 6, 8) == pytest.approx(-53.98, abs=0.05)
+
+
+def test_im3_from_a_cubic():
+    # y = x + a x^3 on two equal tones of amplitude A: each product is 3 a A^3 / 4
+    fb, a, amp = 200e3, 0.01, 1.0
+    t = np.linspace(0, 8 / fb, 8 * 512 + 1)
+    x = amp * (np.sin(5 * 2 * np.pi * fb * t) + np.sin(6 * 2 * np.pi * fb * t))
+    y = x + a * x ** 3
+    tone = amp + a * (3 * amp ** 3 / 4 + 3 * amp ** 3 / 2)
+    want = 20 * np.log10(0.75 * a * amp ** 3 / tone)
+    assert m.im3_dbc(t, y, fb, 5, 6, 8) == pytest.approx(want, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [(1.0, 0.5), (0.5, 1.0)])
+def test_im3_worst_both_orders(order):
+    # the products over the smaller tone, whichever tone is smaller, and the larger product
+    t, y = _two_tone(order[0], order[1], 1e-3, 4e-3)
+    assert m.im3_dbc(t, y, 200e3, 5, 6, 8) == pytest.approx(20 * np.log10(4e-3 / 0.5), abs=0.05)
+    t, y = _two_tone(order[0], order[1], 4e-3, 1e-3)
+    assert m.im3_dbc(t, y, 200e3, 5, 6, 8) == pytest.approx(20 * np.log10(4e-3 / 0.5), abs=0.05)
+
+
+def test_im3_factor_two_is_seen():
+    t, y = _two_tone(1.0, 1.0, 1e-3, 0.0)
+    t2, y2 = _two_tone(1.0, 1.0, 2e-3, 0.0)
+    d = m.im3_dbc(t2, y2, 200e3, 5, 6, 8) - m.im3_dbc(t, y, 200e3, 5, 6, 8)
+    assert d == pytest.approx(6.02, abs=0.05)
+
+
+def test_im3_rejects():
+    t, y = _two_tone(1.0, 0.0, 1e-3, 0.0)
+    with pytest.raises(ValueError):
+        m.im3_dbc(t, y, 200e3, 5, 6, 8)                 # one tone missing
+    t, y = _two_tone(1.0, 1.0, 1e-3, 0.0)
+    with pytest.raises(ValueError):
+        m.im3_dbc(t, y, 200e3, 6, 5, 8)                 # tones in the wrong order
+    with pytest.raises(ValueError):
+        m.im3_dbc(t, y, 200e3, 5, 6, 20)                # longer than the record
+    y_bad = y.copy()
+    y_bad[10] = np.nan
+    with pytest.raises(ValueError):
+        m.im3_dbc(t, y_bad, 200e3, 5, 6, 8)
+    with pytest.raises(ValueError):
+        m.im3_dbc(t[:-5], y, 200e3, 5, 6, 8)            # ragged

@@ -8,10 +8,13 @@ under every inverter stack. No capacitor is switched. Every stack is a complemen
 (two saturated devices) standing on a triode NMOS, and every stack runs from a regulated rail
 vr that holds its triode device's Vds at V_T.
 
-The requirements are in the specification, kept beside the project with the locked limits that
-`signoff/*.limits.toml` copy unchanged. The design review and the faults found while the
-circuit was closed are in [doc/design_review.rst](doc/design_review.rst), the design failures
-met on the way in [doc/failures.md](doc/failures.md), and the runs made outside CI in
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst): pins, operating conditions, the
+electrical characteristics over the five corners, power-down, the behavioural model and the
+layout, each figure marked model, schematic or extracted. The requirements are in the
+specification, kept beside the project with the locked limits that `signoff/*.limits.toml`
+copy unchanged. The design review and the faults found while the circuit was closed are in
+[doc/design_review.rst](doc/design_review.rst), the design failures met on the way in
+[doc/failures.md](doc/failures.md), and the runs made outside CI in
 [doc/verification.md](doc/verification.md).
 
 ## 1 Block diagram
@@ -60,6 +63,7 @@ Table 1. Worst figures over the corners.
 | core's CMFB phase margin (drawn core) | 96 deg | ff_cold, code 16 | >= 45 deg |
 | start-up settling / bias error | 17.4 us / 0.13 % | ff_hot / ss_cold, code 255 | <= 20 us / 2 % |
 | tuning / rail loop phase margin | 57 / 61 deg | ss_cold code 16 / ff_cold code 255 | >= 45 deg |
+| model's edge against the transistors, 1.5 / 6 MHz codes (model) | 0.45 % | tt, 1.5 MHz | <= 3 % |
 | dynamic range (stretch) | 40.3 dB | ff_cold | >= 60 dB, unmet |
 | output offset, 3 sigma (stretch) | 110 % | tt, code 128 | 5 %, unmet |
 
@@ -67,8 +71,10 @@ The project's own rows in signoff/neeca.toml hold too: pole 2's residual -0.55 t
 triode margins at least 36.8 mV (1.5 MHz code) and 84.0 mV (6 MHz code), CM(X) - vx under
 mismatch 12.7 mV, CMFB DC loop gain at least 30.2 dB, gain margin at least 33 dB and no CM
 peaking, gain at 100 kHz of the 1.5 MHz setting -0.79 to +0.32 dB, and output saturation margin
-77 mV and CM current 7.6 % at worst (ff_hot, code 16). The 6 MHz setting takes code 111
-(ff_cold) to 202 (ss_hot), tt 153, and the 1.5 MHz setting code 28 to 50.
+77 mV and CM current 7.6 % at worst (ff_hot, code 16), and the largest edge step between
+adjacent codes over 1.5-6 MHz, from the model at all 256 codes, 3.74 % (ff_cold) against 4.2 %.
+The 6 MHz setting takes code 111 (ff_cold) to 202 (ss_hot), tt 153, and the 1.5 MHz setting
+code 28 to 50.
 
 `make` runs the trim and tone benches at tt and prints their table (figure 1 is its plot).
 
@@ -105,11 +111,26 @@ make sim BENCH=x CORNER=y   # one bench at one corner
 make blocks      # block benches of the tuning generator, output mirror and integrator
 make crossings   # the specification's corner crossings and the mixer at 0 and 2 pF
 make layout-png  # doc/neeca_int_end.png from the core's GDS
+make model       # build/model/neeca_int.osdi and model/neeca_<corner>.lib, fitted at five corners
+make sweep       # the model at all 256 codes, five corners: doc/code_sweep.csv, doc/code_edge.png
+make im3         # two-tone IM3 on the model, and on the transistors at tt: doc/im3_tt.png
+```
+
+The behavioural model (`model/neeca_int.va`, OpenVAF) goes into another ngspice deck with one
+library and the compiled model, as below; section 7 of the datasheet gives its equations, the
+source of each parameter and its agreement with the transistors.
+
+```
+.include model/neeca_tt.lib
+XF  inp inn outp outn neeca_model code=153
+.control
+pre_osdi build/model/neeca_int.osdi
+.endc
 ```
 
 `make` installs numpy, scipy, pytest and matplotlib into build/venv on first use. It needs
-PDK_ROOT (the parent of sky130A), ngspice, klayout's Python module and `signoff` on PATH, and
-fails with a clear message without them.
+PDK_ROOT (the parent of sky130A), ngspice, openvaf, klayout's Python module and `signoff` on
+PATH, and fails with a clear message without them.
 
 ## 5 Sign-off
 
@@ -129,9 +150,12 @@ signoff/neeca_core.toml ends SIGNOFF PASS).
 
 - `cells/`: one hand-written SPICE subcircuit a block (`neeca`, `neeca_int_end`,
   `neeca_int_mid`, `neeca_cmfb`, `neeca_dac`, `neeca_tune`, `neeca_rail`, `neeca_outmir`).
+- `model/`: the Verilog-A model, the model filter's subcircuit and the generated corner
+  libraries.
 - `layout/`: the core's klayout.db script.
 - `benches/`: the sign-off benches, and `benches/blocks/` for block benches outside signoff.
 - `neeca/`: measurement and search code (numpy, scipy), tested in `tests/`.
 - `signoff/`: the configurations, the locked limits (copied unchanged) and the pending list.
 - `tools/`: the results table, the plots and the block benches' corner headers.
-- `doc/`: the design review, the failure record and the runs outside CI.
+- `doc/`: the datasheet, the design review, the failure record, the runs outside CI and the
+  generated plots and sweep table.

@@ -3,9 +3,10 @@
 NEECA is a fully differential third-order 0.5 dB Chebyshev current-mode low-pass filter on
 SKY130, tuned from 1.5 to 6 MHz by an 8-bit code. This record keeps the failures met while it
 was designed, with the cause and the fix of each. Entries are numbered through the whole
-record, so that a number names one entry. Every figure is schematic and names its run. The
-passband gains of bench tone in entries 1 and 6 are magnitudes of the fundamental, as the bench
-measured them before its gain became the part in phase with the input.
+record, so that a number names one entry. Every figure is schematic, or model in section 7, and
+names its run. The passband gains of bench tone in entries 1 and 6 are magnitudes of the
+fundamental, as the bench measured them before its gain became the part in phase with the
+input.
 
 ## 1 Integrators and output mirror
 
@@ -557,3 +558,59 @@ devices (a quarter of pole 2's bottoms) move X2 only a few tens of mV.
 
 **Fix.** None needed in the circuit. The planted circuit fault of the configuration is the
 outputs swapped in the top, which the in-phase gain rows catch at every corner.
+
+## 7 The behavioural model
+
+The model is `model/neeca_int.va`, fitted by the model bench from the block runs of
+`benches/model_rig.inc`. Its figures are model against extracted core.
+
+### 45. The middle pole latched alone in the model's block runs
+
+**Failure.** At ss_hot, code 112, the fit read pole 2's O1 gain as 27 % of g with a 5 deg lead,
+and the fit stopped (model bench, block C of benches/model_rig.inc).
+
+**Cause.** Pole 2's own differential conductance is near zero and negative (-1.4 to -3.9 % of
+g), because S2 also cancels the drain conductances of the neighbours' outputs on X2. Alone in
+the rig, with only a current source on X2, its differential mode ran to a latched state.
+
+**Fix.** 10 kOhm across X2 through 1 MH in the rig only: it defines the DC point and is open at
+100 kHz and above. The O1 gain then reads 1.01 g with a 0.5 deg lag at 6 MHz.
+
+### 46. The output admittance was not first order with X free
+
+**Failure.** At ff_cold, code 160, the fit of the stacks' output admittance left a residual of
+5.1 % of |y| at the fit window's top, and the fit stopped.
+
+**Cause.** With X free, the output voltage reached X through the output devices' gate-drain
+capacitance, and X's voltage came back as g v_X: a second-order term.
+
+**Fix.** X (and X_m for the mirror's outputs) held at AC ground by 1 F in the admittance runs.
+In the filter that coupling is a floating 0.05 pF against about 12 pF on X, which the model
+leaves out.
+
+### 47. Quadratic laws in g missed ff_hot's 1.5 MHz edge by 27 %
+
+**Failure.** The first model fitted every quantity as a quadratic in u = g / 1 mS and g(vc) as
+ln g quadratic in vc. At ff_hot the model's 1.5 MHz edge was 1.087 MHz against 1.485 MHz on the
+transistors (model bench), with fit residuals of 39 % (pole 2's residual conductance) and 20 %
+(output conductance).
+
+**Cause.** At 1.98 V and 85 C the triode devices near saturation at the low codes, so the
+output conductance and pole 2's residual go as a + b / g there (6 % of g at code 8, 1.9 % at
+code 255), which no quadratic in g follows. ln g(vc) bends too, and the quadratic missed it by
+17 %.
+
+**Fix.** Each law is Q0 + Q1 u + Q2 u^2 + QI / u (largest residual 4.9 %, the mirror's output
+conductance at ff_cold), and g(vc) and the tuning map are the knots' own table, linear in ln g
+and ln(code) between the eight knots. Every corner's edge is now within 0.46 % at both codes.
+
+### 48. The mirror's lag was not first order up to 10 MHz at code 8
+
+**Failure.** The first fit window ran to 10 MHz at every knot, and at code 8 the mirror's gain
+left a residual above 2 %.
+
+**Cause.** At code 8 the band edge is near 0.3 MHz, so 10 MHz is 30 times the edge, where the
+mirror's second pole shows.
+
+**Fix.** The window's top scales with the code (60 kHz a code, 1 to 10 MHz), about ten times
+the code's edge.

@@ -95,3 +95,88 @@ The trim bench was run at the five corners with the mixer's capacitance at 0 and
 (`make crossings`, last step, extracted core). The edges stay within 1.84 % at 1.5 MHz and
 0.44 % at 6 MHz, the ripple at 6 MHz is 0.44-0.71 dB, and the 6 MHz code moves by 3 codes at
 most.
+
+## 6 Model against the transistors
+
+The model bench (`signoff sim signoff/neeca.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`,
+the bench that CI runs) fits the model from the block runs of `benches/model_rig.inc` at eight
+knot codes (8 to 255), finds the 1.5 and 6 MHz codes on the transistor filter as trim does, and
+runs the model filter at the same codes. Table 6 gives its figures (model against extracted
+core). The largest residual of any fitted law over the knots was 4.9 % (the mirror's output
+conductance, ff_cold), against values of 0.1-0.3 % of g.
+
+Table 6. Ripple-band edge, transistors and model, at the transistors' codes.
+
+| corner | 1.5 MHz code | edge (MHz) | model (MHz) | error | 6 MHz code | edge (MHz) | model (MHz) | error |
+|---|---|---|---|---|---|---|---|---|
+| tt      | 38 | 1.4950 | 1.5017 | +0.45 % | 153 | 5.9857 | 5.9812 | -0.08 % |
+| ss_cold | 48 | 1.5176 | 1.5227 | +0.34 % | 187 | 5.9838 | 5.9844 | +0.01 % |
+| ss_hot  | 50 | 1.4948 | 1.5003 | +0.37 % | 202 | 5.9874 | 5.9828 | -0.08 % |
+| ff_cold | 28 | 1.5180 | 1.5247 | +0.44 % | 111 | 5.9745 | 5.9727 | -0.03 % |
+| ff_hot  | 32 | 1.4848 | 1.4810 | -0.26 % | 123 | 6.0062 | 6.0203 | +0.24 % |
+
+The same bench sweeps the model over all 256 codes. The largest step of the edge from one
+code to the next over 1.5-6 MHz is 2.83 % (tt), 2.31 % (ss_cold), 2.16 % (ss_hot), 3.74 %
+(ff_cold) and 3.57 % (ff_hot), each at the band's low end. With the planted fault
+tune_resistor_slip (the reference resistor's second half at l 4.84) the same bench at tt gave
+5.01 %, against the tune_step row's 4.2 %, while the model still followed the transistors
+(6 MHz edge -0.07 %), because the fit takes the faulty tuning generator too.
+
+## 7 All 256 codes (make sweep)
+
+`make sweep` runs `benches/sweep.py` at the five corners through `benches/records.toml`: the
+model is fitted as in section 6, swept over codes 1-255, and the transistor filter is run at
+codes 16, 48, 96, 160, 224 and 255 beside it. `tools/sweep_report.py` writes
+`doc/code_sweep.csv` (every sixteenth code) and `doc/code_edge.png`. It ran once, with every
+corner's bench completing, before the DC sweeps of the fit moved into their own smaller deck
+with 9 points instead of 11. That change touches only the cubic terms, which no .ac figure
+uses, and the model bench gave the same edges to every printed digit before and after it. Table 7 gives the transistor check (model against extracted core).
+
+Table 7. Model edge against the transistor filter at six codes.
+
+| corner | code 16 | code 48 | code 96 | code 160 | code 224 | code 255 |
+|---|---|---|---|---|---|---|
+| tt      | +0.39 % | +0.36 % | -0.06 % | -0.07 % | -0.08 % | -0.10 % |
+| ss_cold | +0.45 % | +0.34 % | +0.21 % | -0.02 % | -0.04 % | -0.06 % |
+| ss_hot  | +0.55 % | +0.39 % | -0.02 % | -0.06 % | -0.05 % | -0.09 % |
+| ff_cold | +0.42 % | +0.30 % | -0.07 % | -0.07 % | -0.08 % | -0.07 % |
+| ff_hot  | -1.93 % | +0.10 % | +0.15 % | -0.06 % | -0.07 % | -0.07 % |
+
+The worst point, ff_hot at code 16 (0.66 MHz, below the tuning range), lies between the knots
+at codes 8 and 16, where the triode devices near saturation at 1.98 V and 85 C bend g against
+vc. The model's own 1.5 and 6 MHz codes equal the transistors' at every corner but ss_cold,
+where the model takes code 47 for 1.5 MHz and the transistors 48. The edge spans 0.028-0.056
+MHz at code 1 and 7.5-13.3 MHz at code 255, so 1.5 and 6 MHz are inside the range at every
+corner. The model's ripple is 0.45-0.75 dB over codes 48-255 and 0.33-0.75 dB over codes
+24-255. Below that it reads 0.26-1.16 dB and jumps from code to code. The sweep's 50 points a
+decade are coarse against the ripple's minima there, and the low codes were not looked into
+further, because they lie below the tuning range.
+
+![edge against code](code_edge.png)
+
+## 8 Two-tone IM3 (make im3)
+
+`make im3` runs `benches/im3.py` at the five corners and `benches/im3.py --transistor` at tt,
+through `benches/records.toml`, then `tools/plot_im3.py`. At each corner the transistor
+filter gives the 6 MHz code and I_B (pole 2's S1, the HD3 row's probe), the model is fitted
+afresh, and two tones at 1.0 and 1.2 MHz, each of peak I_B/8 (half the HD3 row's amplitude),
+drive the model filter from the mixer's Norton source. IM3 is the larger product at 0.8 or
+1.4 MHz against the smaller tone, from a coherent FFT over 20 us (four periods of 200 kHz)
+after 8 us of settling. It ran once, with every bench completing. Table 8 gives the figures.
+
+Table 8. Two-tone IM3 at the 6 MHz setting.
+
+| corner | code | I_B (uA) | tone peak (uA) | IM3, model (dBc) | IM3, transistors (dBc) |
+|---|---|---|---|---|---|
+| tt      | 153 | 22.2 | 2.78 | -87.0 | -87.1 (extracted core) |
+| ss_cold | 187 | 23.0 | 2.87 | -80.2 | not run |
+| ss_hot  | 202 | 29.6 | 3.70 | -83.9 | not run |
+| ff_cold | 111 | 15.4 | 1.93 | -90.8 | not run |
+| ff_hot  | 123 | 20.8 | 2.60 | -91.2 | not run |
+
+The model takes its cubic terms from DC sweeps of the end pole's and the mirror's input current
+over +-40 mV of X, so its IM3 rests on the difference of the input diode's and the outputs'
+curvature. At tt it lies within 0.2 dB of the transistor filter, and figure 8 shows the two
+spectra. The other corners' model figures have no transistor run beside them.
+
+![two-tone spectra at tt](im3_tt.png)
