@@ -15,7 +15,7 @@ import numpy as np
 
 G_UNIT   = 1e-3          # S: u = g / G_UNIT
 F_FIT    = 10e6          # Hz: top of the .ac fit window
-F_CODE   = 60e3          # Hz a code: the window's top at a knot, about the edge ratio
+F_CODE   = 60e3          # Hz a code: the window's top, near ten times the edge
 F_FLOOR  = 1e6           # Hz: lowest top of the window
 ODD_FIT  = 5             # order of the odd polynomial of a DC sweep
 
@@ -93,18 +93,19 @@ def fit_lag(f, h, f_max: float = F_FIT, rel_tol: float = 0.05):
 # ---- DC sweeps ---------------------------------------------------------------
 
 def fit_odd(x, y, order: int = ODD_FIT):
-    """(a1, a3) of y = a1 x + a3 x^3 + ... (odd terms up to order) by least squares, after
-    taking out y's value at x = 0 and its even part."""
+    """(a1, a3) of y = a0 + a1 x + a2 x^2 + a3 x^3 + ... up to order, by least squares on x
+    scaled to +-1 (a current sweep of microamperes would leave the powers unresolved), so
+    y's value at x = 0 and its even part are fitted and left out."""
     x = _vec(x, "x", order + 2)
     y = _vec(y, "y", order + 2)
     if x.size != y.size:
         raise FitError(f"x has {x.size} points, y {y.size}")
-    if np.ptp(x) <= 0:
+    scale = float(np.max(np.abs(x)))
+    if np.ptp(x) <= 0 or scale == 0:
         raise FitError("x does not vary")
-    powers = list(range(0, order + 1))
-    a = np.vstack([x ** k for k in powers]).T
+    a = np.vstack([(x / scale) ** k for k in range(order + 1)]).T
     coef, *_ = np.linalg.lstsq(a, y, rcond=None)
-    return float(coef[1]), float(coef[3])
+    return float(coef[1] / scale), float(coef[3] / scale ** 3)
 
 
 # ---- maps across the knots ---------------------------------------------------
@@ -192,13 +193,16 @@ def knot_g(k: Knot) -> float:
     return fit_lag(k.f, h, f_max=k.f_max)[0]
 
 
-def knot_quantities(k: Knot) -> dict:
+def knot_quantities(k: Knot, need_dc: bool = True) -> dict:
     """The model's quantities at one knot (conductances in S, capacitances in F, gains and
     cubic terms as the model has them), from its .ac vectors (drive 1 A or 1 V) and DC
-    sweeps. A source's current is into its + node, so a block's sink is minus it."""
+    sweeps. A source's current is into its + node, so a block's sink is minus it. Without
+    need_dc a knot may lack its DC sweeps, and its cubic terms are then zero."""
     miss = [n for n in AC_VECTORS if n not in k.ac]
     if miss:
         raise FitError(f"code {k.code}: no .ac vector {miss[0]}")
+    if need_dc and not (k.dc_end and k.dc_mir):
+        raise FitError(f"code {k.code}: no DC sweep of the end pole or the mirror")
     v = {n: _vec(k.ac[n], n, 3, complex_ok=True) for n in AC_VECTORS}
     f = k.f
     q = {}
@@ -339,11 +343,11 @@ class Fit:
     resid: dict                     # each law's largest residual, % of its largest value
 
 
-def fit_knots(knots: list) -> Fit:
+def fit_knots(knots: list, need_dc: bool = True) -> Fit:
     """The model's parameters from N_KNOTS knots."""
     if len(knots) != N_KNOTS:
         raise FitError(f"{len(knots)} knots, the model takes {N_KNOTS}")
-    qs = [knot_quantities(k) for k in knots]
+    qs = [knot_quantities(k, need_dc) for k in knots]
     g = np.array([q["g"] for q in qs])
     vc = np.array([k.vc for k in knots])
     code = np.array([k.code for k in knots], dtype=float)

@@ -145,7 +145,7 @@ def test_tables_rejected():
 # ---- one knot and the cards --------------------------------------------------
 
 def test_knot_gives_the_blocks_back():
-    q = mf.knot_quantities(knot())
+    q = mf.knot_quantities(knot(), need_dc=False)
     p = KNOWN
     assert q["g"] == pytest.approx(p["g"], rel=0.01)
     want = {"RIN": p["rin"], "RCM": p["rcm"], "C": p["c"], "CX": p["cx"], "K1": 1.0,
@@ -164,28 +164,31 @@ def test_knot_gives_the_blocks_back():
 
 def test_knot_catches_a_factor_two_in_c():
     doubled = mf.Knot(255, 0.7, F, synth_ac(p={**KNOWN, "c": 2 * KNOWN["c"]}))
-    assert mf.knot_quantities(doubled)["p3"]["C"] == pytest.approx(2 * KNOWN["c"], rel=0.01)
-    assert mf.knot_quantities(knot())["p3"]["C"] == pytest.approx(KNOWN["c"], rel=0.01)
+    assert mf.knot_quantities(doubled, need_dc=False)["p3"]["C"] == pytest.approx(2 * KNOWN["c"], rel=0.01)
+    assert mf.knot_quantities(knot(), need_dc=False)["p3"]["C"] == pytest.approx(KNOWN["c"], rel=0.01)
 
 
 def test_knot_rejects_swapped_missing_and_garbled():
     ac = synth_ac()
     with pytest.raises(mf.FitError):                           # O1 pair swapped
-        mf.knot_quantities(knot(**{"i(va1p)": ac["i(va1n)"], "i(va1n)": ac["i(va1p)"]}))
+        mf.knot_quantities(knot(**{"i(va1p)": ac["i(va1n)"], "i(va1n)": ac["i(va1p)"]}),
+                           need_dc=False)
     missing = dict(ac)
     del missing["v(hp)"]
     with pytest.raises(mf.FitError):
-        mf.knot_quantities(mf.Knot(255, 0.7, F, missing))
+        mf.knot_quantities(mf.Knot(255, 0.7, F, missing), need_dc=False)
     bad = ac["v(gp)"].copy()
     bad[4] = np.nan
     with pytest.raises(mf.FitError):
-        mf.knot_quantities(knot(**{"v(gp)": bad}))
+        mf.knot_quantities(knot(**{"v(gp)": bad}), need_dc=False)
+    with pytest.raises(mf.FitError):                           # no DC sweeps
+        mf.knot_quantities(knot())
 
 
 def test_fit_knots_and_cards(tmp_path):
     codes = [8, 16, 32, 64, 112, 160, 208, 255]
     ks = [knot(code=c, vc=0.4 + c / 1000, scale=c / 160) for c in codes]
-    fit = mf.fit_knots(ks)
+    fit = mf.fit_knots(ks, need_dc=False)
     assert fit.cards["p3"]["C0"] == pytest.approx(KNOWN["c"], rel=0.01)
     assert fit.cards["p3"]["RIN0"] == pytest.approx(KNOWN["rin"], rel=0.01)
     assert fit.cards["mir"]["KM0"] == pytest.approx(KNOWN["km"], rel=0.01)
@@ -198,9 +201,33 @@ def test_fit_knots_and_cards(tmp_path):
     mf.save_knots(path, ks)
     again = mf.load_knots(path)
     assert [k.code for k in again] == codes
-    assert mf.fit_knots(again).cards["mid"]["C0"] == pytest.approx(fit.cards["mid"]["C0"])
+    assert mf.fit_knots(again, need_dc=False).cards["mid"]["C0"] == pytest.approx(fit.cards["mid"]["C0"])
     with pytest.raises(mf.FitError):
-        mf.fit_knots(ks[:7])
+        mf.fit_knots(ks[:7], need_dc=False)
+    with pytest.raises(mf.FitError):
+        mf.fit_knots(ks)                                        # no DC sweeps
+
+
+def test_cubic_terms_from_dc_sweeps():
+    # end pole: i = (g_in / 2) v_d + G3 v_d^3, sinks K g (v + A3 v^3) a side;
+    # mirror: sink = c1 i + c3 i^3, so B3 = (c3 / c1) g_m^2 / 4
+    g, g3, a3, c3 = KNOWN["g"], -2e-3, -20.0, 4e4
+    vd = np.linspace(-0.08, 0.08, 9)
+    sink = g * (vd / 2 + a3 * (vd / 2) ** 3)
+    dc_end = {"i": g * KNOWN["rin"] / 2 * vd + g3 * vd ** 3, "vd": vd,
+              "sink_p": 1e-5 + sink, "sink_n": 1e-5 - sink}
+    i = np.linspace(-2e-5, 2e-5, 9)
+    out = 2.5 * (i + c3 * i ** 3)
+    dc_mir = {"i": i, "vd": i, "sink_p": out, "sink_n": -out}
+    k = knot()
+    k.dc_end, k.dc_mir = dc_end, dc_mir
+    q = mf.knot_quantities(k)
+    assert q["p3"]["GT"] == pytest.approx(g3, rel=0.01)
+    assert q["mid"]["AT"] == pytest.approx(a3, rel=0.01)
+    assert q["mir"]["BT"] == pytest.approx(c3 * KNOWN["gm"] ** 2 / 4, rel=0.01)
+    k.dc_end = dict(dc_end, sink_p=dc_end["sink_n"], sink_n=dc_end["sink_p"])
+    with pytest.raises(mf.FitError):                            # outputs swapped
+        mf.knot_quantities(k)
 
 
 # ---- the compiled model against its own equations ----------------------------

@@ -614,3 +614,15 @@ mirror's second pole shows.
 
 **Fix.** The window's top scales with the code (60 kHz a code, 1 to 10 MHz), about ten times
 the code's edge.
+
+### 49. The mirror's cubic term read zero
+
+**Failure.** The fitted B3 of the mirror was 1e-22 to 1e-17 1/V^2 at every knot (model bench),
+so the model's mirror was linear.
+
+**Cause.** The mirror's DC sweep runs in amperes (+-20 uA), and the least squares of the odd
+polynomial took powers of it down to 1e-25, which the solver's cut-off dropped as singular.
+
+**Fix.** The sweep variable is scaled to +-1 before the fit. B3 now reads 0.03-1.4 1/V^2 at tt,
+and a test on a known cubic of a microampere sweep holds it. The model's IM3 moved by at most
+1.1 dB (ss_cold).
