@@ -25,7 +25,7 @@ T_SETTLE  = 8e-6
 MAX_STEP  = 2e-9
 
 
-def two_tone(amp: float) -> str:
+def two_tone(amp: float) -> tuple:
     return f"sin(0 {amp:.6g} {M1 * F_BASE:g})", f"sin(0 {amp:.6g} {M2 * F_BASE:g})"
 
 
@@ -57,7 +57,7 @@ def model_run(env, model, code, amp):
         f"* NEECA model, two tones at code {code}", f".include {model.cards}",
         f".include {modeldeck.FILTER}",
         f"X1 p n op on neeca_model code={code}",
-        modeldeck.loads("", cmix).replace("IIN n p dc 0 ac 1", f"IIN n p dc 0 {s1}"),
+        modeldeck.loads("", cmix, source=f"dc 0 {s1}"),
         f"IIN2 n p dc 0 {s2}",
         ".control", f"pre_osdi {model.osdi}", "set num_threads=1",
         f"tran {MAX_STEP} {T_SETTLE + N_PERIODS / F_BASE} 0 {MAX_STEP}",

@@ -67,7 +67,7 @@ other blocks as schematics, unless another run is named.
      - The code window failed with a current DAC.
      - high
      - The tuning generator servoes g: g = code / (9 R).
-     - trim prints code_1m5 and code_6m; tune_step row (the model at all 256 codes in bench model); make sweep (doc/verification.md).
+     - trim prints code_1m5 and code_6m; tune_step row (the model at all 256 codes in bench model), with the planted fault tune_resistor_slip (the reference resistor's half at l 28.4 for 48.4); make sweep (doc/verification.md).
      - Met: 6 MHz at codes 111-202, 1.5 MHz at 28-50; largest step in the band 3.74 % (ff_cold) against 4.2 %.
    * - R9
      - Headroom at ss_cold, code 255.
@@ -288,12 +288,6 @@ other blocks as schematics, unless another run is named.
    * - F12
      - The triode-margin rows do not read poles 1 and 3 when the core is extracted, because extraction renumbers the devices.
      - low
-     - None: the schematic block benches and the startup bench of the schematic core read them; the datasheet says so.
+     - None: the end poles' main triode devices have the size, gate (vc) and Vds (V_T) of pole 2's, which the rows read; the datasheet says so.
      - triode_margin_1m5 and triode_margin_6m over pole 2, the mirror, the tuning generator and the rail.
      - Recorded.
-   * - T1
-     - Planted circuit fault for the model: the tuning generator's reference resistor half drawn at l 4.84 for 48.4 (tests/faults/tune_resistor_slip.patch).
-     - medium
-     - The model's 256-code sweep in bench model gives the largest edge step over 1.5-6 MHz.
-     - tune_step row, [[fault]] in signoff/neeca.toml.
-     - Caught: see the fault's run in the sign-off report.

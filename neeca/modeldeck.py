@@ -36,13 +36,13 @@ def compile_va(out_dir: Path, va: Path = VA, openvaf: str = "openvaf") -> Path:
     return out
 
 
-def loads(tag: str, cmix: float) -> str:
+def loads(tag: str, cmix: float, source: str = "dc 0 ac 1") -> str:
     """The transistor benches' mixer and ADC loads around model filter X{tag}: a Norton
-    current into inp (AC 1 A), 100 kOhm across, cmix from each input, and 1 kOhm with 1 pF
-    from each output (to the signal ground, which the model's vdd/2 is)."""
+    current into inp (source, AC 1 A by default), 100 kOhm across, cmix from each input, and
+    1 kOhm with 1 pF from each output (to the signal ground, which the model's vdd/2 is)."""
     t = tag
     return "\n".join([
-        f"IIN{t} n{t} p{t} dc 0 ac 1",
+        f"IIN{t} n{t} p{t} {source}",
         f"RMIX{t} p{t} n{t} 100k",
         f"CMP{t} p{t} 0 {cmix:g}",
         f"CMN{t} n{t} 0 {cmix:g}",

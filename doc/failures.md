@@ -626,3 +626,18 @@ polynomial took powers of it down to 1e-25, which the solver's cut-off dropped a
 **Fix.** The sweep variable is scaled to +-1 before the fit. B3 now reads 0.03-1.4 1/V^2 at tt,
 and a test on a known cubic of a microampere sweep holds it. The model's IM3 moved by at most
 1.1 dB (ss_cold).
+
+### 50. The first planted tuning fault broke the fit instead of the row
+
+**Failure.** The first tune_resistor_slip drew the reference resistor's half at l 4.84, which
+nearly doubles g per code. In the clean-clone sign-off run the fault's copy failed tune_step at
+tt (5.01 %) and ff_cold (6.37 %), but at ff_hot the model bench stopped: pole 2's common-mode
+capacitance fitted negative at code 208. The sign-off's fault check counts a run that gives no
+value as an error, not as a row gone from pass to fail, so the fault check failed.
+
+**Cause.** At ff_hot code 208 with g nearly doubled the blocks run far beyond code 255's bias,
+where the open-CMFB common-mode run of pole 2 is no longer a g + sC.
+
+**Fix.** The planted slip is l 28.4 for 48.4 (g per code up by about a quarter). Its copy runs
+at all five corners and fails tune_step at ff_cold (4.68 %) and ff_hot (4.39 %). The fit's
+refusal of a non-physical block run stays as it is.

@@ -118,9 +118,11 @@ Table 6. Ripple-band edge, transistors and model, at the transistors' codes.
 The same bench sweeps the model over all 256 codes. The largest step of the edge from one
 code to the next over 1.5-6 MHz is 2.83 % (tt), 2.31 % (ss_cold), 2.16 % (ss_hot), 3.74 %
 (ff_cold) and 3.57 % (ff_hot), each at the band's low end. With the planted fault
-tune_resistor_slip (the reference resistor's second half at l 4.84) the same bench at tt gave
-5.01 %, against the tune_step row's 4.2 %, while the model still followed the transistors
-(6 MHz edge -0.07 %), because the fit takes the faulty tuning generator too.
+tune_resistor_slip (the reference resistor's second half at l 28.4 for 48.4) the same bench
+gave 3.36 % (tt), 2.94 % (ss_cold), 2.78 % (ss_hot), 4.68 % (ff_cold) and 4.39 % (ff_hot),
+so the tune_step row's 4.2 % fails at the fast corners, while the model still followed the
+transistors (model_cutoff 0.63 % at worst), because the fit takes the faulty tuning generator
+too (run in a patched copy, `signoff sim signoff/neeca.toml model` at the five corners).
 
 ## 7 All 256 codes (make sweep)
 
