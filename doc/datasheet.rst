@@ -187,7 +187,8 @@ block runs with the extracted core.
      - Basis
    * - S
      - sign-off run of commit 6d25451 (signoff run signoff/neeca.toml), five corners and the
-       mismatch samples
+       mismatch samples; the circuit is unchanged since, and the clean-clone sign-off run of
+       this release gave the same figures for every row
      - extracted core, with the other blocks as schematics with kit models, junction areas
        and estimated wire loads
    * - S*
@@ -206,7 +207,8 @@ block runs with the extracted core.
        bench that CI runs (NEECA verification outside CI, section 6)
      - model, held against the extracted core
    * - P
-     - the power-down bench at the five corners (``signoff sim signoff/neeca.toml pdown``)
+     - the power-down bench at the five corners (``signoff sim signoff/neeca.toml pdown``,
+       NEECA verification outside CI, section 9)
      - extracted core
    * - W
      - ``make sweep``, the model at all 256 codes with the transistors at six codes
@@ -402,9 +404,9 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - M
    * - Two-tone IM3
      - 1.0 and 1.2 MHz, each of peak I_B/8, 6 MHz setting
-     - -91.2 (ff_hot)
+     - -92.0 (ff_hot)
      - -87.0
-     - -80.2 (ss_cold)
+     - -81.3 (ss_cold)
      - dBc
      - none
      - model
@@ -901,7 +903,7 @@ at the five corners, and ``doc/code_sweep.csv`` tabulates it at every sixteenth 
    filter at six codes (circles), run W.
 
 Two tones at 1.0 and 1.2 MHz, each of peak I_B/8 (half the HD3 row's amplitude), give IM3 of
--80.2 dBc (ss_cold) to -91.2 dBc (ff_hot) on the model at the 6 MHz setting, -87.0 dBc at tt,
+-81.3 dBc (ss_cold) to -92.0 dBc (ff_hot) on the model at the 6 MHz setting, -87.0 dBc at tt,
 against -87.1 dBc on the transistor filter at tt (run I). IM3 is the larger product at 0.8 or
 1.4 MHz against the smaller tone, from a coherent FFT. Figure 5 shows the two spectra at tt.
 

@@ -171,14 +171,23 @@ Table 8. Two-tone IM3 at the 6 MHz setting.
 | corner | code | I_B (uA) | tone peak (uA) | IM3, model (dBc) | IM3, transistors (dBc) |
 |---|---|---|---|---|---|
 | tt      | 153 | 22.2 | 2.78 | -87.0 | -87.1 (extracted core) |
-| ss_cold | 187 | 23.0 | 2.87 | -80.2 | not run |
-| ss_hot  | 202 | 29.6 | 3.70 | -83.9 | not run |
-| ff_cold | 111 | 15.4 | 1.93 | -90.8 | not run |
-| ff_hot  | 123 | 20.8 | 2.60 | -91.2 | not run |
+| ss_cold | 187 | 23.0 | 2.87 | -81.3 | not run |
+| ss_hot  | 202 | 29.6 | 3.70 | -84.0 | not run |
+| ff_cold | 111 | 15.4 | 1.93 | -90.5 | not run |
+| ff_hot  | 123 | 20.8 | 2.60 | -92.0 | not run |
 
 The model takes its cubic terms from DC sweeps of the end pole's and the mirror's input current
 over +-40 mV of X, so its IM3 rests on the difference of the input diode's and the outputs'
-curvature. At tt it lies within 0.2 dB of the transistor filter, and figure 8 shows the two
-spectra. The other corners' model figures have no transistor run beside them.
+curvature. At tt it lies within 0.1 dB of the transistor filter, and the figure below shows
+the two spectra. The other corners' model figures have no transistor run beside them.
 
 ![two-tone spectra at tt](im3_tt.png)
+
+## 9 Power-down
+
+`signoff sim signoff/neeca.toml pdown --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` runs
+`benches/pdown.sp`: the filter ramped from zero at code 0, with the supply current through
+vdd averaged over the last 5 us of 30 us (extracted core). No row holds the figure, so
+`signoff run` does not run the bench. The supply current is 74.1 uA at tt, 69.6 uA (ss_cold)
+to 77.1 uA (ff_cold) over the corners, the tails of the CMFB, tuning and rail amplifiers,
+which iref keeps biased. Section 6 of the datasheet tabulates it with vc and vr.
