@@ -142,9 +142,9 @@ met and every part not yet built, each with its reason. Only the last line `SIGN
 signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
 
 CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone with 8 cores the
-last run took 18.5 minutes for `make test` and 0.2 minutes for the installs
-(signoff/neeca.toml ends SIGNOFF OPEN, with the model row alone open, and
-signoff/neeca_core.toml ends SIGNOFF PASS).
+last run took 24.4 minutes for `make test` and 0.2 minutes for the installs (289 tests pass;
+signoff/neeca.toml and signoff/neeca_core.toml both end SIGNOFF PASS, with the two stretch
+rows printed unmet).
 
 ## 6 Layout of the project
 
