@@ -21,9 +21,9 @@ TT_RUN  := build/signoff/neeca.sim.trim/spec/trim/tt
 
 # ---- main run at tt ----------------------------------------------------------
 
-# signoff sim exits 1 when a row is missed. The run goes on
-# after a plain note, and results_table.py fails the target if a bench printed no figure. Each
-# bench's old logs are removed first, so that the table never reads a stale one.
+# signoff sim exits 1 when a row is missed. The run goes on after a plain note, and
+# results_table.py fails the target if a bench printed no figure. Each bench's old logs are
+# removed first, so that the table never reads a stale one.
 all: check-env venv
 	@for b in trim tone; do \
 	    rm -rf build/signoff/neeca.sim.$$b; \

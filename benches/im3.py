@@ -10,8 +10,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from neeca import bench, measure, modeldeck, modelrun  # noqa: E402
@@ -29,18 +27,8 @@ def two_tone(amp: float) -> tuple:
     return f"sin(0 {amp:.6g} {M1 * F_BASE:g})", f"sin(0 {amp:.6g} {M2 * F_BASE:g})"
 
 
-def spectrum(t, y):
-    """(f, dB of the peak amplitude) of the coherent window, for the record's plot."""
-    n = 64 * M2 * N_PERIODS * 4
-    t0 = t[-1] - N_PERIODS / F_BASE
-    uniform = t0 + np.arange(n) * (N_PERIODS / F_BASE / n)
-    x = 2 * np.abs(np.fft.rfft(np.interp(uniform, t, y))) / n
-    f = np.arange(x.size) * F_BASE / N_PERIODS
-    return f, 20 * np.log10(np.maximum(x, 1e-30))
-
-
 def write_spectrum(path, t, y, title):
-    f, db = spectrum(t, y)
+    f, db = measure.spectrum_db(t, y, F_BASE, N_PERIODS)
     keep = f <= 3 * M2 * F_BASE
     with open(path, "w") as fh:
         fh.write(f"# {title}, written by benches/im3.py: f_hz peak_db\n")

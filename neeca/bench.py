@@ -38,6 +38,11 @@ TRIODES = [
 ]
 END_POLES = ("p1.", "p3.")
 
+# the mixer's and the ADC driver's loads, shared by the transistor and model benches
+R_MIX    = "100k"        # across the inputs
+R_LOAD   = "1k"          # each output to vdd/2
+C_LOAD   = "1p"          # each output to ground
+
 
 # ---- signoff variables -------------------------------------------------------
 
@@ -165,15 +170,15 @@ def environment(vdd: float, code: int, ac_in: float = 0.0, tran_in: str | None =
     lines += [
         "* the mixer: a Norton current into inp (out of inn), 100 kOhm, 1 pF from each side",
         f"IIN inn inp {src}",
-        "RMIX inp inn 100k" + (" noisy=0" if quiet_source else ""),
+        f"RMIX inp inn {R_MIX}" + (" noisy=0" if quiet_source else ""),
         f"CMIXP inp 0 {cmix:g}",
         f"CMIXN inn 0 {cmix:g}",
         "* the ADC driver's input: 1 kOhm to vdd/2 and 1 pF from each output",
         f"VMID vmid 0 {vdd / 2}",
-        "RLP outp vmid 1k",
-        "RLN outn vmid 1k",
-        "CLP outp 0 1p",
-        "CLN outn 0 1p",
+        f"RLP outp vmid {R_LOAD}",
+        f"RLN outn vmid {R_LOAD}",
+        f"CLP outp 0 {C_LOAD}",
+        f"CLN outn 0 {C_LOAD}",
         f"XDUT inp inn outp outn iref b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 {top}",
     ]
     return "\n".join(lines) + "\n"

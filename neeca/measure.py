@@ -273,6 +273,14 @@ def fundamental(t, y, f0, n_periods) -> complex:
     return complex(2.0 * x[k] * np.exp(-2j * np.pi * float(f0) * t0))
 
 
+def spectrum_db(t, y, f0, n_periods):
+    """(f, 20 log10 of each bin's peak amplitude) of the coherent spectrum over the last
+    n_periods periods of f0, for a record's plot; empty bins read -600 dB."""
+    x, _ = _coherent_spectrum(t, y, f0, n_periods)
+    f = np.arange(x.size) * float(f0) / int(n_periods)
+    return f, 20.0 * np.log10(np.maximum(2.0 * np.abs(x), 1e-30))
+
+
 def hd3_dbc(t, y, f0, n_periods) -> float:
     """HD3 (dBc), 20 log10(|H3| / |H1|) from the coherent spectrum. An exactly zero H3 gives
     -inf and a zero H1 raises."""

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .bench import C_LOAD, R_LOAD, R_MIX
 from .measure import gain_db
 from .spice import SimulationError, read_wrdata, run
 
@@ -37,19 +38,20 @@ def compile_va(out_dir: Path, va: Path = VA, openvaf: str = "openvaf") -> Path:
 
 
 def loads(tag: str, cmix: float, source: str = "dc 0 ac 1") -> str:
-    """The transistor benches' mixer and ADC loads around model filter X{tag}: a Norton
-    current into inp (source, AC 1 A by default), 100 kOhm across, cmix from each input, and
-    1 kOhm with 1 pF from each output (to the signal ground, which the model's vdd/2 is)."""
+    """The transistor benches' mixer and ADC loads (bench.R_MIX, R_LOAD, C_LOAD) around model
+    filter X{tag}: a Norton current into inp (source, AC 1 A by default), R_MIX across, cmix
+    from each input, and R_LOAD with C_LOAD from each output (to the signal ground, which the
+    model's vdd/2 is)."""
     t = tag
     return "\n".join([
         f"IIN{t} n{t} p{t} {source}",
-        f"RMIX{t} p{t} n{t} 100k",
+        f"RMIX{t} p{t} n{t} {R_MIX}",
         f"CMP{t} p{t} 0 {cmix:g}",
         f"CMN{t} n{t} 0 {cmix:g}",
-        f"RLP{t} op{t} 0 1k",
-        f"RLN{t} on{t} 0 1k",
-        f"CLP{t} op{t} 0 1p",
-        f"CLN{t} on{t} 0 1p",
+        f"RLP{t} op{t} 0 {R_LOAD}",
+        f"RLN{t} on{t} 0 {R_LOAD}",
+        f"CLP{t} op{t} 0 {C_LOAD}",
+        f"CLN{t} on{t} 0 {C_LOAD}",
     ]) + "\n"
 
 

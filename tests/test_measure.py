@@ -817,3 +817,16 @@ def test_im3_rejects():
         m.im3_dbc(t, y_bad, 200e3, 5, 6, 8)
     with pytest.raises(ValueError):
         m.im3_dbc(t[:-5], y, 200e3, 5, 6, 8)            # ragged
+
+
+def test_spectrum_db_known_tone():
+    t = np.linspace(0, 4 / 200e3, 4 * 512 + 1)
+    y = 2e-6 * np.sin(2 * np.pi * 1e6 * t) + 1e-9 * np.sin(2 * np.pi * 1.4e6 * t)
+    f, db = m.spectrum_db(t, y, 200e3, 4)
+    k = int(np.argmin(np.abs(f - 1e6)))
+    assert f[k] == pytest.approx(1e6)
+    assert db[k] == pytest.approx(20 * np.log10(2e-6), abs=0.01)        # peak, not half of it
+    j = int(np.argmin(np.abs(f - 1.4e6)))
+    assert db[j] == pytest.approx(20 * np.log10(1e-9), abs=0.1)
+    with pytest.raises(ValueError):
+        m.spectrum_db(t, y, 200e3, 40)
