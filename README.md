@@ -142,8 +142,9 @@ met and every part not yet built, each with its reason. Only the last line `SIGN
 signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
 
 CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone with 8 cores the
-last two runs took 24.4 and 34.1 minutes for `make test` and 0.2-0.3 minutes for the installs,
-with the same figures, every stage of the second taking about a third longer (289 tests pass;
+last three runs took 24.4, 34.1 and 29.0 minutes for `make test` and 0.2-0.3 minutes for the
+installs, with the same figures, every stage of the second taking about a third longer than in
+the first (290 tests pass in the last;
 signoff/neeca.toml and signoff/neeca_core.toml both end SIGNOFF PASS, with the two stretch
 rows printed unmet). The model bench, at 4-7 minutes a corner, runs twice: once for its rows
 and once in the planted fault's copy.
