@@ -17,14 +17,14 @@ JOBS    ?=                     # signoff's cores, its default if empty
 CORES   := $(if $(JOBS),-j $(JOBS))
 TT_RUN  := build/signoff/neeca.sim.trim/spec/trim/tt
 
-.PHONY: all check-env venv test pytest layout layout-png signoff sim clean blocks crossings model sweep im3
+.PHONY: all check-env venv test pytest layout layout-png signoff sim clean blocks crossings model sweep im3 gains
 
 # ---- main run at tt ----------------------------------------------------------
 
 # signoff sim exits 1 when a row is missed. The run goes on after a plain note, and
 # results_table.py fails the target if a bench printed no figure. Each bench's old logs are
 # removed first, so that the table never reads a stale one.
-all: check-env venv
+all: check-env venv layout
 	@for b in trim tone; do \
 	    rm -rf build/signoff/neeca.sim.$$b; \
 	    echo "signoff sim signoff/neeca.toml $$b --corner tt"; \
@@ -37,10 +37,10 @@ all: check-env venv
 	        echo "note: signoff sim $$b at tt exited with status $$status; going on to the results table"; \
 	    fi; \
 	done
-	@echo "results at tt (poles 1 and 3 extracted, the rest schematic):"
+	@echo "results at tt (poles 1, 2 and 3 extracted, the rest schematic):"
 	@$(PY) tools/results_table.py tt build/signoff
 	@$(PY) tools/plot_response.py $(TT_RUN)/response.txt doc/response_tt.png \
-	    "NEECA at tt, 1.8 V, 27 C (extracted core, bench trim)"
+	    "NEECA at tt, 1.8 V, 27 C (extracted poles, bench trim)"
 	@echo "wrote doc/response_tt.png"
 
 # ---- tools and packages ------------------------------------------------------
@@ -59,14 +59,18 @@ venv: $(PY)
 
 # ---- tests and sign-off ------------------------------------------------------
 
-pytest: venv
+pytest: venv layout
 	$(PY) -m pytest -q tests
 
+LAYOUTS := neeca_int_end neeca_int_mid
+
 layout:
-	$(LAYOUT_PY) layout/neeca_int_end.py
+	@for cell in $(LAYOUTS); do echo "$(LAYOUT_PY) layout/$$cell.py"; $(LAYOUT_PY) layout/$$cell.py || exit 1; done
 
 layout-png: layout
-	klayout -zz -r tools/layout_png.py -rd gds=build/layout/neeca_int_end.gds -rd png=doc/neeca_int_end.png
+	@for cell in $(LAYOUTS); do \
+	    klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	done
 
 signoff: check-env venv layout
 	@rc=0; for c in $(CONFIGS); do \
@@ -77,11 +81,11 @@ signoff: check-env venv layout
 	done; \
 	echo "=== signoff/pending (open items)"; cat signoff/pending; exit $$rc
 
-test: check-env pytest layout signoff
+test: check-env layout pytest signoff
 
 # ---- one bench and clean-up --------------------------------------------------
 
-sim: check-env venv
+sim: check-env venv layout
 	signoff sim signoff/neeca.toml $(BENCH) --corner $(CORNER) $(CORES)
 
 clean:
@@ -121,3 +125,9 @@ im3: check-env venv layout
 	signoff sim benches/records.toml im3 $(CORES) --out build/records-im3 | tee build/records-im3.log
 	signoff sim benches/records.toml im3tr --corner tt $(CORES) --out build/records-im3tr | tee build/records-im3tr.log
 	$(PY) tools/plot_im3.py build/records-im3tr/spec/im3tr/tt doc/im3_tt.png
+
+# ---- passband gain stage by stage ---------------------------------------------
+
+# mixer, ladder, pole 3 into the mirror and the mirror at both settings, five corners
+gains: check-env venv layout
+	signoff sim benches/records.toml gainstage $(CORES) --out build/records-gains | tee build/records-gains.log

@@ -41,9 +41,14 @@ def main(argv=None) -> int:
     ap.add_argument("--keep", action="store_true", help="write each T and Y to the run folder")
     ap.add_argument("--core", action="store_true",
                     help="the end-pole core's row: poles 1 and 3, the worse as pm_deg")
+    ap.add_argument("--mid", action="store_true", help="the middle pole's row: pole 2 as pm_deg")
     args = ap.parse_args(argv)
+    if args.core and args.mid:
+        raise bench.BenchError("--core and --mid: one drawn block's row a run")
     if args.core:
         args.poles = "1,3"
+    if args.mid:
+        args.poles = "2"
     try:
         poles = [int(p) for p in args.poles.split(",")]
     except ValueError:
@@ -75,7 +80,7 @@ def main(argv=None) -> int:
             bench.emit(f"f{k}_mhz", r["pm"].f_unity / 1e6)
         bench.emit(f"n{k}_rhp", r["n_rhp"])
         bench.emit(f"dx{k}_mv", 1e3 * r["cm_err"])
-    if args.core and not failed:
+    if (args.core or args.mid) and not failed:
         bench.emit("pm_deg", min(r["pm"].pm_deg for r in results.values()))
     if failed:
         raise loop.LoopError("; ".join(failed))

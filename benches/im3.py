@@ -68,7 +68,11 @@ def main(argv=None) -> int:
     with Session(deck, env.dir, timeout=3600) as s:
         code, _, _ = bench.find_code(s, env, 6e6)
         bench.emit("code_6m", code)
-        ib = bench.read_ib(s)
+        twin = bench.twin_deck(env, f"im3 twin at {env.corner}",
+                               bench.environment(env.vdd, code, ac_in=1.0))
+        with Session(twin, env.dir) as t:
+            t.cmd("op")
+            ib = bench.read_ib(t)
         amp = ib / 8
         bench.emit("ib_ua", ib * 1e6)
         bench.emit("tone_peak_ua", amp * 1e6)

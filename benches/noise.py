@@ -28,8 +28,11 @@ def main() -> int:
         code, f, g = bench.find_code(s, env, 6e6)
         edge = measure.ripple_edge(f, g, 6e6)
         bench.emit("code_6m", code)
-        s.cmd("op")
-        ib = bench.read_ib(s)
+        twin = bench.twin_deck(env, f"noise twin at {env.corner}",
+                               bench.environment(env.vdd, code, ac_in=1.0, quiet_source=True))
+        with Session(twin, env.dir) as t:
+            t.cmd("op")
+            ib = bench.read_ib(t)
         bench.emit("ib_ua", ib * 1e6)
         s.cmd("noise v(outp, outn) iin dec 50 1k 20meg")
         # the noise analysis leaves two plots: the densities, then the integrated noise (current)

@@ -5,7 +5,9 @@
 * A ramp from zero, no .op (a failed operating point would silently become a
 * transient one). offset_pct is the differential output current over its last
 * 2 us against I_B/4, the full-scale tone; cm_max_mv is the largest |CM(X) - vx|
-* of the three poles at the end. Each mismatch sample is one run.
+* of the three poles at the end. Each mismatch sample is one run. The poles are
+* drawn, so I_B is read on the rail's S1 replica, which carries one I_B at the
+* same vc and V_T.
 .include cells/neeca_int_end.sp
 .include cells/neeca_int_mid.sp
 .include cells/neeca.sp
@@ -13,14 +15,14 @@
 .param code=128
 .include benches/ramp.inc
 
-.save v(outp) v(outn) v(xdut.vc) @m.xdut.xp2.xs1pp.msky130_fd_pr__pfet_01v8_lvt[id]
+.save v(outp) v(outn) v(xdut.vc) @m.xdut.xrail.xrp.msky130_fd_pr__pfet_01v8_lvt[id]
 + v(xdut.vx) v(inp) v(inn) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n)
 
 .control
 set num_threads=1
 tran 20n 20u 0 20n uic
 let iout = (v(outp) - v(outn)) / 2k
-let ibv = abs(@m.xdut.xp2.xs1pp.msky130_fd_pr__pfet_01v8_lvt[id])
+let ibv = abs(@m.xdut.xrail.xrp.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran iout_avg avg iout from=18u to=20u
 meas tran ib_end find ibv at=19.98u
 meas tran vc_end find v(xdut.vc) at=19.98u

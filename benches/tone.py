@@ -26,16 +26,20 @@ def main() -> int:
     body += ".save v(outp) v(outn) i(vsup)\n"
     deck = env.dir / "tone.sp"
     deck.write_text(bench.deck(env, f"tone at {env.corner}", body))
-    families = bench.triode_families(bench.cells_text(env))
 
     with Session(deck, env.dir, timeout=1200) as s:
         code, _, _ = bench.find_code(s, env, 6e6)
         bench.emit("code_6m", code)
-        margins = bench.triode_margins(s, families)
+
+        # I_B and triode margins in the schematic twin at that code
+        twin = bench.twin_deck(env, f"tone twin at {env.corner}",
+                               bench.environment(env.vdd, code, ac_in=1.0))
+        with Session(twin, env.dir) as t:
+            margins = bench.triode_margins(t)
+            ib = bench.read_ib(t)
         family, margin = measure.worst(margins, "min")
         bench.emit("margin_mv", 1e3 * margin)
-        print(f"# smallest triode margin: {family}")
-        ib = bench.read_ib(s)
+        print(f"# smallest triode margin (schematic twin): {family}")
         bench.emit("ib_ua", ib * 1e6)
 
         # idle

@@ -37,7 +37,6 @@ def main(argv=None) -> int:
                                bench.environment(env.vdd, 0, ac_in=1.0,
                                                  cmix=bench.mixer_cap())))
     curves = {}
-    families = bench.triode_families(bench.cells_text(env))
 
     with Session(deck, env.dir) as s:
         for name in (["6m"] if args.only6 else ["1m5", "6m"]):
@@ -49,21 +48,28 @@ def main(argv=None) -> int:
             bench.emit(f"ripple_{name}_db", fig["ripple_db"])
             bench.emit(f"code_{name}", code)
             bench.emit(f"edge_{name}_mhz", fig["edge_hz"] / 1e6)
+            bench.emit(f"gmax_{name}_db", fig["gmax_db"])
             if args.only6:
                 continue
             bench.emit(f"atten_{name}_db", fig["atten_db"])
             if name == "1m5":
                 h = gain_at(s, env, F_LOW)
-                bench.emit("gain_100k_1m5_db", measure.gain_in_phase_db(h))
+                bench.emit("gain_100k_1m5_db", measure.gain_signed_db(h))
 
-            # triode margins at this code
-            margins = bench.triode_margins(s, families)
-            family, margin = measure.worst(margins, "min")
-            vc = s.values("print v(xdut.vc)", ["v(xdut.vc)"])["v(xdut.vc)"]
-            bench.emit(f"vc_{name}", vc)
-            bench.emit(f"margin_{name}_mv", 1e3 * margin)
-            print(f"# smallest triode margin at {name}: {family}; all (mV): "
-                  + " ".join(f"{k}:{1e3 * v:.0f}" for k, v in margins.items()))
+    # triode margins at each code, in the schematic twin
+    if not args.only6:
+        twin = bench.twin_deck(env, f"trim twin at {env.corner}",
+                               bench.environment(env.vdd, 0, ac_in=1.0, cmix=bench.mixer_cap()))
+        with Session(twin, env.dir) as s:
+            for name, (code, _, _) in curves.items():
+                bench.set_code(s, env.vdd, code)
+                margins = bench.triode_margins(s)
+                family, margin = measure.worst(margins, "min")
+                vc = s.values("print v(xdut.vc)", ["v(xdut.vc)"])["v(xdut.vc)"]
+                bench.emit(f"vc_{name}", vc)
+                bench.emit(f"margin_{name}_mv", 1e3 * margin)
+                print(f"# smallest triode margin at {name} (schematic twin): {family}; all (mV): "
+                      + " ".join(f"{k}:{1e3 * v:.0f}" for k, v in margins.items()))
 
     # responses for the datasheet's plot
     with open(env.dir / "response.txt", "w") as fh:

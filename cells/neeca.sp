@@ -23,15 +23,11 @@ XTUNE iref idac vc vc vx vr vdd vss neeca_tune
 XRAIL iref irail vc rg rg vr vdd vss neeca_rail
 
 *---- wire loads (schematic estimate) -----------------------------------------
+* The poles are drawn and extracted, and abut in the assembly, so X1-X3 carry no
+* estimate; the rails and the link to the schematic mirror keep theirs.
 CWVC  vc   vss 0.3p  $ ideal, about 1.5 mm to every triode gate
 CWVR  vr   vss 0.3p  $ ideal, the rail to every stack
 CWVX  vx   vss 0.1p  $ ideal, to the three CMFBs
-CWX1P inp  vss 40f   $ ideal, pole-to-pole links
-CWX1N inn  vss 40f   $ ideal
-CWX2P x2p  vss 40f   $ ideal
-CWX2N x2n  vss 40f   $ ideal
-CWX3P x3p  vss 40f   $ ideal
-CWX3N x3n  vss 40f   $ ideal
-CWXOP xop  vss 40f   $ ideal
+CWXOP xop  vss 40f   $ ideal, pole 3 to the mirror
 CWXON xon  vss 40f   $ ideal
 .ends neeca

@@ -1,88 +1,103 @@
 *==============================================================================
-* neeca_outmir.sp                     output mirror, gain 19/7
+* neeca_outmir.sp                output mirror, gain 66/28 and 70/28
 *==============================================================================
-* The NMOS half of each diode's signal is mirrored 19:7 by a sink into its own
-* output, the PMOS half by a fold into the opposite output. Nothing on vr faces an
-* output. The PMOS sources from vdd copy a replica of one output's sinks.
-* The PMOS sources and all cascodes are long (L 1.2), because their gates are off
-* X_m. At L 0.45 their DIBL moved the sources 25 % off the replica (ff_hot, code 16).
-* The cascode gates come from replicas held at 75-80 % of their saturated current,
-* under a diode at several times the cascodes' current density.
+* Each half's input is a complementary diode on vr. Its NMOS half is mirrored by
+* sinks into its own output, its PMOS half folds 1:1 into a second NMOS diode and
+* is mirrored from there into the opposite output. Nothing on vr faces an output.
+* Both NMOS diodes are cascoded on vcn as the sinks are, so each stands at the
+* sinks' Vds and the sinks copy its current and conductance at every code. A plain
+* diode stood at its own Vgs (0.4-0.6 V) against the sinks' 0.14-0.29 V, and the
+* short sinks then carried 4-10 % less than the ratio, least at high codes: the
+* gain rose 0.43-0.49 dB from the 1.5 MHz to the 6 MHz code.
+* The PMOS's gds is not copied (the input PMOS is a diode at Vds = Vsg, the fold
+* PMOS drives a diode), so the PMOS path runs 5-10 % below the NMOS path, and the
+* gain would follow the PMOS's share of the signal, 50-70 %, which rises with the
+* code. The fold sinks take 70 units against the sinks' 66 to make up 6 % of it.
+* A PMOS cascode does not fit, since vr - X_m is about 0.2 V at ff_hot, low codes.
+* The ratio is set in quarter units (0.13 dB a step) from .ac of the whole filter.
+* The PMOS sources from vdd copy a replica of one output's sinks. The PMOS sources
+* and all cascodes are long (L 1.2), because their gates are off X_m. The cascode
+* gates come from replicas held at 75-80 % of their saturated current, under a
+* diode at several times the cascodes' current density.
 .subckt neeca_outmir inp inn outp outn vc vr vdd vss
 
 *---- half p: input diode on X_m+ --------------------------------------------
-XIPP inp  inp  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.7  ad=3.712  as=3.712  pd=26.18 ps=26.18 m=7  mult=7   $ 7 units; L 0.7 for low DIBL on a diode
-XINP inp  inp  sip  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=7  mult=7   $ Vgs with XIPP leaves Vds below V_T
-XITP sip  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=7  mult=7   $ 2.4 um a unit: triode margin above S1's
+XIPP inp  inp  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=13   l=0.85 ad=3.77   as=3.77   pd=26.58 ps=26.58 m=7   mult=7    $ 7 units; L 0.85: gds 2-5 % of gm
+XICP inp  vcn  dip  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=28  mult=28   $ cascode at the sinks' density: XIN at their Vds
+XINP dip  inp  sip  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=28  mult=28   $ 28 quarter units, the ratio's base
+XITP sip  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=28  mult=28   $ 0.6 um a unit: triode margin above S1's
 
 *---- half p: sink into outp -------------------------------------------------
-XSNP dsp  inp  ssp  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=19 mult=19  $ 19 input units: the ratio
-XSTP ssp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=19 mult=19  $ 19 triode units
-XSCP outp vcn  dsp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=76 mult=76  $ cascode at 1/24 of XBC's density
+XSNP dsp  inp  ssp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=66  mult=66   $ 66 input units: the ratio
+XSTP ssp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=66  mult=66   $ 66 triode units
+XSCP outp vcn  dsp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=66  mult=66   $ cascode at 1/24 of XBC's density
 
 *---- half p: fold into outn -------------------------------------------------
-XFPP fap  inp  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.7  ad=3.712  as=3.712  pd=26.18 ps=26.18 m=19 mult=19  $ 19 input units: the ratio
-XFDP fap  fap  sfp  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=19 mult=19  $ the input NMOS x 19/7: fap sits at X_m
-XFTP sfp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=19 mult=19
-XFSP fkp  fap  sgp  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=19 mult=19  $ 1:1, the twin of XSNP
-XFUP sgp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=19 mult=19
-XFKP outn vcn  fkp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=76 mult=76  $ as XSCP
+XFPP fap  inp  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=13   l=0.85 ad=3.77   as=3.77   pd=26.58 ps=26.58 m=7   mult=7    $ 1:1 with XIP: its drain sits at X_m
+XFCP fap  vcn  dfp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=28  mult=28   $ as XIC
+XFDP dfp  fap  sfp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=28  mult=28   $ the input NMOS's twin
+XFTP sfp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=28  mult=28
+XFSP fkp  fap  sgp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=70  mult=70   $ 70: 70/66 makes up the PMOS path's gds loss
+XFUP sgp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=70  mult=70
+XFKP outn vcn  fkp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=70  mult=70   $ as XSC
 
 *---- half p: source into outp -----------------------------------------------
-XPSP psp  pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1.2  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=38 mult=38  $ 9.5 x the replica: both sinks' DC
-XPCP outp vcp  psp  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1.2  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=38 mult=38  $ cascode at 1/4 of XCC's density
+XPSP psp  pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=68  mult=68   $ two units' DC a unit: both sinks of outp
+XPCP outp vcp  psp  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=68  mult=68   $ cascode at 1/4 of XCC's density
 
 *---- half n: input diode on X_m- --------------------------------------------
-XIPN inn  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.7  ad=3.712  as=3.712  pd=26.18 ps=26.18 m=7  mult=7   $ twin of the half-p device
-XINN inn  inn  sin  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=7  mult=7
-XITN sin  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=7  mult=7
+XIPN inn  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=13   l=0.85 ad=3.77   as=3.77   pd=26.58 ps=26.58 m=7   mult=7    $ twin of the half-p device
+XICN inn  vcn  din  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=28  mult=28
+XINN din  inn  sin  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=28  mult=28
+XITN sin  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=28  mult=28
 
 *---- half n: sink into outn -------------------------------------------------
-XSNN dsn  inn  ssn  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=19 mult=19  $ twin of the half-p device
-XSTN ssn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=19 mult=19
-XSCN outn vcn  dsn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=76 mult=76
+XSNN dsn  inn  ssn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=66  mult=66   $ twin of the half-p device
+XSTN ssn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=66  mult=66
+XSCN outn vcn  dsn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=66  mult=66
 
 *---- half n: fold into outp -------------------------------------------------
-XFPN fan  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.7  ad=3.712  as=3.712  pd=26.18 ps=26.18 m=19 mult=19  $ twin of the half-p device
-XFDN fan  fan  sfn  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=19 mult=19
-XFTN sfn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=19 mult=19
-XFSN fkn  fan  sgn  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=19 mult=19
-XFUN sgn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=19 mult=19
-XFKN outp vcn  fkn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=76 mult=76
+XFPN fan  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=13   l=0.85 ad=3.77   as=3.77   pd=26.58 ps=26.58 m=7   mult=7    $ twin of the half-p device
+XFCN fan  vcn  dfn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=28  mult=28
+XFDN dfn  fan  sfn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=28  mult=28
+XFTN sfn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=28  mult=28
+XFSN fkn  fan  sgn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=70  mult=70
+XFUN sgn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=70  mult=70
+XFKN outp vcn  fkn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=70  mult=70
 
 *---- half n: source into outn -----------------------------------------------
-XPSN psn  pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1.2  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=38 mult=38  $ twin of the half-p device
-XPCN outn vcp  psn  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1.2  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=38 mult=38
+XPSN psn  pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=68  mult=68   $ twin of the half-p device
+XPCN outn vcp  psn  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=68  mult=68
 
 *---- replica of one output's sinks ------------------------------------------
-* One sink unit and one fold-sink unit a half, so the signal cancels and qd
-* carries 4/38 of an output's DC at the sinks' drain voltage.
-XQNP qd   inp  sqp  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26                $ one sink unit
-XQTP sqp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38
-XQFP qd   fap  srp  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26                $ one fold-sink unit
-XQUP srp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38
-XQNN qd   inn  sqn  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26
-XQTN sqn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38
-XQFN qd   fan  srn  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26
-XQUN srn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38
-XQK  pg   vcn  qd   vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=16 mult=16  $ XSCP's density
-XQC  pg   vcp  qs   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1.2  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=4  mult=4   $ XPCP's density
-XQS  qs   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1.2  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=4  mult=4   $ XPSP's density
+* One sink and one fold sink of four units a half, so the signal cancels and qd
+* carries 16/136 of an output's DC at the sinks' drain voltage.
+XQNP qd   inp  sqp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=4   mult=4    $ one full unit of the sink
+XQTP sqp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=4   mult=4
+XQFP qd   fap  srp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=4   mult=4    $ one full unit of the fold sink
+XQUP srp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=4   mult=4
+XQNN qd   inn  sqn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=4   mult=4
+XQTN sqn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=4   mult=4
+XQFN qd   fan  srn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=4   mult=4
+XQUN srn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=4   mult=4
+XQK  pg   vcn  qd   vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=16  mult=16   $ XSC's density
+XQC  pg   vcp  qs   vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=8   mult=8    $ XPC's density
+XQS  qs   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=8   mult=8    $ XPS's density
 
 *---- NMOS cascode bias ------------------------------------------------------
-XBPP vcn  inp  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.7  ad=3.712  as=3.712  pd=26.18 ps=26.18 m=3  mult=3   $ 3 input units a half: 6 units' current
-XBPN vcn  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.7  ad=3.712  as=3.712  pd=26.18 ps=26.18 m=3  mult=3
-XBC  vcn  vcn  bs   vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38                $ one unit at 24 x the cascodes' density
-XBNP bs   inp  sbp  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=4  mult=4   $ 4 sink units for 3 units' current: 75 %
-XBTP sbp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=3  mult=3   $ 3 triode units: source at the sinks' level
-XBNN bs   inn  sbn  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=4  mult=4
-XBTN sbn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=3  mult=3
+XBPP vcn  inp  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=13   l=0.85 ad=3.77   as=3.77   pd=26.58 ps=26.58 m=3   mult=3    $ 3 input PMOS units a half: 6 units' current
+XBPN vcn  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=13   l=0.85 ad=3.77   as=3.77   pd=26.58 ps=26.58 m=3   mult=3
+XBC  vcn  vcn  bs   vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38                    $ one unit at 24 x the cascodes' density
+XBNP bs   inp  sbp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=16  mult=16   $ 16 units for 12 units' current: 75 %
+XBTP sbp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=12  mult=12   $ 12 triode units: source at the sinks' level
+XBNN bs   inn  sbn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=16  mult=16
+XBTN sbn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=12  mult=12
 
 *---- PMOS cascode bias ------------------------------------------------------
-XCNP vcp  inp  scp  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=2  mult=2   $ 2 sink units a half: 4 units' current
-XCTP scp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=2  mult=2
-XCNN vcp  inn  scn  vss  sky130_fd_pr__nfet_01v8_lvt w=3.84 l=0.45 ad=1.1136 as=1.1136 pd=8.26  ps=8.26  m=2  mult=2
-XCTN scn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.8  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=2  mult=2
-XCC  vcp  vcp  cs   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1.2  ad=2.32   as=2.32   pd=16.58 ps=16.58               $ one unit at 4 x the cascodes' density
-XCS  cs   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1.2  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=5  mult=5   $ 5 source units for 4 units' current: 80 %
+XCNP vcp  inp  scp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=8   mult=8    $ 8 units a half: 16 units' current
+XCTP scp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=8   mult=8
+XCNN vcp  inn  scn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=8   mult=8
+XCTN scn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=8   mult=8
+XCC  vcp  vcp  cs   vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=2   mult=2    $ two units at 4 x the cascodes' density
+XCS  cs   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=10  mult=10   $ 10 source units for 8 units' current: 80 %
 .ends neeca_outmir

@@ -1,15 +1,18 @@
 NEECA design review
 ===================
 
-The plan of NEECA was reviewed three times (R1-R28), and the regulated-rail circuit once more
+The plan of NEECA was reviewed five times (R1-R39), and the regulated-rail circuit once more
 by a reviewer given only the specification and the changed plan (N1-N5). Faults found while
-the circuit was closed are F1-F7, and those found while the model was built and the datasheet
-written are F8-F12, each with its entry in doc/failures.md where it is a design failure. Table 1 lists every
+the circuit was closed are F1-F7, those found while the model was built and the datasheet
+written are F8-F12, and those found while the gain was set by magnitude and pole 2 was drawn
+are F13 onwards, each with its entry in doc/failures.md where it is a design failure. Table 1 lists every
 item with the test or run that covers it. Severity is high where the filter or a required
 check would not work, medium where a binding row is at risk, and low where only a stretch row
-or a record is concerned. Figures come from ``signoff run`` of signoff/neeca.toml and
-signoff/neeca_core.toml at the five corners, with poles 1 and 3 as the extracted core and the
-other blocks as schematics, unless another run is named.
+or a record is concerned. Figures of R1-R28, N1-N5 and F1-F12 come from ``signoff run`` of
+signoff/neeca.toml and signoff/neeca_core.toml at the five corners with poles 1 and 3 as the
+extracted core and the other blocks as schematics; those of R29-R39 and F13 onwards from the
+same runs and of signoff/neeca_mid.toml with all three poles extracted, unless another run is
+named.
 
 .. list-table:: Table 1. Review items and faults
    :header-rows: 1

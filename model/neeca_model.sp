@@ -19,12 +19,6 @@ NOM   xop  xon  outp outn vc   mir
 NT    vc   tune code={code}
 
 *---- wire loads, as in cells/neeca.sp ----------------------------------------
-CWX1P inp  0    40f
-CWX1N inn  0    40f
-CWX2P x2p  0    40f
-CWX2N x2n  0    40f
-CWX3P x3p  0    40f
-CWX3N x3n  0    40f
 CWXOP xop  0    40f
 CWXON xon  0    40f
 .ends neeca_model

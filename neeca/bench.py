@@ -12,13 +12,12 @@ from pathlib import Path
 ROOT     = Path(__file__).resolve().parent.parent
 CELLS    = ROOT / "cells"
 
-# I_B probe on pole 2's S1 PMOS, half p. It works on the schematic only, because signoff
-# renumbers the devices of an extracted netlist.
+# I_B probe on pole 2's S1 PMOS, half p. signoff renumbers the devices of an extracted block,
+# so the probe is read in the schematic twin of a deck (schematic_twin).
 PROBE_IB = "@m.xdut.xp2.xs1pp.msky130_fd_pr__pfet_01v8_lvt[id]"
 
-# main triode device of each stack family (family, instance path, model); the end poles'
-# families are probed only while neeca_int_end is a schematic, because signoff renumbers the
-# devices of a drawn block
+# main triode device of each stack family (family, instance path, model), read in the
+# schematic twin
 TRIODES = [
     ("p1.s1",   "xdut.xp1.xs1tp",   "nfet_01v8_lvt"),
     ("p1.sd",   "xdut.xp1.xsdtp",   "nfet_01v8_lvt"),
@@ -36,7 +35,9 @@ TRIODES = [
     ("tune",    "xdut.xtune.xta",   "nfet_01v8_lvt"),
     ("rail",    "xdut.xrail.xrt",   "nfet_01v8_lvt"),
 ]
-END_POLES = ("p1.", "p3.")
+
+# the blocks that may be drawn, each with a device name that only its schematic holds
+DRAWABLE = {"neeca_int_end": "xs1tp", "neeca_int_mid": "xs1tp"}
 
 # the mixer's and the ADC driver's loads, shared by the transistor and model benches
 R_MIX    = "100k"        # across the inputs
@@ -185,12 +186,60 @@ def environment(vdd: float, code: int, ac_in: float = 0.0, tran_in: str | None =
 
 
 def deck(env: Env, title: str, body: str, netlist_text: str | None = None,
-         extra_cells: str = "") -> str:
-    """A whole deck of the corner header, signoff's cells, the levels above, extra cells and body."""
-    text = netlist_text if netlist_text is not None else env.netlist.read_text()
+         extra_cells: str = "", netlist: Path | None = None) -> str:
+    """A whole deck of the corner header, signoff's cells (or the netlist file given), the levels
+    above, extra cells and body."""
+    netlist = netlist if netlist is not None else env.netlist
+    text = netlist_text if netlist_text is not None else netlist.read_text()
     inc = "\n".join(f".include {p}" for p in upper_levels(text + extra_cells))
-    return (f"* {title}\n.include {env.header}\n.include {env.netlist}\n{inc}\n"
+    return (f"* {title}\n.include {env.header}\n.include {netlist}\n{inc}\n"
             f"{extra_cells}\n{body}\n.end\n")
+
+
+# ---- schematic twin ----------------------------------------------------------
+
+# Extraction here is capacitance only, so a drawn block's schematic has the extracted block's
+# operating point. A figure that needs a device inside a drawn block (I_B, triode margins) is
+# read in a DC run of the same deck with the drawn blocks' schematics put back.
+
+def _subckt(text: str, name: str):
+    return re.search(rf"^[ \t]*\.subckt[ \t]+{name}\b.*?^[ \t]*\.ends\b[^\n]*\n?", text,
+                     re.M | re.S | re.I)
+
+
+def drawn_blocks(netlist_text: str) -> list[str]:
+    """The blocks of DRAWABLE whose subcircuit in the netlist is not their schematic."""
+    out = []
+    for name, mark in DRAWABLE.items():
+        m = _subckt(netlist_text, name)
+        if m and not re.search(rf"^[ \t]*{mark}\b", m.group(0), re.M | re.I):
+            out.append(name)
+    return out
+
+
+def schematic_twin(netlist_text: str) -> str:
+    """The netlist with each drawn block's subcircuit replaced by its schematic from cells/."""
+    text = netlist_text
+    for name in drawn_blocks(netlist_text):
+        text = text.replace(_subckt(text, name).group(0), "")
+        path = CELLS / f"{name}.sp"
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+        text += "\n" + path.read_text()
+    if _subckt(text, "neeca_cmfb") is None:
+        text += "\n" + (CELLS / "neeca_cmfb.sp").read_text()
+    for name in drawn_blocks(text):
+        raise BenchError(f"{name}: still drawn in the schematic twin")
+    return text
+
+
+def twin_deck(env: Env, title: str, body: str) -> Path:
+    """Write the schematic twin of signoff's cells and a deck of it with body; its path."""
+    twin = env.dir / "cells_schematic.spice"
+    twin.write_text(schematic_twin(env.netlist.read_text()))
+    path = env.dir / "twin.sp"
+    path.write_text(deck(env, title, body, netlist=twin))
+    return path
 
 
 # ---- session steps -----------------------------------------------------------
@@ -201,19 +250,10 @@ def set_code(sess, vdd: float, code: int) -> None:
         sess.cmd(f"alter vb{k} dc = {vdd if b else 0}")
 
 
-def triode_families(netlist_text: str) -> list:
-    """TRIODES without the end poles' families when neeca_int_end is drawn (its subcircuit in
-    the netlist holds no device named xs1tp)."""
-    m = re.search(r"^\s*\.subckt\s+neeca_int_end\b(.*?)^\s*\.ends", netlist_text,
-                  re.M | re.S | re.I)
-    if m is None or re.search(r"^\s*xs1tp\b", m.group(1), re.M | re.I):
-        return list(TRIODES)
-    return [t for t in TRIODES if not t[0].startswith(END_POLES)]
-
-
 def triode_margins(sess, families=TRIODES) -> dict:
-    """Triode margin vgs - vth - vds (V) of each family's main triode device at .op. A probe
-    that names no device fails in ngspice, and so does the bench."""
+    """Triode margin vgs - vth - vds (V) of each family's main triode device at .op, in a
+    session of a schematic twin. A probe that names no device fails in ngspice, and so does the
+    bench."""
     sess.cmd("op")
     out = {}
     for fam, path, model in families:
@@ -225,8 +265,9 @@ def triode_margins(sess, families=TRIODES) -> dict:
 
 
 def read_ib(sess) -> float:
-    """I_B (A) at the present operating point by the device probe. A probe that names no
-    device fails in ngspice, and a value outside 1 uA to 1 mA raises BenchError."""
+    """I_B (A) at the present operating point by the device probe, in a session of a schematic
+    twin. A probe that names no device fails in ngspice, and a value outside 1 uA to 1 mA
+    raises BenchError."""
     sess.cmd(f"let ib = {PROBE_IB}")
     ib = abs(sess.values("print ib", ["ib"])["ib"])
     if not 1e-6 < ib < 1e-3:

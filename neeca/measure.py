@@ -14,7 +14,7 @@ RIPPLE_DB     = 0.5      # edge level below G_max
 GMAX_SPAN     = 1.5      # G_max searched below 1.5 f_target
 RIPPLE_FLOOR  = 100.0    # ripple searched from f_target / 100
 ATTEN_RATIO   = 3.0      # attenuation read at 3 x edge
-GAIN_FLOOR_DB = -120.0   # tone gain with no in-phase part
+GAIN_FLOOR_DB = -120.0   # gain more than 90 deg off the input
 
 
 # ---- input checks ------------------------------------------------------------
@@ -327,29 +327,25 @@ def _tone_pair(t, i_out, t_in, i_in, f0, n_periods):
 
 
 def gain_tone_db(t, i_out, t_in, i_in, f0, n_periods) -> float:
-    """Tone gain (dB), 20 log10 of Re(c_out conj(c_in)) / |c_in|^2, the part of the output's
-    fundamental in phase with the input's, each taken over the last n_periods periods of its
-    own record.
-
-    A swapped output pair, or a response more than 90 deg off, has no positive in-phase part
-    and gives GAIN_FLOOR_DB, never a magnitude.
-    """
+    """Tone gain (dB), 20 log10 |c_out / c_in| of the fundamentals, each taken over the last
+    n_periods periods of its own record, or GAIN_FLOOR_DB where the output's phase is more
+    than 90 deg from the input's (a swapped output pair)."""
     c_out, c_in = _tone_pair(t, i_out, t_in, i_in, f0, n_periods)
-    return gain_in_phase_db(c_out / c_in)
+    return gain_signed_db(c_out / c_in)
 
 
-def gain_in_phase_db(h) -> float:
-    """20 log10 Re(h) of a complex gain h, or GAIN_FLOOR_DB where Re(h) is not positive (a
-    swapped output pair, or a response more than 90 deg off)."""
+def gain_signed_db(h) -> float:
+    """20 log10 |h| of a complex gain h, or GAIN_FLOOR_DB where its phase is more than 90 deg
+    from zero (Re(h) < 0: a swapped output pair) or h is zero."""
     try:
         h = complex(h)
     except (TypeError, ValueError):
         raise ValueError(f"gain: not a number: {h!r}") from None
     if not (math.isfinite(h.real) and math.isfinite(h.imag)):
         raise ValueError(f"gain: not finite: {h}")
-    if not h.real > 0:
+    if h.real < 0 or h == 0:
         return GAIN_FLOOR_DB
-    return float(max(20.0 * math.log10(h.real), GAIN_FLOOR_DB))
+    return float(max(20.0 * math.log10(abs(h)), GAIN_FLOOR_DB))
 
 
 def phase_tone_deg(t, i_out, t_in, i_in, f0, n_periods) -> float:

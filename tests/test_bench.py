@@ -234,17 +234,42 @@ def test_results_table_reads_its_own_corner(tmp_path):
         rt.main(["results_table", "tt", str(tmp_path)])
 
 
-# ---- triode families ---------------------------------------------------------
+# ---- schematic twin ----------------------------------------------------------
 
-def test_triode_families_follow_the_drawn_core():
-    schematic = ".subckt neeca_int_end a b\nXS1TP s1p vc vss vss nfet\n.ends neeca_int_end\n"
-    drawn = ".subckt neeca_int_end a b\nX0 s1p vc vss vss nfet\nX1 a b c d pfet\n.ends neeca_int_end\n"
-    all_fams = [t[0] for t in bench.TRIODES]
-    assert [t[0] for t in bench.triode_families(schematic)] == all_fams
-    kept = [t[0] for t in bench.triode_families(drawn)]
-    assert kept == [f for f in all_fams if not f.startswith(("p1.", "p3."))]
-    assert "p2.s1" in kept and "om.in" in kept and "p1.s1" not in kept
-    assert [t[0] for t in bench.triode_families("")] == all_fams   # no core: schematic levels
+EXTRACTED_END = (".subckt neeca_int_end inp inn o1p o1n o2p o2n vc vc2 vx cmo cmi iref vr vdd vss\n"
+                 "X0 s1p vc vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1.8\n"
+                 "C0 inp vss 1f\n.ends neeca_int_end\n")
+EXTRACTED_MID = EXTRACTED_END.replace("neeca_int_end", "neeca_int_mid")
+CMFB = ".subckt neeca_cmfb xp xn vx cmo iref vdd vss\nR1 xp xn 1\n.ends neeca_cmfb\n"
+
+
+def test_drawn_blocks_in_both_orders():
+    schematic_end = (bench.CELLS / "neeca_int_end.sp").read_text()
+    schematic_mid = (bench.CELLS / "neeca_int_mid.sp").read_text()
+    assert bench.drawn_blocks(schematic_end + schematic_mid) == []
+    assert bench.drawn_blocks(EXTRACTED_END + schematic_mid) == ["neeca_int_end"]
+    assert bench.drawn_blocks(schematic_end + EXTRACTED_MID) == ["neeca_int_mid"]
+    assert bench.drawn_blocks(EXTRACTED_MID + EXTRACTED_END) == ["neeca_int_end", "neeca_int_mid"]
+    assert bench.drawn_blocks("") == []
+
+
+def test_schematic_twin_puts_the_schematics_back():
+    text = EXTRACTED_END + CMFB + EXTRACTED_MID + "* tail\n"
+    twin = bench.schematic_twin(text)
+    assert "X0 s1p vc" not in twin and "C0 inp vss 1f" not in twin
+    assert twin.count(".subckt neeca_int_end") == 1 and twin.count(".subckt neeca_int_mid") == 1
+    assert twin.count(".subckt neeca_cmfb") == 1            # signoff's own kept, not doubled
+    assert "XS1PP inp  inp vr" in twin and "* tail" in twin
+    assert bench.drawn_blocks(twin) == []
+    alone = bench.schematic_twin(EXTRACTED_MID)              # the mid configuration: no CMFB
+    assert alone.count(".subckt neeca_cmfb") == 1
+    assert bench.schematic_twin(CMFB) == CMFB                # nothing drawn: unchanged
+
+
+def test_schematic_twin_of_a_missing_schematic_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "CELLS", tmp_path)
+    with pytest.raises(bench.BenchError, match="no such file"):
+        bench.schematic_twin(EXTRACTED_MID + CMFB)
 
 
 def test_mixer_cap_default_and_parameter(monkeypatch):

@@ -272,22 +272,24 @@ def shifted(t, gain, phase_deg):
     return gain * A1 * np.sin(2 * np.pi * F0 * t + 0.3 + math.radians(phase_deg))
 
 
-@pytest.mark.parametrize("gain, phase_deg", [(1.0, 0.0), (1.0, -20.0), (0.5, 10.0), (0.5, -20.0)])
-def test_gain_tone_is_the_in_phase_part(gain, phase_deg):
+@pytest.mark.parametrize("gain, phase_deg", [(1.0, 0.0), (1.0, -20.0), (0.5, 10.0), (0.5, -20.0),
+                                             (2.0, -85.0)])
+def test_gain_tone_is_the_magnitude(gain, phase_deg):
     t_in, t_out = uniform_t(), nonuniform_t(seed=7)
-    want = 20 * math.log10(gain * math.cos(math.radians(phase_deg)))
+    want = 20 * math.log10(gain)
     g = m.gain_tone_db(t_out, shifted(t_out, gain, phase_deg), t_in, tone(t_in), F0, 10)
     assert g == pytest.approx(want, abs=0.01)
     phase = m.phase_tone_deg(t_out, shifted(t_out, gain, phase_deg), t_in, tone(t_in), F0, 10)
     assert phase == pytest.approx(phase_deg, abs=0.2)
 
 
-def test_gain_tone_sees_the_phase():
-    # -20 deg costs 0.54 dB against the magnitude
+def test_gain_tone_lagging_20_deg_reads_its_magnitude():
+    # the in-phase part would read 0.54 dB low
     t = uniform_t()
     g = m.gain_tone_db(t, shifted(t, 1.0, -20.0), t, tone(t), F0, 10)
-    assert g == pytest.approx(-0.5374, abs=0.005)
-    assert g < -0.5
+    assert g == pytest.approx(0.0, abs=0.01)
+    g = m.gain_tone_db(t, shifted(t, 1.12, -20.0), t, tone(t), F0, 10)
+    assert g == pytest.approx(20 * math.log10(1.12), abs=0.01)
 
 
 @pytest.mark.parametrize("gain, phase_deg", [(1.0, 0.0), (0.5, 10.0), (1.0, -20.0)])
@@ -742,18 +744,23 @@ def test_margin_and_peaking_reject_garbled_data():
         m.gain_margin_db(f, 1e9 / (1 + s / 1e4))   # |T| still above 1 at the top
 
 
-# ---- in-phase gain of a complex transfer -------------------------------------
+# ---- signed magnitude of a complex transfer ---------------------------------
 
-def test_gain_in_phase_known_and_swapped():
-    assert m.gain_in_phase_db(1.0) == pytest.approx(0.0)
-    assert m.gain_in_phase_db(0.5) == pytest.approx(-6.0206, abs=1e-3)     # a factor of 2
-    h = 1.0 * np.exp(-1j * math.radians(20))
-    assert m.gain_in_phase_db(h) == pytest.approx(20 * math.log10(math.cos(math.radians(20))))
-    assert m.gain_in_phase_db(-h) == m.GAIN_FLOOR_DB                       # outputs swapped
-    assert m.gain_in_phase_db(1j) == m.GAIN_FLOOR_DB                       # 90 deg off
+def test_gain_signed_known_and_swapped():
+    assert m.gain_signed_db(1.0) == pytest.approx(0.0)
+    assert m.gain_signed_db(0.5) == pytest.approx(-6.0206, abs=1e-3)      # a factor of 2
+    assert m.gain_signed_db(2.0) == pytest.approx(6.0206, abs=1e-3)
+    h = 1.12 * np.exp(-1j * math.radians(20))
+    assert m.gain_signed_db(h) == pytest.approx(20 * math.log10(1.12), abs=1e-9)
+    assert m.gain_signed_db(h.conjugate()) == pytest.approx(20 * math.log10(1.12), abs=1e-9)
+    assert m.gain_signed_db(-h) == m.GAIN_FLOOR_DB                        # outputs swapped
+    assert m.gain_signed_db(-h.conjugate()) == m.GAIN_FLOOR_DB
+    assert m.gain_signed_db(np.exp(1j * math.radians(91))) == m.GAIN_FLOOR_DB
+    assert m.gain_signed_db(np.exp(-1j * math.radians(89))) == pytest.approx(0.0, abs=1e-9)
+    assert m.gain_signed_db(0) == m.GAIN_FLOOR_DB
     for bad in (float("nan"), complex(1, float("inf")), "x", None):
         with pytest.raises(ValueError):
-            m.gain_in_phase_db(bad)
+            m.gain_signed_db(bad)
 
 
 # ---- two-tone IM3 -------------------------------------------------------------

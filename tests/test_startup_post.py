@@ -37,9 +37,10 @@ def write(path: Path, names, data):
     path.write_text("\n".join(lines) + "\n")
 
 
-def case(tmp_path: Path, waves=None, triode=None) -> Path:
+def case(tmp_path: Path, waves=None, triode=None, twin=None) -> Path:
     """A run folder holding the known-answer case, edited by waves and triode, which map a
-    column name to a function (t_us, column) giving the new column."""
+    column name to a function (t_us, column) giving the new column, and by twin, which maps a
+    name of the schematic twin's DC run to its new value."""
     for src, dst, edits in (("startup_ok.txt", sp.WAVES, waves),
                             ("startup_triode_ok.txt", sp.TRIODE_FILE, triode)):
         names, data = load(src)
@@ -47,6 +48,10 @@ def case(tmp_path: Path, waves=None, triode=None) -> Path:
             k = names.index(col)
             data[:, k] = fn(data[:, 0] * 1e6, data[:, k])
         write(tmp_path / dst, names, data)
+    lines = (CASES / "startup_twin_ok.log").read_text().splitlines()
+    for name, value in (twin or {}).items():
+        lines = [f"{name} = {value:.6e}" if ln.startswith(f"{name} = ") else ln for ln in lines]
+    (tmp_path / sp.TWIN_LOG).write_text("\n".join(lines) + "\n")
     return tmp_path
 
 
@@ -73,7 +78,8 @@ def fails(folder: Path, words: str):
 # ---- known answers -----------------------------------------------------------
 
 # startup_ok.txt and startup_triode_ok.txt are piecewise-linear records in wrdata's layout
-# (wr_singlescale with wr_vecnames), whose answers are worked out by hand:
+# (wr_singlescale with wr_vecnames), and startup_twin_ok.log the schematic twin's DC values
+# as ngspice prints them, whose answers are worked out by hand:
 #
 #   vc             0 to 1 V over 0-5 us                  leaves its 10 mV band at 4.95 us
 #   CM(X1) - vx    -100 mV to 5 us, -5 mV at 8 us        7.684 us
@@ -82,7 +88,8 @@ def fails(folder: Path, words: str):
 #   I_dac          0 to 2 uA over 0-2 us                 1.98 us
 #   xa, xb, y      1.52, 1.5002, 1.50 V (vx 1.51 V)      drop 20 mV, difference 19.8 mV, -1 %
 #   vr             0.8 V at 2 us, 1.2 V from 5 us        2 + 3 x 39/40 = 4.925 us
-#   margins        1.0 - 0.5 - vds                       400 mV, p2_o1 50 mV, om_sink -100 mV
+#   margins        1.0 - 0.5 - vds                       400 mV, p2_o1 50 mV (twin), om_sink -100 mV
+#   I_B            30 uA (twin)
 #
 # Each X pair is split differentially (50, 30 and 10 mV), which a CM average must cancel.
 
@@ -141,12 +148,16 @@ def test_worst_pole_in_both_orders(tmp_path):
 
 def test_smallest_margin_in_both_orders(tmp_path):
     """The smallest margin moved to the first family, and the last one made large."""
-    edit = {"p2_s1_vds": lambda t, v: np.where(t >= 5, 0.75, v),
-            "om_sink_vds": lambda t, v: np.where(t >= 5, 0.1, v)}
-    f = ok(case(tmp_path, triode=edit))
+    edit = {"om_sink_vds": lambda t, v: np.where(t >= 5, 0.1, v)}
+    f = ok(case(tmp_path, triode=edit, twin={"p1_s1_vds": 0.75}))
     assert f["margin_mv"] == pytest.approx(-250.0, abs=1e-6)
-    assert f["margin_p2_s1_mv"] == pytest.approx(-250.0, abs=1e-6)
+    assert f["margin_p1_s1_mv"] == pytest.approx(-250.0, abs=1e-6)
     assert f["margin_om_sink_mv"] == pytest.approx(400.0, abs=1e-6)
+    f = ok(case(tmp_path, twin={"p3_o2_vds": 0.55}))
+    assert f["margin_mv"] == pytest.approx(-100.0, abs=1e-6)     # om_sink still the smallest
+    f = ok(case(tmp_path, twin={"p3_o2_vds": 0.65}))
+    assert f["margin_mv"] == pytest.approx(-150.0, abs=1e-6)
+    assert f["margin_p3_o2_mv"] == pytest.approx(-150.0, abs=1e-6)
 
 
 def test_bias_sign_and_size(tmp_path):
@@ -284,6 +295,78 @@ def test_zero_idac(tmp_path):
     fails(tmp_path, "I_dac is zero")
 
 
+# ---- schematic twin ----------------------------------------------------------
+
+RUN_DECK = """* run at tt
+.param vdd=1.8
+.include cells.spice
+VSUP  vsup 0    pwl(0 0 1u {vdd})
+IREF  0    iref pwl(0 0 1u 10u)
+.save v(a) @m.xdut.xp2.xs1pp.msky130_fd_pr__pfet_01v8_lvt[id]
++ v(b)
+RL a 0 1k
+.control
+set num_threads=1
+tran 20n 40u 0 20n uic
+wrdata startup.txt v(a)
+.endc
+.end
+"""
+
+
+def test_twin_deck_holds_the_ramps_at_their_end():
+    twin = sp.twin_deck(RUN_DECK)
+    assert ".include cells_schematic.spice" in twin and ".include cells.spice" not in twin
+    assert "VSUP  vsup 0    {vdd}" in twin and "IREF  0    iref 10u" in twin
+    assert ".save" not in twin and "+ v(b)" not in twin and "RL a 0 1k" in twin
+    assert "tran" not in twin and "wrdata" not in twin
+    control = twin[twin.index(".control"):twin.index(".endc")]
+    assert "\nop\n" in control and "print ib p1_s1_vgs" in control
+    assert twin.rstrip().endswith(".end")
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda d: d.replace(".include cells.spice", ".include other.spice"), "cells.spice"),
+    (lambda d: d.replace("pwl(0 0 1u 10u)", "pwl(0 0 2u 10u)"), "not a 1 us ramp"),
+    (lambda d: d.replace(".control", "*").replace(".endc", "*"), "no .control"),
+])
+def test_twin_deck_refuses_what_it_cannot_hold(edit, words):
+    with pytest.raises(ValueError, match=words):
+        sp.twin_deck(edit(RUN_DECK))
+
+
+def test_missing_twin_and_run_deck(tmp_path):
+    case(tmp_path)
+    (tmp_path / sp.TWIN_LOG).unlink()
+    fails(tmp_path, "no DC run of the schematic twin")
+
+
+@pytest.mark.parametrize("line, words", [
+    ("ib = 3.000000e-05", "ib: not found"),
+    ("p2_o2_vds = 1.000000e-01", "p2_o2_vds: not found"),
+])
+def test_twin_log_missing_a_value(tmp_path, line, words):
+    case(tmp_path)
+    log = tmp_path / sp.TWIN_LOG
+    log.write_text(log.read_text().replace(line + "\n", ""))
+    fails(tmp_path, words)
+
+
+def test_twin_log_garbled_or_twice(tmp_path):
+    case(tmp_path)
+    log = tmp_path / sp.TWIN_LOG
+    text = log.read_text()
+    log.write_text(text.replace("ib = 3.000000e-05", "ib = 3.0x-05"))
+    fails(tmp_path, "ib")
+    log.write_text(text + "ib = 4.000000e-05\n")
+    fails(tmp_path, "different values")
+
+
+def test_ib_from_the_twin(tmp_path):
+    f = ok(case(tmp_path, twin={"ib": -6.0e-05}))
+    assert f["ib_ua"] == pytest.approx(60.0)
+
+
 # ---- the bench itself --------------------------------------------------------
 
 VARIANT_TOP  = CASES / "neeca_vcforced.sp"
@@ -377,15 +460,16 @@ def test_vc_forced_fails_the_replica_row(tmp_path):
 
 
 def test_probe_naming_no_device_voids_the_run(tmp_path):
-    """A misspelt I_B probe makes ngspice fail, signoff voids the run, and no figure is printed.
+    """A misspelt replica probe makes ngspice fail, signoff voids the run, and no figure is
+    printed.
 
     signoff sim reports a failed deck run on a line `BENCH CORNER[ PARAMS]: ngspice: Error: ...;
     see RUN_LOG` and exits non-zero, as a copy of a small deck with a probe of a missing device
     showed."""
     deck = (ROOT / "benches" / "startup.sp").read_text()
-    assert "xp2.xs1pp.msky130" in deck
+    assert "xtune.xna.msky130" in deck
     bad = tmp_path / "startup_badprobe.sp"
-    bad.write_text(deck.replace("xp2.xs1pp.msky130", "xp2.xs1zz.msky130"))
+    bad.write_text(deck.replace("xtune.xna.msky130", "xtune.xzz.msky130"))
     status, out = signoff_sim(tmp_path, "badprobe", bad)
 
     # the run failed
@@ -398,7 +482,7 @@ def test_probe_naming_no_device_voids_the_run(tmp_path):
     log = Path(failed.group(2))
     assert log.is_file(), out
     errors = [ln for ln in log.read_text().splitlines() if ln.startswith("Error")]
-    assert any("xs1zz" in ln for ln in errors), errors
+    assert any("xzz" in ln for ln in errors), errors
 
     # no figure
     assert "bias_err_pct=" not in out, out

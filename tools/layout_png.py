@@ -39,5 +39,8 @@ while not entry.at_end():
     view.set_layer_properties(entry, props)
     entry.next()
 
+# the picture keeps the block's aspect, 1000 pixels on its longer side
+box = view.active_cellview().cell.dbbox()
+scale = 1000 / max(box.width(), box.height())
 view.zoom_fit()
-view.save_image(png, 860, 1000)
+view.save_image(png, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))

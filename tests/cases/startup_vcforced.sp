@@ -15,11 +15,11 @@
 .include benches/ramp.inc
 
 *---- saved vectors -----------------------------------------------------------
-* A probe that names no device is an ngspice error and voids the run. The
-* triode record holds the schematic blocks' families only.
+* A probe that names no device is an ngspice error and voids the run. Poles 1-3
+* are drawn, so I_B and their triode margins come from startup_post.py's DC run
+* of this deck with their schematics; the record here holds the other blocks.
 .save v(xdut.vc) v(xdut.vx) v(xdut.vr) v(inp) v(inn) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n)
 + v(xdut.xtune.xa) v(xdut.xtune.xb) v(xdut.xtune.y)
-+ @m.xdut.xp2.xs1pp.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xtune.xna.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xtune.xnb.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xtune.xd1.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -27,10 +27,6 @@
 + @m.xdut.xdac.xs2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac.xs3.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xdac.xs4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac.xs5.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xdac.xs6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac.xs7.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xp2.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp2.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp2.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
-+ @m.xdut.xp2.xs2tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp2.xs2tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp2.xs2tp.msky130_fd_pr__nfet_01v8_lvt[vds]
-+ @m.xdut.xp2.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp2.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp2.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
-+ @m.xdut.xp2.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xp2.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xp2.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xom.xstp.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xom.xstp.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xom.xstp.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xtune.xta.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xtune.xta.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xdut.xtune.xta.msky130_fd_pr__nfet_01v8_lvt[vds]
@@ -55,26 +51,13 @@ let x3n = v(xdut.x3n)
 let xa = v(xdut.xtune.xa)
 let xb = v(xdut.xtune.xb)
 let y = v(xdut.xtune.y)
-let ib = @m.xdut.xp2.xs1pp.msky130_fd_pr__pfet_01v8_lvt[id]
 let ira = @m.xdut.xtune.xna.msky130_fd_pr__nfet_01v8_lvt[id]
 let irb = @m.xdut.xtune.xnb.msky130_fd_pr__nfet_01v8_lvt[id]
 let idiode = @m.xdut.xtune.xd1.msky130_fd_pr__pfet_01v8_lvt[id]
 let idac = @m.xdut.xdac.xs0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xs1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xs2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xs3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xs4.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xs5.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xs6.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xdac.xs7.msky130_fd_pr__nfet_01v8[id]
-wrdata startup.txt vc vx vr x1p x1n x2p x2n x3p x3n xa xb y ib ira irb idiode idac
+wrdata startup.txt vc vx vr x1p x1n x2p x2n x3p x3n xa xb y ira irb idiode idac
 
 *---- triode record -----------------------------------------------------------
-let p2_s1_vgs = @m.xdut.xp2.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let p2_s1_vth = @m.xdut.xp2.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vth]
-let p2_s1_vds = @m.xdut.xp2.xs1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
-let p2_s2_vgs = @m.xdut.xp2.xs2tp.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let p2_s2_vth = @m.xdut.xp2.xs2tp.msky130_fd_pr__nfet_01v8_lvt[vth]
-let p2_s2_vds = @m.xdut.xp2.xs2tp.msky130_fd_pr__nfet_01v8_lvt[vds]
-let p2_o1_vgs = @m.xdut.xp2.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let p2_o1_vth = @m.xdut.xp2.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vth]
-let p2_o1_vds = @m.xdut.xp2.xo1tp.msky130_fd_pr__nfet_01v8_lvt[vds]
-let p2_o2_vgs = @m.xdut.xp2.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let p2_o2_vth = @m.xdut.xp2.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vth]
-let p2_o2_vds = @m.xdut.xp2.xo2tp.msky130_fd_pr__nfet_01v8_lvt[vds]
 let om_in_vgs = @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let om_in_vth = @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vth]
 let om_in_vds = @m.xdut.xom.xitp.msky130_fd_pr__nfet_01v8_lvt[vds]
@@ -87,6 +70,6 @@ let tune_vds = @m.xdut.xtune.xta.msky130_fd_pr__nfet_01v8_lvt[vds]
 let rail_vgs = @m.xdut.xrail.xrt.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let rail_vth = @m.xdut.xrail.xrt.msky130_fd_pr__nfet_01v8_lvt[vth]
 let rail_vds = @m.xdut.xrail.xrt.msky130_fd_pr__nfet_01v8_lvt[vds]
-wrdata startup_triode.txt p2_s1_vgs p2_s1_vth p2_s1_vds p2_s2_vgs p2_s2_vth p2_s2_vds p2_o1_vgs p2_o1_vth p2_o1_vds p2_o2_vgs p2_o2_vth p2_o2_vds om_in_vgs om_in_vth om_in_vds om_sink_vgs om_sink_vth om_sink_vds tune_vgs tune_vth tune_vds rail_vgs rail_vth rail_vds
+wrdata startup_triode.txt om_in_vgs om_in_vth om_in_vds om_sink_vgs om_sink_vth om_sink_vds tune_vgs tune_vth tune_vds rail_vgs rail_vth rail_vds
 .endc
 .end

@@ -116,6 +116,24 @@ make sweep       # the model at all 256 codes, five corners: doc/code_sweep.csv,
 make im3         # two-tone IM3 on the model, and on the transistors at tt: doc/im3_tt.png
 ```
 
+The cells need the kit's continuous ngspice library under libs.tech/combined. The binned
+library under libs.tech/ngspice has no bin above W = 7 um and stops at the first wide stack
+device with "could not find a valid modelname". Another deck, run from the project's root,
+includes the filter as below (`tests/test_readme_deck.py` runs these lines):
+
+```spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells/neeca_cmfb.sp
+.include cells/neeca_dac.sp
+.include cells/neeca_tune.sp
+.include cells/neeca_rail.sp
+.include cells/neeca_outmir.sp
+.include cells/neeca_int_end.sp
+.include cells/neeca_int_mid.sp
+.include cells/neeca.sp
+XF inp inn outp outn iref b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 neeca
+```
+
 The behavioural model (`model/neeca_int.va`, OpenVAF) goes into another ngspice deck with one
 library and the compiled model, as below; section 7 of the datasheet gives its equations, the
 source of each parameter and its agreement with the transistors.

@@ -641,3 +641,65 @@ where the open-CMFB common-mode run of pole 2 is no longer a g + sC.
 **Fix.** The planted slip is l 28.4 for 48.4 (g per code up by about a quarter). Its copy runs
 at all five corners and fails tune_step at ff_cold (4.68 %) and ff_hot (4.39 %). The fit's
 refusal of a non-physical block run stays as it is.
+
+## 8 The drawn middle pole
+
+### 51. Dummies beside signal strips were devices that LVS kept
+
+**Failure.** With every row-end dummy's gate taken to its body rail, the LVS of the end-pole
+core failed: a dummy between a signal strip (inp, inn, o1, o2 or a triode drain) and the rail
+became an extra transistor that the schematic does not list.
+
+**Cause.** signoff's LVS drops a dummy only when its gate, drain and source are on one net.
+
+**Fix.** A dummy beside a signal strip is drawn as poly over field at the finger pitch, tied to
+the rail, with the diffusion stopped short of it; a dummy between two rail strips stays a device
+with all its terminals on the rail. No dummy of either extracted netlist has its gate on a
+signal net (tests/test_layout.py).
+
+### 52. Cuts centred on a half grid snapped off size
+
+**Failure.** In the first cut of the middle pole, Magic and KLayout found via1, mcon, licon,
+via3 and via4 cuts of 0.145-0.175 um, or 5 nm short of their spacing.
+
+**Cause.** Buses such as y0 + 0.515 / 2 put a cut's centre on 2.5 nm, and each edge snapped on
+its own.
+
+**Fix.** square() snaps the centre and cut_row() its start, so every cut keeps its size. The
+core's geometry was unchanged by it (compared layer by layer).
+
+### 53. Pole 2's stack nodes ran only from the top triode row
+
+**Failure.** LVS of the middle pole's first cut left 36 nets unmatched.
+
+**Cause.** The met3 connector of each stack node started at the last triode row's bus, so the
+rows below were not joined.
+
+**Fix.** The connector runs from the lowest row's bus to the line above the main row.
+
+### 54. Narrow triode fingers lowered pole 2's g
+
+**Failure.** With S1 and S2 drawn as 14 and 15 fingers of one finger in every device, the
+0.515 um triode finger made pole 2's output g 0.93 of pole 1's at tt, 0.90 at ss_cold and
+0.97 at ff_hot, against 1.00-1.03 with the 7.2 um devices; the 6 MHz code at tt rose from 153
+to 161 (bench pole2 and a 1 kHz .ac with the neighbours held).
+
+**Cause.** In the kit's model fourteen 0.515 um fingers carry 16-24 % less than one 7.2 um
+device at the same gate voltage, so pole 2's triode devices no longer matched the end poles'
+and the tuning replicas', which set g.
+
+**Fix.** The PMOS and NMOS keep one common finger (12.145 and 2.145 um, 14 and 15 fingers);
+each triode device is one finger, 7.2 um in S1, O1 and O2 and 7.715 um in S2 (15/14 within
+0.01 %), all at L 1.8, so the off-grid 1.678 um is gone and the ratio is kept.
+
+### 55. The capacitor's met4 crossed the CMFB pair's gate lines
+
+**Failure.** After the triode rows shrank to one, LVS of the middle pole found inp and inn
+shorted, and both DRC decks a via3 spacing fault at the inn strap.
+
+**Cause.** The CMFB pair's gates cross to the inp and inn straps in met4 at heights fixed by
+the amplifier column, and the capacitor's met4 channel, placed at a fixed distance above the
+PMOS row, now sat below one of them.
+
+**Fix.** The channel sits at least 1.5 um above the highest crossing, which amplifier()
+returns.

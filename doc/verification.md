@@ -191,3 +191,166 @@ vdd averaged over the last 5 us of 30 us (extracted core). No row holds the figu
 `signoff run` does not run the bench. The supply current is 74.1 uA at tt, 69.6 uA (ss_cold)
 to 77.1 uA (ff_cold) over the corners, the tails of the CMFB, tuning and rail amplifiers,
 which iref keeps biased. Section 6 of the datasheet tabulates it with vc and vr.
+
+## 10 Passband gain stage by stage
+
+`benches/gainstage.py` splits the passband gain by magnitude into four stages. It was run as
+
+```
+signoff sim benches/records.toml gainstage --corner tt,ss_cold,ff_hot -j 3
+```
+
+and at all five corners for Table 10c. At each corner the bench finds the 1.5 and 6 MHz codes
+as trim does, then reads single-frequency .ac points at 100 kHz at the 1.5 MHz code and at
+1 MHz and 100 kHz at the 6 MHz code. Its own copy of the top, never the cell, puts 0 V sources
+between the mixer and X1, between pole 3's o2 ports and X_m, and between X_m and the mirror's
+inputs. A second set of points holds X_m with 1 F to ground, which gives o2's short-circuit
+current. The stages are:
+
+- mixer: the current into X1 against the Norton current (the 100 kOhm and 1 pF take the rest);
+- ladder: o2's short-circuit current against the current into X1, from the held points;
+- split: the current into the mirror against o2's short-circuit current;
+- mirror: i_out against the current into the mirror.
+
+The product of the four equals the total i_out / i_in within 3e-6 dB at every point, so the
+held X_m does not load the ladder (the bench fails above 0.01 dB). Poles 1 and 3 are the
+extracted core (capacitance only); pole 2, the mirror and the bias blocks are schematics, as
+`benches/records.toml` lists them. Each entry is the ratio's magnitude in dB and its phase in
+deg; the phases near 180 deg of the ladder and the mirror are inversions that cancel.
+
+Table 10a gives the stages with the mirror at its former ratio of 19/7, run from the committed
+cell through a configuration under build/ that differs from `benches/records.toml` only in the
+mirror's schematic, in the same tree as Table 10c.
+
+Table 10a. Stages before the change of the mirror (dB / deg).
+
+| corner | point | code | mixer | ladder | split | mirror | total |
+|---|---|---|---|---|---|---|---|
+| tt | 100 kHz, 1.5 MHz setting | 39 | -0.558 / +0.1 | -6.797 / +172.2 | -0.170 / -0.1 | +7.473 / +179.5 | -0.053 / -8.2 |
+| tt | 1 MHz, 6 MHz setting | 154 | -0.149 / -0.1 | -6.597 / +159.9 | -0.137 / -0.1 | +7.904 / +178.4 | +1.021 / -22.0 |
+| tt | 100 kHz, 6 MHz setting | 154 | -0.151 / -0.0 | -6.484 / +178.0 | -0.137 / -0.0 | +7.905 / +179.8 | +1.134 / -2.2 |
+| ss_cold | 100 kHz, 1.5 MHz setting | 49 | -0.510 / +0.1 | -6.762 / +172.2 | -0.172 / -0.1 | +7.569 / +179.6 | +0.124 / -8.2 |
+| ss_cold | 1 MHz, 6 MHz setting | 189 | -0.139 / -0.1 | -6.522 / +159.7 | -0.137 / -0.1 | +8.004 / +178.4 | +1.206 / -22.1 |
+| ss_cold | 100 kHz, 6 MHz setting | 189 | -0.140 / -0.0 | -6.397 / +177.9 | -0.136 / -0.0 | +8.005 / +179.8 | +1.331 / -2.2 |
+| ff_hot | 100 kHz, 1.5 MHz setting | 32 | -0.582 / +0.1 | -7.226 / +172.7 | -0.254 / -0.1 | +7.220 / +179.5 | -0.842 / -7.8 |
+| ff_hot | 1 MHz, 6 MHz setting | 123 | -0.161 / -0.2 | -6.825 / +160.2 | -0.173 / -0.2 | +7.706 / +178.3 | +0.546 / -21.9 |
+| ff_hot | 100 kHz, 6 MHz setting | 123 | -0.162 / -0.0 | -6.724 / +178.0 | -0.173 / -0.0 | +7.707 / +179.8 | +0.648 / -2.2 |
+
+Table 10b gives the rise of each stage from the 1.5 MHz to the 6 MHz setting, both at 100 kHz,
+so that the filter's own response at 1 MHz is left out.
+
+Table 10b. Rise from the 1.5 MHz to the 6 MHz setting at 100 kHz (dB).
+
+| corner | mirror | mixer | ladder | split | mirror stage | total |
+|---|---|---|---|---|---|---|
+| tt | 19/7 | +0.407 | +0.314 | +0.034 | +0.432 | +1.187 |
+| ss_cold | 19/7 | +0.370 | +0.365 | +0.035 | +0.436 | +1.207 |
+| ff_hot | 19/7 | +0.420 | +0.503 | +0.081 | +0.487 | +1.490 |
+| tt | 66/28, 70/28 | +0.407 | +0.313 | +0.037 | +0.006 | +0.763 |
+| ss_cold | 66/28, 70/28 | +0.370 | +0.363 | +0.045 | -0.071 | +0.708 |
+| ss_hot | 66/28, 70/28 | +0.374 | +0.272 | +0.034 | +0.000 | +0.681 |
+| ff_cold | 66/28, 70/28 | +0.443 | +0.349 | +0.040 | +0.007 | +0.839 |
+| ff_hot | 66/28, 70/28 | +0.420 | +0.480 | +0.067 | +0.106 | +1.072 |
+
+The mixer's 100 kOhm against the input's conductance explains 0.37-0.42 dB of the rise. Of the
+rest, the mirror's own gain carried 0.43-0.49 dB, the ladder 0.31-0.50 dB and the split
+0.03-0.08 dB. The mirror's rise came from its NMOS sinks. The input NMOS was a plain diode at
+its own Vgs, while the cascodes held the sinks near their saturation voltage, and the short
+sinks carried less than the ratio. Operating-point probes on the block bench's deck at tt (run
+by hand, schematic) gave the input NMOS at Vds 0.46 V and the sinks at 0.17 V at code 38, with
+the sinks' current 0.909 of 19/7 of the diode's, and 0.54 V, 0.24 V and 0.951 at code 153: a
+rise of 0.39 dB from the sinks alone. The input PMOS's gds, which is not mirrored either, fell
+only from 4.3 to 3.4 % of its gm over the same codes. The ladder's rise is the poles' output
+conductance and pole 2's residual against g, and the split's is pole 3's o2 output conductance
+against the mirror's input; neither belongs to the mirror.
+
+The mirror was changed as follows (cells/neeca_outmir.sp):
+
+- Both NMOS diodes (the input and the fold's) are low-voltage cascoded on vcn at the sinks'
+  cascode density, so they stand at the sinks' Vds and the sinks copy them exactly. The NMOS
+  path reads 2.356-2.365 against 66/28 = 2.357 at both codes of every corner.
+- The fold takes the PMOS half 1:1 (7 PMOS units into 28 NMOS units) and applies the ratio in
+  the NMOS mirror. This halves the PMOS gate area on X_m, and with the lower ratio the
+  block bench's deck draws 0.19 mW less at tt at the 6 MHz code.
+- The PMOS's gds is still not copied, so the PMOS path runs 5-10 % below the NMOS path, and
+  its share of the signal (50-70 %) rises with the code. The fold sinks take 70 units against the
+  sinks' 66, which makes up 6 % of it. The PMOS is L 0.85 (was 0.7) and the NMOS unit twice as
+  wide, which lowers X_m and gives pole 3's o2 PMOS more Vds.
+- The ratio is counted in quarter units (NMOS 1.92/0.45 on a triode device of 0.6/1.8), 0.13
+  dB a step at this ratio against 0.45 dB for 1/7, and was set from the runs of Table 10c.
+
+Table 10c gives the stages after the change at the five corners (same command, five corners).
+
+Table 10c. Stages with the mirror at 66/28 and 70/28 (dB / deg).
+
+| corner | point | code | mixer | ladder | split | mirror | total |
+|---|---|---|---|---|---|---|---|
+| tt | 100 kHz, 1.5 MHz setting | 39 | -0.558 / +0.1 | -6.774 / +172.2 | -0.185 / -0.1 | +7.434 / +179.5 | -0.083 / -8.2 |
+| tt | 1 MHz, 6 MHz setting | 154 | -0.149 / -0.1 | -6.575 / +159.9 | -0.148 / -0.2 | +7.439 / +178.3 | +0.567 / -22.1 |
+| tt | 100 kHz, 6 MHz setting | 154 | -0.151 / -0.0 | -6.462 / +178.0 | -0.148 / -0.0 | +7.440 / +179.8 | +0.680 / -2.2 |
+| ss_cold | 100 kHz, 1.5 MHz setting | 49 | -0.510 / +0.1 | -6.743 / +172.2 | -0.210 / -0.1 | +7.414 / +179.5 | -0.048 / -8.3 |
+| ss_cold | 1 MHz, 6 MHz setting | 189 | -0.139 / -0.1 | -6.505 / +159.7 | -0.165 / -0.2 | +7.342 / +178.1 | +0.533 / -22.5 |
+| ss_cold | 100 kHz, 6 MHz setting | 189 | -0.140 / -0.0 | -6.380 / +177.9 | -0.164 / -0.0 | +7.344 / +179.8 | +0.659 / -2.3 |
+| ss_hot | 100 kHz, 1.5 MHz setting | 52 | -0.512 / +0.1 | -6.646 / +172.1 | -0.179 / -0.1 | +7.412 / +179.5 | +0.076 / -8.3 |
+| ss_hot | 1 MHz, 6 MHz setting | 204 | -0.136 / -0.1 | -6.494 / +159.7 | -0.145 / -0.2 | +7.412 / +178.3 | +0.636 / -22.3 |
+| ss_hot | 100 kHz, 6 MHz setting | 204 | -0.137 / -0.0 | -6.374 / +177.9 | -0.145 / -0.0 | +7.413 / +179.8 | +0.757 / -2.3 |
+| ff_cold | 100 kHz, 1.5 MHz setting | 28 | -0.608 / +0.1 | -6.921 / +172.3 | -0.193 / -0.1 | +7.452 / +179.5 | -0.270 / -8.2 |
+| ff_cold | 1 MHz, 6 MHz setting | 112 | -0.164 / -0.2 | -6.676 / +160.2 | -0.153 / -0.2 | +7.458 / +178.2 | +0.465 / -21.9 |
+| ff_cold | 100 kHz, 6 MHz setting | 112 | -0.165 / -0.0 | -6.572 / +178.0 | -0.153 / -0.0 | +7.458 / +179.8 | +0.569 / -2.2 |
+| ff_hot | 100 kHz, 1.5 MHz setting | 32 | -0.582 / +0.1 | -7.165 / +172.7 | -0.233 / -0.1 | +7.291 / +179.5 | -0.689 / -7.8 |
+| ff_hot | 1 MHz, 6 MHz setting | 123 | -0.161 / -0.2 | -6.787 / +160.2 | -0.167 / -0.2 | +7.396 / +178.3 | +0.281 / -21.9 |
+| ff_hot | 100 kHz, 6 MHz setting | 123 | -0.162 / -0.0 | -6.685 / +178.0 | -0.167 / -0.0 | +7.397 / +179.8 | +0.383 / -2.2 |
+
+The mirror's own rise between the settings is now -0.07 to +0.11 dB, against 0.43-0.49 dB
+before. What is left is the PMOS path. At ss_cold its share rises from 0.57 to 0.70 while
+the path runs 7 % low at the 6 MHz code, and at ff_hot, 1.5 MHz code, the PMOS diode stands at
+only 0.22 V, where its gds is 4.8 % of gm against 3.3 % at the 6 MHz code. A PMOS cascode
+would remove it but needs more than that Vsg. The ladder moves by up to 0.06 dB with the
+mirror, through the DC level of X_m on pole 3's o2 drains.
+
+The gain by magnitude at the two judged points is listed in Table 10d. Over both settings and
+the five corners it spans -0.69 to +0.64 dB, a spread of 1.33 dB centred at -0.03 dB. The
+ratio was centred on these runs; the code dependence left is the mixer's and the ladder's, so
+a change of the ladder's losses moves the centre with it.
+
+Table 10d. Passband gain by magnitude, mirror at 66/28 and 70/28 (dB).
+
+| corner | 100 kHz, 1.5 MHz setting | 1 MHz, 6 MHz setting |
+|---|---|---|
+| tt | -0.083 | +0.567 |
+| ss_cold | -0.048 | +0.533 |
+| ss_hot | +0.076 | +0.636 |
+| ff_cold | -0.270 | +0.465 |
+| ff_hot | -0.689 | +0.281 |
+
+Pole 2 is drawn as well, and signoff/neeca.toml simulates it extracted. The same bench through
+a configuration under build/ that adds pole 2's layout to `benches/records.toml` gave the codes
+one to four higher and the figures of Table 10e: -0.65 to +0.65 dB, a spread of 1.30 dB
+centred at 0.00 dB.
+
+Table 10e. Passband gain by magnitude with poles 1, 2 and 3 extracted (dB).
+
+| corner | codes | 100 kHz, 1.5 MHz setting | 1 MHz, 6 MHz setting |
+|---|---|---|---|
+| tt | 40 / 159 | -0.056 | +0.589 |
+| ss_cold | 50 / 193 | -0.034 | +0.542 |
+| ss_hot | 53 / 209 | +0.089 | +0.650 |
+| ff_cold | 29 / 115 | -0.242 | +0.484 |
+| ff_hot | 33 / 127 | -0.650 | +0.307 |
+
+The mirror keeps its other figures, as Table 10f shows. Saturation margin and CM current come
+from `signoff sim signoff/neeca.toml outdc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`
+(codes 16 and 255, the worse of the two, poles 1-3 extracted). The X_m pole comes from the
+block bench's deck at each corner's 6 MHz code (pole 3 schematic), where the former mirror
+read 69.4 MHz at ff_hot and 74.0-85.2 MHz elsewhere. Power and HD3 come from bench tone (tt: 1.85 mW,
+-81.1 dBc; ss_cold: -72.9 dBc), and r_out from `make blocks` (693 kOhm or more).
+
+Table 10f. Output mirror at 66/28 and 70/28.
+
+| corner | saturation margin (mV) | CM current (%) | X_m pole at the 6 MHz code (MHz) |
+|---|---|---|---|
+| tt | 97.2 | 1.87 | 86.1 |
+| ss_cold | 87.5 | 0.29 | 81.4 |
+| ss_hot | 102.8 | 0.74 | 86.2 |
+| ff_cold | 90.2 | 5.16 | 84.5 |
+| ff_hot | 71.1 | 8.41 | 83.1 |
