@@ -1,5 +1,5 @@
 *==============================================================================
-* neeca_outmir.sp                output mirror, gain 66/28 and 70/28
+* neeca_outmir.sp                output mirror, gain 65/28 and 69/28
 *==============================================================================
 * Each half's input is a complementary diode on vr. Its NMOS half is mirrored by
 * sinks into its own output, its PMOS half folds 1:1 into a second NMOS diode and
@@ -12,7 +12,7 @@
 * The PMOS's gds is not copied (the input PMOS is a diode at Vds = Vsg, the fold
 * PMOS drives a diode), so the PMOS path runs 5-10 % below the NMOS path, and the
 * gain would follow the PMOS's share of the signal, 50-70 %, which rises with the
-* code. The fold sinks take 70 units against the sinks' 66 to make up 6 % of it.
+* code. The fold sinks take 69 units against the sinks' 65 to make up 6 % of it.
 * A PMOS cascode does not fit, since vr - X_m is about 0.2 V at ff_hot, low codes.
 * The ratio is set in quarter units (0.13 dB a step) from .ac of the whole filter.
 * The PMOS sources from vdd copy a replica of one output's sinks. The PMOS sources
@@ -28,22 +28,22 @@ XINP dip  inp  sip  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=
 XITP sip  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=28  mult=28   $ 0.6 um a unit: triode margin above S1's
 
 *---- half p: sink into outp -------------------------------------------------
-XSNP dsp  inp  ssp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=66  mult=66   $ 66 input units: the ratio
-XSTP ssp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=66  mult=66   $ 66 triode units
-XSCP outp vcn  dsp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=66  mult=66   $ cascode at 1/24 of XBC's density
+XSNP dsp  inp  ssp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=65  mult=65   $ 65 input units: the ratio
+XSTP ssp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=65  mult=65   $ 65 triode units
+XSCP outp vcn  dsp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=65  mult=65   $ cascode at 1/24 of XBC's density
 
 *---- half p: fold into outn -------------------------------------------------
 XFPP fap  inp  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=13   l=0.85 ad=3.77   as=3.77   pd=26.58 ps=26.58 m=7   mult=7    $ 1:1 with XIP: its drain sits at X_m
 XFCP fap  vcn  dfp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=28  mult=28   $ as XIC
 XFDP dfp  fap  sfp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=28  mult=28   $ the input NMOS's twin
 XFTP sfp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=28  mult=28
-XFSP fkp  fap  sgp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=70  mult=70   $ 70: 70/66 makes up the PMOS path's gds loss
-XFUP sgp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=70  mult=70
-XFKP outn vcn  fkp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=70  mult=70   $ as XSC
+XFSP fkp  fap  sgp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=69  mult=69   $ 69: 69/65 makes up the PMOS path's gds loss
+XFUP sgp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=69  mult=69
+XFKP outn vcn  fkp  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=69  mult=69   $ as XSC
 
 *---- half p: source into outp -----------------------------------------------
-XPSP psp  pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=68  mult=68   $ two units' DC a unit: both sinks of outp
-XPCP outp vcp  psp  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=68  mult=68   $ cascode at 1/4 of XCC's density
+XPSP psp  pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=67  mult=67   $ two units' DC a unit: both sinks of outp
+XPCP outp vcp  psp  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=67  mult=67   $ cascode at 1/4 of XCC's density
 
 *---- half n: input diode on X_m- --------------------------------------------
 XIPN inn  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=13   l=0.85 ad=3.77   as=3.77   pd=26.58 ps=26.58 m=7   mult=7    $ twin of the half-p device
@@ -52,26 +52,26 @@ XINN din  inn  sin  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=
 XITN sin  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=28  mult=28
 
 *---- half n: sink into outn -------------------------------------------------
-XSNN dsn  inn  ssn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=66  mult=66   $ twin of the half-p device
-XSTN ssn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=66  mult=66
-XSCN outn vcn  dsn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=66  mult=66
+XSNN dsn  inn  ssn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=65  mult=65   $ twin of the half-p device
+XSTN ssn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=65  mult=65
+XSCN outn vcn  dsn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=65  mult=65
 
 *---- half n: fold into outp -------------------------------------------------
 XFPN fan  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=13   l=0.85 ad=3.77   as=3.77   pd=26.58 ps=26.58 m=7   mult=7    $ twin of the half-p device
 XFCN fan  vcn  dfn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=28  mult=28
 XFDN dfn  fan  sfn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=28  mult=28
 XFTN sfn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=28  mult=28
-XFSN fkn  fan  sgn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=70  mult=70
-XFUN sgn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=70  mult=70
-XFKN outp vcn  fkn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=70  mult=70
+XFSN fkn  fan  sgn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=69  mult=69
+XFUN sgn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=69  mult=69
+XFKN outp vcn  fkn  vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38  m=69  mult=69
 
 *---- half n: source into outn -----------------------------------------------
-XPSN psn  pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=68  mult=68   $ twin of the half-p device
-XPCN outn vcp  psn  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=68  mult=68
+XPSN psn  pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=67  mult=67   $ twin of the half-p device
+XPCN outn vcp  psn  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=67  mult=67
 
 *---- replica of one output's sinks ------------------------------------------
 * One sink and one fold sink of four units a half, so the signal cancels and qd
-* carries 16/136 of an output's DC at the sinks' drain voltage.
+* carries 16/134 of an output's DC at the sinks' drain voltage.
 XQNP qd   inp  sqp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=4   mult=4    $ one full unit of the sink
 XQTP sqp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=4   mult=4
 XQFP qd   fap  srp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=4   mult=4    $ one full unit of the fold sink

@@ -1,8 +1,10 @@
 NEECA design review
 ===================
 
-The plan of NEECA was reviewed five times (R1-R39), and the regulated-rail circuit once more
-by a reviewer given only the specification and the changed plan (N1-N5). Faults found while
+The plan of NEECA was reviewed five times (R1-R39), the regulated-rail circuit once more by a
+reviewer given only the specification and the changed plan (N1-N5), and the changed output
+mirror and the drawn middle pole by another such reviewer, who worked the cells by hand and
+with two small ngspice benches of its own (M1-M5). Faults found while
 the circuit was closed are F1-F7, those found while the model was built and the datasheet
 written are F8-F12, and those found while the gain was set by magnitude and pole 2 was drawn
 are F13 onwards, each with its entry in doc/failures.md where it is a design failure. Table 1 lists every
@@ -281,7 +283,7 @@ named.
      - medium
      - None in this change: the row's figure is the in-phase gain by the plan's definition. Any lower mirror ratio that brings 1.27 dB under 1 dB also takes the 1.5 MHz setting's gain at 100 kHz (-0.79 dB at ff_hot) below -1 dB.
      - Read from the trim bench's .ac responses of the sign-off run (doc/datasheet.rst, Table 5).
-     - Open: listed in signoff/pending (gain_magnitude).
+     - Closed by R29 and R30: every gain is now read by magnitude and the mirror was changed.
    * - F11
      - The noise bench's noise_na_rms stopped at the last frequency point below the edge, 0.2 dB under the integral that gives dr_db.
      - low
@@ -291,6 +293,126 @@ named.
    * - F12
      - The triode-margin rows do not read poles 1 and 3 when the core is extracted, because extraction renumbers the devices.
      - low
-     - None: the end poles' main triode devices have the size, gate (vc) and Vds (V_T) of pole 2's, which the rows read; the datasheet says so.
-     - triode_margin_1m5 and triode_margin_6m over pole 2, the mirror, the tuning generator and the rail.
-     - Recorded.
+     - None at first: the end poles' main triode devices have the size, gate (vc) and Vds (V_T) of pole 2's, which the rows read. Since R35 the rows read every pole's families in the schematic twin.
+     - triode_margin_1m5 and triode_margin_6m over every pole, the mirror, the tuning generator and the rail.
+     - Met (R35).
+   * - R29
+     - The passband gain was read as its part in phase with the input, 0.55 dB below the magnitude at 1 MHz at the 6 MHz setting.
+     - high
+     - Every gain figure (tone's gain_db, trim's gain_100k_1m5_db) is the fundamental's magnitude, and the floor (-120 dB) where its phase is more than 90 deg from the input's (measure.gain_signed_db). trim prints G_max of each setting as a record.
+     - tests/test_measure.py (a response lagging 20 deg reads its magnitude within 0.01 dB, a swapped pair and 91 deg read the floor, a factor of 2 both ways, garbled input fails); rows passband_gain and gain_100k_1m5; fault outputs_swapped.
+     - Met: see R30 for the figures.
+   * - R30
+     - The passband gain rose with the code, so no mirror ratio centred both settings.
+     - high
+     - Measured stage by stage (make gains, NEECA verification outside CI, section 10): the mixer gave 0.37-0.44 dB of the rise, the mirror's own gain 0.43-0.49 dB, the ladder 0.27-0.50 dB. The mirror's NMOS diodes are cascoded at the sinks' Vds, the PMOS half folds 1:1 and the ratio is 65/28 and 69/28 in quarter units (0.13 dB a step). The mixer's share is left: it is the source's 100 kOhm against the termination, which only a larger g (more current and capacitance in pole 1) would reduce.
+     - Rows passband_gain (locked) and gain_100k_1m5 by magnitude at five corners; benches/gainstage.py.
+     - Met: GAIN_RESULT.
+   * - R31
+     - make, the README's first command, failed on a fresh clone: the layouts were not built.
+     - medium
+     - make and make sim depend on make layout, which builds both drawn blocks.
+     - make on a clean clone (the CI run's clone).
+     - Met: MAKE_RESULT.
+   * - R32
+     - The cells simulate only with the kit's continuous library; the binned one stops at W = 7 um.
+     - medium
+     - README and datasheet give the library line for another deck.
+     - tests/test_readme_deck.py runs the README's lines, and shows the binned library stop at the wide devices.
+     - Met.
+   * - R33
+     - CI was at its 30-minute aim before more blocks were drawn.
+     - medium
+     - The pole 2 row is a Tian probe on pole 2 alone (1-2 minutes at each corner and code); no new bench runs twice.
+     - Clean-clone minutes in the README, a configuration each.
+     - CI_RESULT
+   * - R34
+     - Dummy devices had their gates on signal nets.
+     - low
+     - Dummy gates on their body rail in both scripts; a dummy beside a signal strip is poly over field tied to the rail (failures 51).
+     - tests/test_layout.py extracts both blocks and finds no dummy off its rail.
+     - Met: every dummy has gate, drain, source and body on vss, vr or vdd.
+   * - R35
+     - Benches read I_B and the triode margins by device probes, which a drawn block renumbers.
+     - high
+     - Figures inside drawn blocks come from a DC run of the same deck with the drawn blocks' schematics (bench.schematic_twin; the startup post holds its ramps at their end values); the offset deck reads I_B on the rail's S1 replica; every other figure reads ports.
+     - signoff sim of tone and startup at tt with pole 2's layout key (ib_ua 22.9 uA and 43.6 uA at code 255 from the twin); tests/test_bench.py and tests/test_startup_post.py.
+     - Met.
+   * - R36
+     - The mirror's ratio could not close the gain budget alone.
+     - high
+     - As R30: the mirror's gain made independent of the code, the ratio on quarter units.
+     - As R30.
+     - Met (R30).
+   * - R37
+     - Three more whole-filter configurations would not fit the CI budget.
+     - medium
+     - neeca_mid's row breaks pole 2's loop alone; the mirror and bias blocks get block benches when drawn.
+     - Clean-clone minutes a configuration.
+     - CI_RESULT
+   * - R38
+     - A mirror row taken on the whole filter does not measure the mirror.
+     - medium
+     - The mirror's own block-bench row and its planted slip come when the mirror is drawn.
+     - None yet.
+     - Open: signoff/pending (outmir_drawn).
+   * - R39
+     - S2's triode L of 1.678 um was off the 5 nm grid, and the layout had no share of the residual budget.
+     - low
+     - S1 and S2 at one L in every device; the PMOS are 14 and 15 fingers of one 12.145 um finger, the NMOS four fingers of 7.5 and 8.035 um and the triode devices one finger of 7.2 and 7.715 um (15/14 within 0.01 %), because narrow fingers carry less than the end poles' devices (F14, M1).
+     - Row pole2_residual with pole 2 extracted; bench pole2 with --schematic.
+     - Met: RESID_RESULT.
+   * - F13
+     - The mirror's gain rose 0.43-0.49 dB with the code because its NMOS diodes stood at their own Vgs and the sinks at 0.14-0.29 V, not because of the input PMOS's gds (failures 56).
+     - high
+     - NMOS diodes cascoded on vcn at the sinks' density; the PMOS path's residue made up by the fold sinks (failures 57).
+     - make gains (mirror stage's rise -0.07 to +0.11 dB).
+     - Met.
+   * - F14
+     - Pole 2 drawn with 0.515 um triode fingers had its g 3-10 % below the end poles' (failures 54).
+     - high
+     - Triode devices one wide finger each.
+     - Bench pole2 and trim with pole 2 extracted.
+     - Met.
+   * - F15
+     - The 19/7 mirror's X_m pole was 69.4 MHz at ff_hot's 6 MHz code, below the plan's 70 MHz (failures 59).
+     - medium
+     - The 1:1 fold takes 12 PMOS units a half off X_m.
+     - Block bench deck at each corner's 6 MHz code (NEECA verification outside CI, section 10).
+     - Met: 81-86 MHz.
+   * - F16
+     - The capacitor's met4 in pole 2 crossed the CMFB pair's gate lines and shorted inp to inn once the triode rows shrank (failures 55).
+     - high
+     - The channel sits above the highest crossing, which the amplifier's drawing returns.
+     - LVS of neeca_mid.
+     - Met.
+   * - M1
+     - Pole 2's NMOS as 14 fingers of 2.145 um sat in a narrower model bin than the 30 um NMOS of the end poles and replicas: pole 2's S1 g 0.975 of an end pole's at ff_hot and 0.95 at ss_cold (reviewer's bench, above-range currents at ss_cold).
+     - high
+     - The NMOS are the end poles' four 7.5 um fingers, S2's 8.035 um.
+     - Bench pole2 and trim at five corners with pole 2 extracted.
+     - Met: M1_RESULT.
+   * - M2
+     - The vcn bias PMOS of the mirror is in triode at ff_hot at every code, and the sinks' saturation margin is projected at 50 mV at code 16 (reviewer's bench).
+     - medium
+     - None now: the row out_sat measures every output device in the whole filter. A vcn bias from vdd is the remedy if the margin falls.
+     - Row out_sat at codes 16 and 255, every corner.
+     - Met: OUTSAT_RESULT.
+   * - M3
+     - The mirror's PMOS path still moves with the code: +0.32 dB of the mirror's own gain at ff_hot in the reviewer's stand-in bench.
+     - medium
+     - None beyond the fold sinks' 69/65: in the whole filter the mirror stage's rise is -0.07 to +0.11 dB (make gains), and the spread over both settings and corners stays within 1.4 dB.
+     - make gains; rows passband_gain and gain_100k_1m5.
+     - Met: GAIN_RESULT.
+   * - M4
+     - The X_m pole is projected below 70 MHz at ss_cold, from the reviewer's sweep above code 255.
+     - medium
+     - None: measured at each corner's own 6 MHz code it is 81-86 MHz (block bench deck).
+     - Block bench deck at each 6 MHz code (NEECA verification outside CI, section 10); ripple_6m.
+     - Met.
+   * - M5
+     - The mirror's start-up from vcn = 0 with no input DC may be slow (reviewer's bench, uncertain with an ideal vc servo).
+     - low
+     - None: in the filter the mirror starts from pole 3's o2 currents.
+     - Rows startup_settle and startup_bias from a ramp at codes 16 and 255, every corner.
+     - Met: STARTUP_RESULT.

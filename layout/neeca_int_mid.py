@@ -15,12 +15,18 @@ CELL = "neeca_int_mid"
 
 # ---- sizes and counts --------------------------------------------------------
 
-# one finger a stack family; S1, O1 and O2 take 14 fingers, S2 takes 15
+# one PMOS finger; S1, O1 and O2 take 14 fingers, S2 takes 15
 P_FINGER        = 12.145
 P_L             = 1.0
-N_FINGER        = 2.145
-N_L             = 0.8
 FINGERS         = {"S1": 14, "S2": 15, "O1": 14, "O2": 14}
+
+# The NMOS are the end poles' four 7.5 um fingers, S2's 15/14 as wide (8.035 um,
+# 1.0713), because 14 fingers of 2.145 um fall in a narrower model bin than the
+# 30 um devices of the end poles and tuning replicas and carry less at one Vgs.
+N_FINGER        = {"S1": 7.5, "S2": 8.035, "O1": 7.5, "O2": 7.5}
+N_FINGERS       = 4
+N_L             = 0.8
+N_SLOT          = 22.6           # column slot: the PMOS row's width over eight
 
 # Triode devices stay one wide finger each, S2's 15/14 of S1's width at one L:
 # 0.515 um fingers carry 16-24 % less than the 7.2 um device of the other poles
@@ -114,7 +120,7 @@ LINES = ["node", "inp", "inn", "o1p", "o1n", "o2p", "o2n"]
 
 def main_island(stack, half):
     drain, gate, node = stack_nets(stack, half)
-    return with_dummies(*pattern(FINGERS[stack], node, drain, gate))
+    return with_dummies(*pattern(N_FINGERS, node, drain, gate))
 
 
 def triode_islands(stack, half):
@@ -136,7 +142,7 @@ def nmos_array(x0, y0):
     column's node comes down a met3 connector in the gap on its left to a met2
     bus over each of its triode islands.
     """
-    slot = max(width_of(main_island(*c)[1], N_L) for c in COLUMNS)
+    slot = max([N_SLOT] + [width_of(main_island(*c)[1], N_L) for c in COLUMNS])
     pitch = slot + COLUMN_GAP
     centres = [x0 + COLUMN_GAP + slot / 2 + k * pitch for k in range(len(COLUMNS))]
     connectors = [snap(c - slot / 2 - COLUMN_GAP / 2) for c in centres]
@@ -165,11 +171,11 @@ def nmos_array(x0, y0):
     islands = []
     for centre, column in zip(centres, COLUMNS):
         strips, gates = main_island(*column)
-        islands.append((snap(centre - width_of(gates, N_L) / 2), strips, gates))
-    top = main_y + N_FINGER
+        islands.append((snap(centre - width_of(gates, N_L) / 2), strips, gates, N_FINGER[column[0]]))
+    top = main_y + max(N_FINGER.values())
     line_y = {net: top + LINE_FIRST + LINE_HEIGHT / 2 + k * LINE_PITCH for k, net in enumerate(LINES)}
     reach = {net: line_y[net] + 0.2 for net in LINES[1:]} | {node: line_y["node"] + 0.2 for node in nodes}
-    main = Row(islands, main_y, N_FINGER, N_L, "n", "bottom", ["inp", "inn"], [], reach, "vss")
+    main = Row(islands, main_y, max(N_FINGER.values()), N_L, "n", "bottom", ["inp", "inn"], [], reach, "vss")
     for x, net in main.strips:
         square(VIA1, x, line_y["node" if net in nodes else net], 0.15)
 
@@ -244,8 +250,10 @@ def build():
         rect(MET2, min(xs) - 0.3, y - LINE_HEIGHT / 2, max(xs) + 0.3, y + LINE_HEIGHT / 2)
         square(VIA2, x, y, 0.2)
     for net, y in main.gate_y.items():
-        xs = [x for x, gate in main.fingers if gate == net]
-        assert min(xs) < straps[net] < max(xs), "the main row's gate bus misses its strap"
+        # the gate bus runs on in met1 to its strap, inside the NMOS ring
+        xs = [x for x, gate in main.fingers if gate == net] + [straps[net]]
+        assert n_ring[0] + 1.0 < straps[net] < n_ring[2] - 1.0, "a gate strap lies outside the NMOS ring"
+        rect(MET1, min(xs) - 0.3, y - BUS_HEIGHT / 2, max(xs) + 0.3, y + BUS_HEIGHT / 2)
         via_stack(straps[net], y, 1, 3)
     label(MET1, "vss", n_ring[0] + 1.0, n_ring[1] + TAP_WIDTH / 2)
     label(MET1, "vr", p_ring[0] + 1.0, p_ring[3] - TAP_WIDTH / 2)

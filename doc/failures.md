@@ -703,3 +703,53 @@ PMOS row, now sat below one of them.
 
 **Fix.** The channel sits at least 1.5 um above the highest crossing, which amplifier()
 returns.
+
+## 9 The output mirror's gain against the code
+
+### 56. The mirror's gain rose 0.43-0.49 dB with the code
+
+**Failure.** By magnitude the passband gain rose about 1.2 dB from the 1.5 MHz to the 6 MHz
+setting (gainstage, read at 100 kHz on both), and the mirror's own stage carried 0.43-0.49 dB
+of it (NEECA verification outside CI, Table 10b).
+
+**Cause.** The input NMOS was a plain diode at its own Vgs (0.46-0.54 V at tt), while the
+cascodes held the L 0.45 sinks at 0.17-0.24 V, so the sinks carried 0.909 of 19/7 at code 38
+and 0.951 at code 153. The input PMOS's unmirrored gds, the suspected cause, moved only from
+4.3 to 3.4 % of its gm.
+
+**Fix.** Both NMOS diodes are low-voltage cascoded on vcn at the sinks' cascode density, so they
+stand at the sinks' Vds; the NMOS path reads 2.356-2.365 against 66/28 at both codes of every
+corner.
+
+### 57. The PMOS path left a residue of -0.16 to +0.09 dB
+
+**Failure.** With the NMOS diodes cascoded, the mirror's gain still moved between the settings
+by -0.16 to +0.09 dB over the corners.
+
+**Cause.** The PMOS diode's gds and the fold drain's swing are not copied, so the PMOS path ran
+6-9 % below the NMOS path, and its share of the signal rises with the code (0.57 to 0.71 at
+ss_cold). A PMOS cascode does not fit: vr - X_m is about 0.22 V at ff_hot at the 1.5 MHz code.
+
+**Fix.** The fold sinks take 70 quarter units against the sinks' 66 and the PMOS is L 0.85; the
+residue is -0.07 to +0.11 dB.
+
+### 58. The mirror's 0.6 um triode units lost current and margin
+
+**Failure.** With quarter units the mirror's triode devices are 0.6 um wide, and the mirror's
+triode margin at ss_cold at the 1.5 MHz code fell from about 41 to 34 mV, the smallest of the
+filter.
+
+**Cause.** The narrow-width effect of entry 54, about 10 % of current at the same gate voltage.
+
+**Fix.** None: the margin is positive at every corner (row triode_margin_1m5), and the ratio was
+centred on the runs with these units.
+
+### 59. The former mirror's X_m pole was below 70 MHz at ff_hot
+
+**Failure.** The mirror's input pole read 69.4 MHz at ff_hot's 6 MHz code (123) with the 19/7
+mirror, against the plan's 70 MHz (block bench deck, schematic).
+
+**Cause.** The fold PMOS of 19 units on X_m beside the 7 input units.
+
+**Fix.** The 1:1 fold takes 12 PMOS units a half off X_m; the pole is 81-86 MHz at every
+corner's 6 MHz code.

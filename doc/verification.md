@@ -33,6 +33,9 @@ Pole 3 drives the mirror, loaded as in the filter; r_out is read at vdd/2 by a s
 in series with each load. Table 2 gives the figures of `make blocks`
 (benches/blocks/outmir.py, schematic).
 
+Table 2 was made with the former mirror of gain 19/7; section 10 gives the present mirror's
+figures, which `make blocks` was not rerun for.
+
 Table 2. Output mirror at codes 16 and 255.
 
 | corner | code | r_out (kOhm) | CM current (% of sinks' DC) | smallest saturation margin (mV) | X_m pole (MHz) | current gain from pole 3 |
@@ -323,22 +326,42 @@ Table 10d. Passband gain by magnitude, mirror at 66/28 and 70/28 (dB).
 | ff_cold | -0.270 | +0.465 |
 | ff_hot | -0.689 | +0.281 |
 
-Pole 2 is drawn as well, and signoff/neeca.toml simulates it extracted. The same bench through
-a configuration under build/ that adds pole 2's layout to `benches/records.toml` gave the codes
-one to four higher and the figures of Table 10e: -0.65 to +0.65 dB, a spread of 1.30 dB
-centred at 0.00 dB.
+Pole 2 was then drawn, and `signoff/neeca.toml` and `benches/records.toml` simulate all three
+poles extracted. Pole 2's NMOS were first drawn as 14 fingers of 2.145 um, which carry less
+than the end poles' 7.5 um fingers at one Vgs (design review M1), and are now the end poles'
+four fingers. With that pole 2 the whole range rose by about 0.13 dB, so the ratio was taken
+one quarter unit down, to 65/28 and 69/28, with the PMOS sources at 67 units a side so that
+they still return both sinks' DC. Table 10e gives the stages of this final state, from the
+same bench at the five corners (`make gains`; poles 1, 2 and 3 extracted, the mirror and the
+bias blocks schematic). Over both settings and the five corners the gain by magnitude spans
+-0.66 to +0.62 dB, a spread of 1.28 dB centred at -0.02 dB.
 
-Table 10e. Passband gain by magnitude with poles 1, 2 and 3 extracted (dB).
+Table 10e. Stages with the mirror at 65/28 and 69/28, poles 1-3 extracted (dB / deg).
 
-| corner | codes | 100 kHz, 1.5 MHz setting | 1 MHz, 6 MHz setting |
-|---|---|---|---|
-| tt | 40 / 159 | -0.056 | +0.589 |
-| ss_cold | 50 / 193 | -0.034 | +0.542 |
-| ss_hot | 53 / 209 | +0.089 | +0.650 |
-| ff_cold | 29 / 115 | -0.242 | +0.484 |
-| ff_hot | 33 / 127 | -0.650 | +0.307 |
+| corner | point | code | mixer | ladder | split | mirror | total |
+|---|---|---|---|---|---|---|---|
+| tt | 100 kHz, 1.5 MHz setting | 39 | -0.575 / +0.1 | -6.497 / +172.1 | -0.185 / -0.1 | +7.306 / +179.5 | +0.049 / -8.4 |
+| tt | 1 MHz, 6 MHz setting | 157 | -0.149 / -0.1 | -6.441 / +159.9 | -0.148 / -0.2 | +7.313 / +178.3 | +0.575 / -22.1 |
+| tt | 100 kHz, 6 MHz setting | 157 | -0.150 / -0.0 | -6.327 / +178.0 | -0.147 / -0.0 | +7.314 / +179.8 | +0.690 / -2.2 |
+| ss_cold | 100 kHz, 1.5 MHz setting | 48 | -0.542 / +0.1 | -6.390 / +171.9 | -0.210 / -0.1 | +7.285 / +179.5 | +0.143 / -8.6 |
+| ss_cold | 1 MHz, 6 MHz setting | 193 | -0.138 / -0.1 | -6.365 / +159.7 | -0.164 / -0.2 | +7.205 / +178.1 | +0.538 / -22.4 |
+| ss_cold | 100 kHz, 6 MHz setting | 193 | -0.140 / -0.0 | -6.239 / +177.9 | -0.164 / -0.0 | +7.207 / +179.8 | +0.664 / -2.3 |
+| ss_hot | 100 kHz, 1.5 MHz setting | 51 | -0.535 / +0.1 | -6.410 / +171.9 | -0.180 / -0.1 | +7.283 / +179.5 | +0.158 / -8.5 |
+| ss_hot | 1 MHz, 6 MHz setting | 207 | -0.136 / -0.1 | -6.386 / +159.7 | -0.145 / -0.2 | +7.286 / +178.3 | +0.618 / -22.3 |
+| ss_hot | 100 kHz, 6 MHz setting | 207 | -0.137 / -0.0 | -6.266 / +177.9 | -0.145 / -0.0 | +7.287 / +179.8 | +0.739 / -2.3 |
+| ff_cold | 100 kHz, 1.5 MHz setting | 28 | -0.630 / +0.1 | -6.601 / +172.2 | -0.193 / -0.1 | +7.323 / +179.5 | -0.101 / -8.3 |
+| ff_cold | 1 MHz, 6 MHz setting | 114 | -0.164 / -0.2 | -6.509 / +160.1 | -0.153 / -0.2 | +7.331 / +178.3 | +0.504 / -21.9 |
+| ff_cold | 100 kHz, 6 MHz setting | 114 | -0.165 / -0.0 | -6.402 / +178.0 | -0.152 / -0.0 | +7.332 / +179.8 | +0.612 / -2.2 |
+| ff_hot | 100 kHz, 1.5 MHz setting | 32 | -0.591 / +0.1 | -6.998 / +172.6 | -0.233 / -0.1 | +7.163 / +179.5 | -0.660 / -7.9 |
+| ff_hot | 1 MHz, 6 MHz setting | 125 | -0.161 / -0.2 | -6.670 / +160.2 | -0.167 / -0.2 | +7.269 / +178.3 | +0.271 / -21.8 |
+| ff_hot | 100 kHz, 6 MHz setting | 125 | -0.162 / -0.0 | -6.568 / +178.0 | -0.166 / -0.0 | +7.270 / +179.8 | +0.374 / -2.2 |
 
-The mirror keeps its other figures, as Table 10f shows. Saturation margin and CM current come
+The rows that judge these two points in CI (passband_gain from the tone's transient, and
+gain_100k_1m5 from trim's .ac) are in the README and the datasheet.
+
+The mirror kept its other figures at 66/28 and 70/28, as Table 10f shows; at 65/28 and 69/28
+outdc gave the same worst figures at ff_hot and ss_cold (71.0 mV and 8.43 % at ff_hot code 16,
+87.5 mV at ss_cold). Saturation margin and CM current come
 from `signoff sim signoff/neeca.toml outdc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`
 (codes 16 and 255, the worse of the two, poles 1-3 extracted). The X_m pole comes from the
 block bench's deck at each corner's 6 MHz code (pole 3 schematic), where the former mirror
