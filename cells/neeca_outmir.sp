@@ -100,4 +100,12 @@ XCNN vcp  inn  scn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=
 XCTN scn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=8   mult=8
 XCC  vcp  vcp  cs   vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=2   mult=2    $ two units at 4 x the cascodes' density
 XCS  cs   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=10  mult=10   $ 10 source units for 8 units' current: 80 %
+
+*---- start-up of the NMOS cascode bias --------------------------------------
+* With vcn low the diodes' cascodes are off, X_m rises towards vr and the vcn
+* branch, whose PMOS sit on X_m, carries nothing: a zero-current state that .op
+* found in one mismatch sample. These devices lift vcn while X_m is above it by a
+* threshold. In operation X_m sits 0.11-0.32 V below vcn, so they are off.
+XSUP vdd  inp  vcn  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42                    $ standard Vt: off by 0.6 V and more
+XSUN vdd  inn  vcn  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42                    $ twin on X_m-
 .ends neeca_outmir

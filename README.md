@@ -22,7 +22,7 @@ copy unchanged. The design review and the faults found while the circuit was clo
 ```
  mixer Norton current                                                               ADC driver input
  inp/inn ==> X1 [pole 1: neeca_int_end] ==+V1==> X2 [pole 2: neeca_int_mid] ==+I2==> X3 [pole 3: neeca_int_end] ==> [neeca_outmir] ==> outp/outn
-              C1, S1 diode = Rs        <==-I2==    C2, S2 cancels S1's loss  <==-V3==  C3, S1 diode = RL          gain 19/7
+              C1, S1 diode = Rs        <==-I2==    C2, S2 cancels S1's loss  <==-V3==  C3, S1 diode = RL          gain 65/28
  b0..b7 --> [neeca_dac] --idac--> [neeca_tune: g = code / (9 R)] --> vc (every triode gate), vx (CM reference)
  iref (10 uA)      \--irail--> [neeca_rail: S1 replica, V_T = 12-69 mV] --> vr (every stack's rail)
 ```
@@ -36,9 +36,13 @@ output `cmo` and the trim gates `cmi` are joined in the top, as are the tuning a
 output and vc and the rail amplifier's output and the pass gate, so a bench can break any loop.
 `neeca_tune` servoes the stacks' conductance g, not their current, so the edge goes as
 code / (R C). The output mirror's outputs face only NMOS sinks on their own triode devices and
-PMOS sources from vdd. Poles 1 and 3 are one drawn hard core, `layout/neeca_int_end.py`.
+PMOS sources from vdd. Its NMOS diodes are cascoded like its sinks, so its gain does not move
+with the code. Poles 1 and 3 are one drawn hard core, `layout/neeca_int_end.py`, and pole 2 is
+drawn by `layout/neeca_int_mid.py`; the two scripts share the primitives of `layout/draw.py`.
 
 ![layout of the end-pole core](doc/neeca_int_end.png)
+
+![layout of the middle pole](doc/neeca_int_mid.png)
 
 ## 2 Results
 
@@ -98,22 +102,24 @@ The input current i_in is the loop current into inp and out of inn. The output c
 i_out = (i(outp) - i(outn)) / 2, where i(outp) is the current from the mirror into the load at
 outp, and the passband gain i_out / i_in is positive: an input current into inp gives more
 current out of outp into its load. The benches read i_out as (v(outp) - v(outn)) / 2 kOhm and take
-the gain from the part of the output's fundamental in phase with the input, so a swapped output
-pair reads -120 dB. Code 0 turns every stack off (its current falls below 0.1 uA); the
+the gain as the magnitude of the output's fundamental over the input's, or -120 dB where its
+phase is more than 90 deg from the input's, so a swapped output pair reads -120 dB. Code 0 turns every stack off (its current falls below 0.1 uA); the
 amplifiers stay biased from iref.
 
 ## 4 Set-up
 
 ```
 make             # trim and tone at tt, their results table and doc/response_tt.png
-make test        # the CI command: pytest, the core's layout, signoff run on each configuration
+make test        # the CI command: the layouts, pytest, signoff run on each configuration
 make sim BENCH=x CORNER=y   # one bench at one corner
 make blocks      # block benches of the tuning generator, output mirror and integrator
 make crossings   # the specification's corner crossings and the mixer at 0 and 2 pF
-make layout-png  # doc/neeca_int_end.png from the core's GDS
+make layout      # build/layout/neeca_int_end.gds and neeca_int_mid.gds (make and make sim build them too)
+make layout-png  # doc/neeca_int_end.png and doc/neeca_int_mid.png from the GDS
 make model       # build/model/neeca_int.osdi and model/neeca_<corner>.lib, fitted at five corners
 make sweep       # the model at all 256 codes, five corners: doc/code_sweep.csv, doc/code_edge.png
 make im3         # two-tone IM3 on the model, and on the transistors at tt: doc/im3_tt.png
+make gains       # the passband gain stage by stage at both settings, five corners
 ```
 
 The cells need the kit's continuous ngspice library under libs.tech/combined. The binned
@@ -154,8 +160,9 @@ PATH, and fails with a clear message without them.
 
 The project needs the `signoff` command, which is installed on this machine and is not part of
 the project. `make test` runs `signoff run` whole on each configuration in signoff/
-(`neeca.toml`, the whole filter, kind models; `neeca_core.toml`, the drawn end-pole core, kind
-analog), after pytest and the layout, and prints signoff/pending, the list of every row not yet
+(`neeca.toml`, the whole filter with poles 1, 2 and 3 extracted, kind models;
+`neeca_core.toml`, the drawn end-pole core, and `neeca_mid.toml`, the drawn middle pole, kind
+analog), after the layouts and pytest, and prints signoff/pending, the list of every row not yet
 met and every part not yet built, each with its reason. Only the last line `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
 
@@ -173,7 +180,8 @@ and once in the planted fault's copy.
   `neeca_int_mid`, `neeca_cmfb`, `neeca_dac`, `neeca_tune`, `neeca_rail`, `neeca_outmir`).
 - `model/`: the Verilog-A model, the model filter's subcircuit and the generated corner
   libraries.
-- `layout/`: the core's klayout.db script.
+- `layout/`: the klayout.db scripts of the end-pole core and the middle pole, and the
+  primitives that they share (`draw.py`).
 - `benches/`: the sign-off benches, and `benches/blocks/` for block benches outside signoff.
 - `neeca/`: measurement and search code (numpy, scipy), tested in `tests/`.
 - `signoff/`: the configurations, the locked limits (copied unchanged) and the pending list.

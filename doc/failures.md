@@ -753,3 +753,19 @@ mirror, against the plan's 70 MHz (block bench deck, schematic).
 
 **Fix.** The 1:1 fold takes 12 PMOS units a half off X_m; the pole is 81-86 MHz at every
 corner's 6 MHz code.
+
+### 60. The cascoded mirror had a zero-current state
+
+**Failure.** In the clean-clone sign-off run, mismatch sample 8 at ss_cold read a ripple of
+61.5 dB: the whole response lay near -75 dB (row mismatch_ripple_6m). The operating point of
+that sample at code 160 had X_m at 1.19-1.22 V, 0.12 V under vr, and vcn at 0.23 V.
+
+**Cause.** The NMOS diodes' cascodes take their gate from vcn, and vcn's branch is fed by PMOS
+with their gates on X_m. With vcn low the diodes carry nothing, X_m rises towards vr, the PMOS
+turn off and vcn stays low: a second DC solution, which the plain diodes of the former mirror
+did not have. The design review's fifth reviewer had flagged the start-up of vcn (M5).
+
+**Fix.** Two small standard-Vt NMOS from vdd into vcn with their gates on X_m+ and X_m- lift
+vcn whenever X_m stands a threshold above it. In operation X_m sits 0.11-0.32 V below vcn
+(operating points at codes 16 and 255, tt, ss_cold, ff_cold, ff_hot), so they are off. The
+sample's operating point then lands on X_m at 0.62 V and vcn at 0.72 V.
