@@ -17,8 +17,18 @@ fully differential current-mirror integrators. Each integrator stack is a comple
 (two saturated devices) standing on a triode NMOS, and every stack runs from a regulated rail vr
 that holds the triode device's Vds at V_T. The tuning generator servoes the stacks' conductance
 g, not their current, against a reference current across a res_high_po, so the edge goes as
-code / (R C). Each pole has its own common-mode feedback (CMFB). The output mirror restores the
-6 dB lost in the double termination. Poles 1 and 3 are one drawn hard core, placed twice.
+code / (R C). Each pole has its own common-mode feedback (CMFB).
+
+The output mirror makes up the 6 dB lost in the double termination and the smaller losses at
+the source and at its own input. Each half's input is a complementary diode on vr. The NMOS half
+is mirrored into its own output at 65/28, and the PMOS half is folded 1:1 into a second NMOS
+diode and mirrored from there into the opposite output at 69/28, with the ratios set in quarter
+units. Both NMOS diodes are cascoded at the sinks' Vds, so the mirror's gain does not move with
+the code. Two start-up NMOS from vdd into the cascode bias vcn lift the mirror out of a
+zero-current state, and they are off in operation.
+
+Poles 1 and 3 are one drawn hard core, placed twice, and pole 2 is drawn as its own block. The
+DAC, the tuning generator, the rail and the output mirror are schematics.
 
 The block diagram is shown below. A '+' path is a crossing of the differential pair.
 
@@ -26,22 +36,23 @@ The block diagram is shown below. A '+' path is a crossing of the differential p
 
    mixer Norton current                                                               ADC driver input
    inp/inn ==> X1 [pole 1: neeca_int_end] ==+V1==> X2 [pole 2: neeca_int_mid] ==+I2==> X3 [pole 3: neeca_int_end] ==> [neeca_outmir] ==> outp/outn
-                C1, S1 diode = Rs        <==-I2==    C2, S2 cancels S1's loss  <==-V3==  C3, S1 diode = RL          gain 19/7
+                C1, S1 diode = Rs        <==-I2==    C2, S2 cancels S1's loss  <==-V3==  C3, S1 diode = RL          gain 65/28
    b0..b7 --> [neeca_dac] --idac--> [neeca_tune: g = code / (9 R)] --> vc (every triode gate), vx (CM reference)
    iref (10 uA)      \--irail--> [neeca_rail: S1 replica, V_T = 12-69 mV] --> vr (every stack's rail)
 
-The main features are:
+The main features are listed below, with figures from runs S, K and D of Table 4.
 
-- Ripple-band edge from 1.5 to 6 MHz at every corner, within 1.2 % of the target at the best
+- Ripple-band edge from 1.5 to 6 MHz at every corner, within 1.16 % of the target at the best
   code.
-- Current input and current output, with a passband gain near 0 dB.
-- HD3 of -73.2 dBc or better for a 1 MHz tone at the 6 MHz setting.
-- 1.97 mW at tt, 1.8 V and 27 C, at the 6 MHz setting.
+- Current input and current output, with a passband gain by magnitude of -0.66 to +0.62 dB
+  over both settings and the five corners (Table 5).
+- HD3 of -72.4 dBc or better for a 1 MHz tone at the 6 MHz setting.
+- 1.83 mW at tt, 1.8 V and 27 C, at the 6 MHz setting.
 - Continuous-time, with no clock and no switched capacitor.
-- The end-pole integrator as a hard core of 134.9 um x 157.3 um, clean in Magic and KLayout DRC
-  and matched in netgen LVS.
+- All three poles drawn, the end-pole core (134.9 um x 157.3 um, placed twice) and the middle
+  pole (248.0 um x 107.9 um), each clean in Magic and KLayout DRC and matched in netgen LVS.
 - A Verilog-A model for system simulation, fitted from block runs at each corner, within
-  0.45 % of the transistors' edge at the 1.5 and 6 MHz codes.
+  0.63 % of the transistors' edge at the 1.5 and 6 MHz codes.
 
 2 Pins
 ------
@@ -64,7 +75,7 @@ The pins of the top cell ``neeca`` are listed in Table 1, in subcircuit order.
    * - outp, outn
      - output, current
      - each output held near vdd/2 by the ADC driver's input, where the output devices keep at
-       least 77.3 mV of saturation margin (Table 5)
+       least 71.0 mV of saturation margin (Table 5)
      - filtered differential current into the ADC driver's input
    * - iref
      - input, current
@@ -84,14 +95,33 @@ The pins of the top cell ``neeca`` are listed in Table 1, in subcircuit order.
      - ground, and the body of every NMOS
 
 The output current is i_out = (v(outp) - v(outn)) / 2 kOhm across the ADC driver's 1 kOhm
-loads, positive for current out of outp into its load. In the passband it is in phase with the
-Norton input current into inp and out of inn, so the passband gain i_out / i_in is positive.
-The gain rows take the part of the output in phase with the input, so a swapped output pair
-reads about -120 dB there (the planted fault outputs_swapped, caught at all five corners in run
-S of Table 4).
+loads, positive for current out of outp into its load. In the passband it follows the Norton
+input current into inp and out of inn, lagging by the phase of the response (about 22 deg at
+1 MHz at the 6 MHz setting), so the passband gain i_out / i_in is positive. Every gain figure
+is the magnitude of the output's fundamental over the input's, and reads -120 dB where the
+output's phase is more than 90 deg from the input's. A swapped output pair therefore reads
+-120 dB (the planted fault outputs_swapped, caught by row gain_100k_1m5 in run S of Table 4).
 
 The edge rises with the code, but the code that reaches a given edge depends on the corner
 (Table 6) and on mismatch. The code must therefore be found by the system for each part.
+
+The cells need the kit's continuous ngspice library under libs.tech/combined. The binned
+library under libs.tech/ngspice stops at W = 7 um, and ngspice stops at the first wide stack
+device with "could not find a valid modelname". Another deck, run from the project's root,
+includes the filter with the lines below.
+
+::
+
+   .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+   .include cells/neeca_cmfb.sp
+   .include cells/neeca_dac.sp
+   .include cells/neeca_tune.sp
+   .include cells/neeca_rail.sp
+   .include cells/neeca_outmir.sp
+   .include cells/neeca_int_end.sp
+   .include cells/neeca_int_mid.sp
+   .include cells/neeca.sp
+   XF inp inn outp outn iref b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 neeca
 
 3 Operating conditions
 ----------------------
@@ -161,22 +191,30 @@ Every figure of the whole filter was simulated with the source and loads of Tabl
    * - vdd
      - the supply through 0.5 Ohm
 
-The mixer's capacitance was also run at 0 and 2 pF a side at the five corners (NEECA
-verification outside CI, section 5, extracted core). The edges stay within 1.84 % of 1.5 MHz and
-0.44 % of 6 MHz, and the ripple at 6 MHz is 0.44 to 0.71 dB. Six crossings of the supply,
-temperature and passive ranges beyond these corners were run once outside CI (same record,
-section 4). Start-up at ss, 1.62 V, -40 C with res and cap low, code 255, settled in 25.8 us
-there. The rail's pass device was then doubled in width, after which the case settles in
-14.5 us and every figure met its row at the crossings.
+The mixer's capacitance was also run at 0 and 2 pF a side at the five corners, and six
+crossings of the supply, temperature and passive ranges beyond these corners were run once
+outside CI (run C of Table 4). Both were run on the former circuit, with the output mirror at
+19/7, poles 1 and 3 extracted and pole 2 as its schematic, and neither was rerun on the present
+circuit. With the mixer at 0 and 2 pF the edges stayed within 1.84 % of 1.5 MHz and 0.44 % of
+6 MHz, and the ripple at 6 MHz was 0.44 to 0.71 dB. At the crossings, start-up at ss, 1.62 V,
+-40 C with res and cap low, code 255, settled in 25.8 us. The rail's pass device was then doubled
+in width, after which the case settled in 14.5 us and every figure met its row at the crossings.
 
 4 Electrical characteristics
 ----------------------------
 
-The figures come from the runs of Table 4. Each is marked by its basis: "extracted core" where
-the whole filter was simulated with poles 1 and 3 as the extracted core (capacitance only) and
-every other block as its schematic, "schematic" for a block bench, "layout" for the drawn
-core's checks, and "model" for the behavioural model of section 7, whose parameters come from
-block runs with the extracted core.
+The figures come from the runs of Table 4, and each is marked by its basis as follows.
+
+- "Extracted poles" means that the whole filter was simulated with poles 1, 2 and 3 as
+  extracted by Magic (capacitance only), and the DAC, tuning generator, rail and output mirror
+  as schematics with kit models, junction areas and wire-load estimates.
+- "Schematic twin" marks a figure inside a drawn pole (I_B and the triode margins). It is read
+  in a DC run of the same deck with the drawn poles' schematics, because the extracted netlists
+  carry capacitance only and their devices are renumbered.
+- "Former circuit" marks a record made before the present output mirror and the drawn pole 2,
+  with the mirror at gain 19/7, poles 1 and 3 extracted and pole 2 as its schematic.
+- "Schematic" marks a block bench, "layout" the drawn blocks' checks, and "model" the
+  behavioural model of section 7.
 
 .. list-table:: Table 4. Runs
    :header-rows: 1
@@ -186,41 +224,56 @@ block runs with the extracted core.
      - What was run
      - Basis
    * - S
-     - sign-off run of commit 6d25451 (signoff run signoff/neeca.toml), five corners and the
-       mismatch samples; the circuit is unchanged since, and the clean-clone sign-off run of
-       this release gave the same figures for every row
-     - extracted core, with the other blocks as schematics with kit models, junction areas
-       and estimated wire loads
+     - the clean-clone sign-off run of commit 7906e81 (signoff run on signoff/neeca.toml,
+       neeca_core.toml and neeca_mid.toml), five corners and the mismatch samples
+     - extracted poles, with I_B and the triode margins from the schematic twin
    * - S*
-     - figures printed in the bench logs of run S that no row judges, or computed here from
-       those logs as stated in the notes
-     - extracted core
+     - figures computed here from the values and bench figures of run S, as stated in the notes
+     - extracted poles
    * - K
-     - sign-off run of commit 6d25451 (signoff run signoff/neeca_core.toml), the drawn core
-     - layout, and its row on the extracted core
+     - sign-off run of signoff/neeca_core.toml in the same clean clone, the drawn end-pole core
+     - layout, and its row on the whole filter with poles 1 and 3 extracted and pole 2 as its
+       schematic
+   * - D
+     - sign-off run of signoff/neeca_mid.toml in the same clean clone, the drawn middle pole
+     - layout, and its row on the whole filter with pole 2 extracted and poles 1 and 3 as their
+       schematics
+   * - G
+     - ``make gains``, the passband gain stage by stage at the five corners (NEECA verification
+       outside CI, section 10, Table 10e)
+     - extracted poles, with the mirror at 65/28 and 69/28 before the start-up devices
    * - B
      - ``make blocks``, the output mirror's block bench (NEECA verification outside CI,
        section 2)
-     - schematic
+     - schematic, former circuit
    * - M
-     - the model bench at the five corners (``signoff sim signoff/neeca.toml model``), the
-       bench that CI runs (NEECA verification outside CI, section 6)
-     - model, held against the extracted core
+     - the model bench at the five corners (``signoff sim signoff/neeca.toml model``, NEECA
+       verification outside CI, section 6)
+     - model, held against the former circuit
    * - P
      - the power-down bench at the five corners (``signoff sim signoff/neeca.toml pdown``,
        NEECA verification outside CI, section 9)
-     - extracted core
+     - former circuit
    * - W
      - ``make sweep``, the model at all 256 codes with the transistors at six codes
        (NEECA verification outside CI, section 7)
-     - model, and extracted core for the check
+     - model, and former circuit for the check
    * - I
      - ``make im3``, two tones on the model at the five corners and on the transistors at tt
        (NEECA verification outside CI, section 8)
-     - model, and extracted core at tt
+     - model, and former circuit at tt
+   * - C
+     - ``make crossings``, the corner crossings and the mixer at 0 and 2 pF (NEECA verification
+       outside CI, sections 4 and 5)
+     - former circuit
 
-Note that the sign-off table of run S labels its rows "on the schematic", although every
-bench of that run simulated the core as extracted by Magic.
+Run G was made before the output mirror's two start-up devices were added in commit 7906e81.
+They are off at every operating point, and run G found the same codes as run S (Table 6). Runs
+B, M, P, W, I and C were made on the former circuit and were not rerun, so their figures are
+records of that circuit. Run S keeps the value of each row at each corner and sample, and the
+figures that its benches print without a row. Note that the sign-off table of run S labels its
+rows "on the schematic", although every bench of that run simulated poles 1, 2 and 3 as
+extracted by Magic.
 
 Table 5 gives the minimum and maximum over the five corners and the typical value at tt,
 unless the conditions name another set. Rows at codes 16 and 255 give the typical value as
@@ -242,166 +295,166 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - Run
    * - Edge error, 1.5 MHz setting
      - best code
-     - 0.34
-     - 0.34
-     - 1.20 (ff_cold)
+     - 0.45
+     - 0.89
+     - 1.16 (ff_hot)
      - %
      - <= 5
-     - extracted core
+     - extracted poles
      - S
    * - Edge error, 6 MHz setting
      - best code
-     - 0.10
-     - 0.24
-     - 0.42 (ff_cold)
+     - 0.17
+     - 0.26
+     - 0.48 (ff_cold)
      - %
      - <= 5
-     - extracted core
+     - extracted poles
      - S
    * - Passband ripple
      - 6 MHz setting
-     - 0.47
-     - 0.62
-     - 0.68 (ss_hot)
+     - 0.44
+     - 0.60
+     - 0.64 (ss_hot)
      - dB
      - <= 1.0
-     - extracted core
+     - extracted poles
      - S
    * - Passband ripple
      - 1.5 MHz setting
-     - 0.42
-     - 0.42
-     - 0.49 (ss_cold)
+     - 0.32 (ff_cold)
+     - 0.37
+     - 0.42 (ss_hot)
      - dB
      - none
-     - extracted core
-     - S*
+     - extracted poles
+     - S
    * - Attenuation at 3 x the edge
      - 1.5 MHz setting
-     - 27.2 (ff_hot)
+     - 27.3 (ff_hot)
      - 29.9
-     - 30.4
+     - 30.2
      - dB
      - >= 25
-     - extracted core
+     - extracted poles
      - S
    * - Attenuation at 3 x the edge
      - 6 MHz setting
-     - 30.7 (ff_hot)
-     - 31.4
-     - 31.6
+     - 30.4 (ff_hot)
+     - 31.1
+     - 31.5
      - dB
      - >= 25
-     - extracted core
+     - extracted poles
      - S
-   * - Passband gain, in phase with the input
+   * - Passband gain, by magnitude
      - 1 MHz tone (.tran), 6 MHz setting
-     - -0.03
-     - 0.43
-     - 0.58 (ss_cold)
+     - 0.27
+     - 0.58
+     - 0.62 (ss_hot)
      - dB
      - -1 to +1
-     - extracted core
+     - extracted poles
      - S
-   * - Phase of the output's fundamental
-     - as above
-     - -22.6
+   * - Gain at 100 kHz, by magnitude
+     - .ac, 1.5 MHz setting
+     - -0.66 (ff_hot)
+     - 0.05
+     - 0.16
+     - dB
+     - -1 to +1
+     - extracted poles
+     - S
+   * - Highest passband gain G_max
+     - .ac, 1.5 MHz setting
+     - -0.65 (ff_hot)
+     - 0.08
+     - 0.20 (ss_hot)
+     - dB
+     - none
+     - extracted poles
+     - S
+   * - Highest passband gain G_max
+     - .ac, 6 MHz setting
+     - 0.39 (ff_hot)
+     - 0.83
+     - 0.90 (ss_hot)
+     - dB
+     - none
+     - extracted poles
+     - S
+   * - Phase of i_out / i_in
+     - .ac at 1 MHz, 6 MHz setting
      - -22.4
      - -22.1
+     - -21.8
      - deg
      - none
-     - extracted core
-     - S*
-   * - Gain magnitude at 1 MHz
-     - .ac, 6 MHz setting
-     - 0.64
-     - 1.11
-     - 1.27 (ss_cold)
-     - dB
-     - none
-     - extracted core
-     - S*
-   * - Highest passband gain
-     - .ac, 6 MHz setting
-     - 0.75
-     - 1.35
-     - 1.50 (ss_hot)
-     - dB
-     - none
-     - extracted core
-     - S*
-   * - Gain at 100 kHz, in phase with the input
-     - 1.5 MHz setting
-     - -0.79 (ff_hot)
-     - 0.04
-     - 0.32
-     - dB
-     - -1 to +1
-     - extracted core
-     - S
+     - extracted poles
+     - G
    * - HD3
      - 1 MHz tone of peak I_B/4, 6 MHz setting
-     - -83.5
-     - -79.7
-     - -73.2 (ss_cold)
+     - -84.0
+     - -80.3
+     - -72.4 (ss_cold)
      - dBc
      - <= -38
-     - extracted core
+     - extracted poles
      - S
-   * - Branch bias I_B
-     - pole 2's S1, 6 MHz code
-     - 15.4
-     - 22.2
-     - 29.6
-     - uA
-     - none
-     - extracted core
-     - S*
    * - Power
      - 6 MHz setting, idle
-     - 1.55 (ff_cold)
-     - 1.97
-     - 2.32 (ss_hot)
+     - 1.47 (ff_cold)
+     - 1.83
+     - 2.12 (ss_hot)
      - mW
      - <= 3.4 at tt
-     - extracted core
-     - S, S*
+     - extracted poles
+     - S
+   * - Integrator branch bias I_B
+     - 6 MHz setting
+     - 16.1 (ff_cold)
+     - 22.6
+     - 29.8 (ss_hot)
+     - uA
+     - none
+     - schematic twin
+     - S
    * - Mismatch, edge error
      - 6 MHz setting, 50 samples each at ss_cold and ss_hot
-     - 0.004
+     - 0.003
      - n/a
-     - 0.35 (ss_hot)
+     - 0.51 (ss_hot)
      - %
      - <= 5
-     - extracted core
+     - extracted poles
      - S
    * - Mismatch, ripple
      - as above
-     - 0.33
+     - 0.27
      - n/a
-     - 1.07 (ss_cold)
+     - 1.28 (ss_cold)
      - dB
      - <= 1.5
-     - extracted core
+     - extracted poles
      - S
    * - Model edge against the transistors, magnitude
      - the transistors' 1.5 and 6 MHz codes
-     - 0.01 (ss_cold, 6 MHz)
-     - 0.45
-     - 0.45 (tt, 1.5 MHz)
+     - 0.08
+     - 0.13 to 0.35
+     - 0.63 (ff_cold)
      - %
      - <= 3
      - model
-     - M
+     - S
    * - Largest edge step between adjacent codes
-     - 1.5 to 6 MHz, all 256 codes
-     - 2.16 (ss_hot)
-     - 2.83
-     - 3.74 (ff_cold)
+     - 1.5 to 6 MHz, all 256 codes of the model
+     - 2.16
+     - 2.87
+     - 3.77 (ff_cold)
      - %
      - <= 4.2
      - model
-     - M
+     - S
    * - Two-tone IM3
      - 1.0 and 1.2 MHz, each of peak I_B/8, 6 MHz setting
      - -92.0 (ff_hot)
@@ -409,7 +462,7 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - -81.3 (ss_cold)
      - dBc
      - none
-     - model
+     - model, former circuit
      - I
    * - Two-tone IM3
      - as above, tt
@@ -418,7 +471,7 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - n/a
      - dBc
      - none
-     - extracted core
+     - former circuit
      - I
    * - Supply current at code 0
      - power-down, iref at 10 uA
@@ -427,97 +480,97 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - 77.1 (ff_cold)
      - uA
      - none
-     - extracted core
+     - former circuit
      - P
-   * - Integrated output noise
-     - 1 kHz to the edge, 6 MHz setting
-     - 26.3
-     - 33.1
-     - 39.2
-     - nA rms
+   * - Integrated output noise, rms
+     - 6 MHz setting, 1 kHz to the edge
+     - 26.5 (ff_cold)
+     - 32.6
+     - 37.8 (ss_hot)
+     - nA
      - none
-     - extracted core
-     - S*
+     - extracted poles
+     - S
    * - Dynamic range (stretch), unmet
      - against a sine of peak I_B/4
-     - 40.3 (ff_cold)
-     - 41.5
-     - 42.5
+     - 40.6 (ff_cold)
+     - 41.8
+     - 43.0
      - dB
      - >= 60
-     - extracted core
+     - extracted poles
      - S
    * - Dynamic range at full scale
      - against a sine of peak I_B
-     - 52.4
-     - 53.5
-     - 54.6
+     - 52.7 (ff_cold)
+     - 53.8
+     - 55.0
      - dB
      - none
-     - extracted core
+     - extracted poles
      - S*
    * - Output offset, mean +/- 3 sigma (stretch), unmet
      - tt, code 128, 30 samples, share of I_B/4
-     - -110.4
+     - -68.0
      - n/a
-     - +101.8
+     - +60.7
      - %
      - -5 to +5
-     - extracted core
+     - extracted poles
      - S
-   * - Output offset current
+   * - Output offset current, mean +/- 3 sigma
      - as above
-     - -4.95
-     - -0.25 (mean)
-     - +4.46
+     - -3.06
+     - n/a
+     - +2.71
      - uA
      - none
-     - extracted core
+     - extracted poles
      - S*
    * - CMFB phase margin, pole 1
      - codes 16 and 255
-     - 96.3 (ff_cold, 16)
-     - 96.5 / 99.3
-     - 102.2
+     - 96.4 (ff_cold, 16)
+     - 96.7 / 99.4
+     - 102.5
      - deg
      - >= 45
-     - extracted core
+     - extracted poles
      - S
    * - CMFB phase margin, pole 2
      - codes 16 and 255
-     - 104.1 (ff_hot, 16)
-     - 104.7 / 106.0
-     - 107.9
+     - 103.9 (ff_hot, 16)
+     - 104.5 / 106.0
+     - 108.1
      - deg
      - >= 45
-     - extracted core
+     - extracted poles
      - S
    * - CMFB phase margin, pole 3
      - codes 16 and 255
-     - 96.8 (ff_hot, 16)
-     - 97.3 / 99.4
-     - 102.6
+     - 96.9 (ff_hot, 16)
+     - 97.4 / 99.5
+     - 102.9
      - deg
      - >= 45
-     - extracted core
+     - extracted poles
      - S
    * - CMFB DC loop gain, poles 1 to 3
      - codes 16 and 255
-     - 30.2 (pole 2, ff_hot, 16)
-     - 41.4 to 48.2
-     - 54.7
+     - 30.6 (pole 2, ff_hot, 16)
+     - 41.5 to 48.2
+     - 54.9
      - dB
      - >= 20
-     - extracted core
+     - extracted poles
      - S
    * - CMFB gain margin, poles 1 to 3
      - codes 16 and 255
-     - 33.3 (pole 1, ss_cold, 255)
-     - 41.0 to 46.1
-     - 51.2
+     - 32.5 (pole 2, ss_cold, 255)
+     - 41.0 to 44.7
+     - 50.5
      - dB
      - >= 10
-     - extracted core
+     - extracted poles
      - S
    * - CMFB closed-loop peaking, poles 1 to 3
      - codes 16 and 255
@@ -526,43 +579,52 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - 0
      - dB
      - <= 3
-     - extracted core
+     - extracted poles
      - S
    * - Core CMFB phase margin
      - codes 16 and 255, core's configuration
-     - 96.3 (ff_cold, 16)
-     - 96.5 / 99.3
-     - 102.2
+     - 96.5 (ff_cold, 16)
+     - 96.8 / 99.4
+     - 102.5
      - deg
      - >= 45
-     - extracted core
+     - poles 1 and 3 extracted
      - K
+   * - Middle pole CMFB phase margin
+     - codes 16 and 255, middle pole's configuration
+     - 103.7 (ff_hot, 16)
+     - 104.3 / 105.7
+     - 107.5
+     - deg
+     - >= 45
+     - pole 2 extracted
+     - D
    * - Tuning loop phase margin
      - codes 16 and 255
-     - 57.0 (ss_cold, 16)
-     - 63.4 / 84.6
-     - 87.1
+     - 59.7 (ss_cold, 16)
+     - 65.5 / 85.3
+     - 87.4
      - deg
      - >= 45
-     - extracted core
+     - extracted poles
      - S
    * - Rail loop phase margin
      - codes 16 and 255
-     - 60.8 (ff_cold, 255)
-     - 74.3 / 61.8
-     - 95.5
+     - 59.4 (ss_cold, 255)
+     - 72.0 / 60.7
+     - 96.2
      - deg
      - >= 45
-     - extracted core
+     - extracted poles
      - S
    * - Start-up settling time
      - supply and iref ramp, codes 16 and 255
-     - 6.24
-     - 7.28 / 11.0
-     - 17.4 (ff_hot, 255)
+     - 6.35
+     - 6.88 / 10.5
+     - 16.2 (ff_hot, 255)
      - us
      - <= 20
-     - extracted core
+     - extracted poles
      - S
    * - Start-up bias error
      - as above
@@ -571,70 +633,70 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - 0.134 (ss_cold, 255)
      - %
      - <= 2
-     - extracted core
+     - extracted poles
      - S
    * - Pole 2 residual conductance
      - each corner's 6 MHz code, share of g
-     - -0.55
-     - -0.27
-     - +1.54 (ff_hot)
+     - -0.84
+     - -0.63
+     - +1.22 (ff_hot)
      - %
      - -2 to +2
-     - extracted core
+     - extracted poles
      - S
    * - Triode margin
      - 1.5 MHz code
-     - 36.8 (ss_cold)
-     - 98.9
-     - 143.7
+     - 30.9 (ss_cold)
+     - 100.3
+     - 142.0
      - mV
      - >= 0
-     - extracted core
+     - schematic twin
      - S
    * - Triode margin
      - 6 MHz code
-     - 84.0 (ss_cold)
-     - 192.4
-     - 338.1
+     - 81.0 (ss_cold)
+     - 198.4
+     - 343.9
      - mV
      - >= 0
-     - extracted core
+     - schematic twin
      - S
    * - CM(X) - vx under mismatch, largest of the three poles
      - tt, code 128, 30 samples
-     - 3.1
+     - 1.9
      - n/a
-     - 12.7
+     - 12.9
      - mV
      - <= 20
-     - extracted core
+     - extracted poles
      - S
    * - Output saturation margin
      - outputs at vdd/2, codes 16 and 255
-     - 77.3 (ff_hot, 16)
-     - 108.0 / 113.9
-     - 151.2
+     - 71.0 (ff_hot, 16)
+     - 97.1 / 132.7
+     - 172.2
      - mV
      - >= 50
-     - extracted core
+     - extracted poles
      - S
    * - CM current into the loads, share of the sinks' DC
      - as above
-     - 0.00
-     - 1.89 / 0.16
-     - 7.62 (ff_hot, 16)
+     - -0.03
+     - 1.87 / 0.21
+     - 8.43 (ff_hot, 16)
      - %
      - -10 to +10
-     - extracted core
+     - extracted poles
      - S
    * - Output resistance
-     - at vdd/2, codes 16 and 255
+     - at vdd/2, codes 16 and 255, mirror at 19/7
      - 757 (ff_hot, 255)
      - 12655 / 826
      - 14278 (ss_hot, 16)
      - kOhm
      - none
-     - schematic
+     - schematic, former circuit
      - B
    * - Core DRC errors
      - Magic and KLayout
@@ -654,94 +716,145 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - match
      - layout
      - K
+   * - Middle pole DRC errors
+     - Magic and KLayout
+     - 0
+     - 0
+     - 0
+     - errors
+     - 0
+     - layout
+     - D
+   * - Middle pole LVS
+     - netgen
+     - match
+     - match
+     - match
+     - n/a
+     - match
+     - layout
+     - D
 
 The notes below explain the rows that need it.
 
 - The edge is the highest frequency with a gain within 0.5 dB of the highest passband gain, and
   the ripple is measured from a hundredth of the target up to the edge.
-- The passband gain row takes the part of the output's fundamental in phase with the input.
-  At 1 MHz the output lags by about 22 deg at the 6 MHz setting, so the magnitude of the
-  response is about 0.7 dB higher than the row. The magnitude at 1 MHz and the highest passband
-  gain are read from the trim bench's .ac response (response.txt of run S).
-- I_B is read from pole 2's S1 PMOS in the tone bench. The power row's limit holds at tt alone,
-  and the other corners' figures are printed by the same bench.
-- The integrated output noise is onoise / 2 kOhm from .noise at the 6 MHz code, with the
-  mixer's 100 kOhm noiseless, integrated from 1 kHz to the ripple-band edge of the trim bench.
-  It was computed from onoise.txt of run S and reproduces the dynamic range row to 0.001 dB.
-- The dynamic range row refers that noise to a sine of peak I_B/4, the HD3 test level. The
-  full-scale figure refers the same noise to a sine of peak I_B (modulation index 1), the full
-  scale usually quoted for current-mode integrators, and is 12.0 dB above the row. The
-  distortion at that level was not measured, and a dynamic range at a stated distortion (for
-  example 1 % THD) cannot be derived, because the tone bench runs one level only.
+- Every gain row is a magnitude, of the output's fundamental over the input's in the tone bench
+  (.tran) and of i_out / i_in in the trim bench (.ac), and reads -120 dB where the output's
+  phase is more than 90 deg from the input's. At 1 MHz the output lags by about 22 deg at the
+  6 MHz setting, and the tone bench of run S read a lag of 21.8 to 22.5 deg (phase_deg). Run
+  G's .ac points at 1 MHz agree with the tone gains of run S within 0.004 dB at every corner.
+- Some rows give figures that the benches of run S print without a row of their own. These
+  are G_max, the highest gain of each setting's .ac response (trim bench, gmax_1m5_db and
+  gmax_6m_db), the ripple at the 1.5 MHz setting (trim bench, ripple_1m5_db), I_B (tone and
+  noise benches, ib_ua), the power at every corner (tone bench, power_mw) and the integrated
+  output noise (noise bench, noise_na_rms).
+- I_B is the current of pole 2's S1. Pole 2 is drawn and extracted with capacitance only, so
+  the tone and noise benches read I_B at the 6 MHz code in the schematic twin, and the offset
+  bench reads it on the rail's S1 replica, which carries one I_B at the same vc and V_T. The
+  power row's limit holds at tt alone.
+- The mismatch rows take 50 samples at ss_cold and 50 at ss_hot. An earlier clean-clone run of
+  the circuit without the output mirror's start-up devices (commit 4696e23) failed row
+  mismatch_ripple_6m at one ss_cold sample, which read 61.5 dB because its operating point was
+  a zero-current state of the mirror. The start-up devices removed that state (failure 60 of
+  doc/failures.md). The mismatch samples of that run read different values throughout, and
+  without the failing sample they spanned 0.008 to 0.96 % and 0.29 to 1.22 dB. Its offset row
+  read -68.6 to +59.5 %, and two of its 30 CM(X) samples differed from run S by 3.8 and 4.5 mV
+  within the same range of 1.9 to 12.9 mV. No other figure of that run differs from run S by
+  more than the last digit shown.
+- The model rows come from the model bench inside run S, which fits the model afresh at each
+  corner from block runs of the extracted poles and the present mirror.
+- The dynamic range row refers the output noise current (onoise / 2 kOhm from .noise at the
+  6 MHz code, with the mixer's 100 kOhm noiseless, integrated from 1 kHz to the ripple-band
+  edge) to a sine of peak I_B/4, the HD3 test level (4.02 to 7.44 uA, the tone bench's
+  tone_peak_ua). The full-scale row refers the same noise to a sine of peak I_B (modulation
+  index 1), the full scale usually quoted for current-mode integrators, so it is the row of
+  run S plus 20 log10 4 = 12.04 dB. The distortion at that
+  level was not measured, and a dynamic range at a stated distortion (for example 1 % THD)
+  cannot be derived, because the tone bench runs one level only.
 - The offset row is the mean of the differential output current over 30 mismatch samples,
-  plus and minus 3 sigma, against each sample's I_B/4. The currents were computed from the 30
-  offset logs of run S (mean -0.25 uA, sigma 1.57 uA). Each output carries about 8 I_B of DC
-  for a signal of I_B/4 peak, so this row is out of reach without trim.
+  plus and minus 3 sigma, against each sample's I_B/4. Its two values put the mean at -3.6 %
+  and 3 sigma at 64.4 % of I_B/4 (run S*). Each output carries DC of several times I_B against
+  a signal of I_B/4 peak, so this row is out of reach without trim.
+- The offset current row is the same statistic of the offset bench's iout_na, whose mean over
+  the 30 samples is -175 nA and whose standard deviation is 962 nA (run S*). The samples read
+  -2247 to +1865 nA, with I_B from 15.0 to 21.0 uA on the rail's replica (ib_ua).
 - The triode margin is vgs - vth - vds of the main triode device, smallest over the stack
-  families of pole 2, the output mirror, the tuning generator and the rail. The devices of the
-  drawn core are renumbered by extraction and are not probed.
+  families of poles 1 to 3, the output mirror, the tuning generator and the rail. It is read in
+  the schematic twin at the codes found on the extracted deck.
 - The CMFB peaking is the highest closed-loop \|T/(1+T)\| over its value at the lowest frequency
   of the sweep, so 0 dB means that the response never rises above that value.
+- The output resistance was not run on the present mirror. At the intermediate ratio of 66/28
+  and 70/28 the block bench read 693 kOhm or more (NEECA verification outside CI, section 10).
 
-The trim bench finds the codes of Table 6 at each corner, with the edges that they give and the
-branch bias at the 6 MHz code (run S*). Over the mismatch samples the 6 MHz code spans 158 to
-229 at ss_cold and 176 to 235 at ss_hot.
+Table 6 gives the codes of the 1.5 and 6 MHz settings at each corner and the edges they reach,
+as the trim bench of run S printed them (code_1m5, edge_1m5_mhz, code_6m and edge_6m_mhz).
 
 .. list-table:: Table 6. Codes of the 1.5 and 6 MHz settings
    :header-rows: 1
-   :widths: 16 16 17 16 17 18
+   :widths: 16 14 14 14 14 14 14
 
    * - Corner
      - 1.5 MHz code
      - Edge (MHz)
+     - Edge error (%)
      - 6 MHz code
      - Edge (MHz)
-     - I_B at 6 MHz (uA)
+     - Edge error (%)
    * - tt
-     - 38
-     - 1.495
-     - 153
-     - 5.986
-     - 22.2
+     - 39
+     - 1.5134
+     - 0.89
+     - 157
+     - 6.0158
+     - 0.26
    * - ss_cold
      - 48
-     - 1.518
-     - 187
-     - 5.984
-     - 23.0
+     - 1.4913
+     - 0.58
+     - 193
+     - 6.0184
+     - 0.31
    * - ss_hot
-     - 50
-     - 1.495
-     - 202
-     - 5.987
-     - 29.6
+     - 51
+     - 1.4900
+     - 0.67
+     - 207
+     - 5.9898
+     - 0.17
    * - ff_cold
      - 28
-     - 1.518
-     - 111
-     - 5.975
-     - 15.4
+     - 1.5067
+     - 0.45
+     - 114
+     - 6.0288
+     - 0.48
    * - ff_hot
      - 32
-     - 1.485
-     - 123
-     - 6.006
-     - 20.8
+     - 1.4826
+     - 1.16
+     - 125
+     - 6.0119
+     - 0.20
+
+Mismatch moves the 6 MHz code. Over the 50 samples of run S at each of the two corners, the
+trim6 bench found codes 169 to 235 at ss_cold and 191 to 239 at ss_hot (code_6m, run S*),
+against 193 and 207 without mismatch.
 
 5 Typical performance curves
 ----------------------------
 
 Figure 1 shows the response at the 1.5 and 6 MHz settings at the five corners, from the trim
-bench of run S (extracted core). It is generated by ``tools/plot_corners.py`` from the
-sign-off spec folder.
+bench of run S with the poles extracted. It is generated by ``tools/plot_corners.py`` from that
+run's spec folder (build/ci3/spec).
 
 .. figure:: response_corners.png
 
    Figure 1. i_out / i_in at the 1.5 MHz (dashed) and 6 MHz (solid) settings, five corners,
    run S.
 
-Figure 2 shows the same two settings at tt, from the trim bench run by ``make`` with the
-extracted core. Its codes (38 and 153) are those of run S.
+Figure 2 shows the same two settings at tt, from the trim bench run by ``make`` on the same
+commit with the poles extracted. Its codes (39 and 157) are those of run S at tt.
 
 .. figure:: response_tt.png
 
@@ -752,10 +865,11 @@ extracted core. Its codes (38 and 153) are those of run S.
 
 Code 0 turns off every stack of the poles, the output mirror and the replicas, whose current
 falls below 0.1 uA. The CMFB amplifiers and the tuning and rail amplifiers stay biased from
-iref, so the supply current is that of their tails. Table 8 gives the supply current through
-vdd after a ramp from zero, with iref at 10 uA from its own source (run P, extracted core).
+iref, so the supply current is that of their tails. Table 7 gives the supply current through
+vdd after a ramp from zero, with iref at 10 uA from its own source (run P). Run P was made on
+the former circuit and was not rerun.
 
-.. list-table:: Table 8. Supply current at code 0
+.. list-table:: Table 7. Supply current at code 0
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -812,9 +926,11 @@ with an output conductance g_o and capacitance C_o. The mirror has the input con
 and capacitance C_m (the pole of X_m), a differential gain G_m with its own lag and cubic term,
 and an output conductance. g follows vc, and vc follows the code, through the block runs' own
 table at eight knot codes (8 to 255). Every other quantity is a law in g fitted over the knots,
-Q0 + Q1 u + Q2 u^2 + QI / u with u = g / 1 mS. Table 9 lists where each parameter comes from.
+Q0 + Q1 u + Q2 u^2 + QI / u with u = g / 1 mS. Table 8 lists where each parameter comes from.
+The block runs take the drawn poles as extracted and the other blocks as schematics, as the
+sign-off configuration lists them.
 
-.. list-table:: Table 9. Sources of the model's parameters
+.. list-table:: Table 8. Sources of the model's parameters
    :header-rows: 1
    :widths: 36 64
 
@@ -838,9 +954,12 @@ Q0 + Q1 u + Q2 u^2 + QI / u with u = g / 1 mS. Table 9 lists where each paramete
      - DC sweeps of the end pole's and the mirror's input currents over +-40 mV of X
 
 The model bench fits the model afresh at each corner in every sign-off run and holds its edge
-against the transistors' at the 1.5 and 6 MHz codes. Table 10 gives the result (run M).
+against the transistors' at the 1.5 and 6 MHz codes. In run S the model's edge lay 0.08 to
+0.63 % above the transistors' edge of Table 6 at every corner and both codes (model bench,
+edge_model_1m5_mhz and edge_model_6m_mhz). Table 9 gives the edges of run M, which was made on
+the former circuit and was not rerun.
 
-.. list-table:: Table 10. Ripple-band edge, model against the transistor filter
+.. list-table:: Table 9. Ripple-band edge, model against the former circuit
    :header-rows: 1
    :widths: 16 12 14 14 12 12 14 14
 
@@ -893,24 +1012,25 @@ against the transistors' at the 1.5 and 6 MHz codes. Table 10 gives the result (
      - 6.0203
      - -0.26 %
 
-Over all 256 codes (run W), the model stays within 0.55 % of the transistors at codes 48 to
-255 and within 1.93 % at code 16 (ff_hot, 0.66 MHz). Figure 4 shows the edge against the code
-at the five corners, and ``doc/code_sweep.csv`` tabulates it at every sixteenth code.
+Runs W and I below were also made on the former circuit and were not rerun. Over all 256
+codes (run W), the model stayed within 0.55 % of the transistors at codes 48 to 255 and within
+1.93 % at code 16 (ff_hot, 0.66 MHz). Figure 3 shows the edge against the code at the five
+corners, and ``doc/code_sweep.csv`` tabulates it at every sixteenth code.
 
 .. figure:: code_edge.png
 
-   Figure 4. Ripple-band edge and ripple against the code, model (lines) with the transistor
-   filter at six codes (circles), run W.
+   Figure 3. Ripple-band edge and ripple against the code, model (lines) with the transistor
+   filter at six codes (circles), run W, former circuit.
 
-Two tones at 1.0 and 1.2 MHz, each of peak I_B/8 (half the HD3 row's amplitude), give IM3 of
+Two tones at 1.0 and 1.2 MHz, each of peak I_B/8 (half the HD3 row's amplitude), gave IM3 of
 -81.3 dBc (ss_cold) to -92.0 dBc (ff_hot) on the model at the 6 MHz setting, -87.0 dBc at tt,
 against -87.1 dBc on the transistor filter at tt (run I). IM3 is the larger product at 0.8 or
-1.4 MHz against the smaller tone, from a coherent FFT. Figure 5 shows the two spectra at tt.
+1.4 MHz against the smaller tone, from a coherent FFT. Figure 4 shows the two spectra at tt.
 
 .. figure:: im3_tt.png
 
-   Figure 5. Output spectrum under two tones at 1.0 and 1.2 MHz, each of peak I_B/8, 6 MHz
-   setting, tt, model and transistors (run I).
+   Figure 4. Output spectrum under two tones at 1.0 and 1.2 MHz, each of peak I_B/8, 6 MHz
+   setting, tt, model and transistors (run I, former circuit).
 
 The model is used in another deck by one library and the compiled model. ``make model``
 compiles ``build/model/neeca_int.osdi`` and writes ``model/neeca_<corner>.lib`` for the five
@@ -926,19 +1046,27 @@ corners, each holding that corner's .model cards and the subcircuit ``neeca_mode
    ...
    .endc
 
+The libraries in ``model/`` were written by ``make model`` on the final circuit, with poles 1,
+2 and 3 extracted. Its model bench gave the model's edge 0.08 to 0.63 % from the transistors'
+at the 1.5 and 6 MHz codes of the five corners (ff_cold the worst), the figures of row
+model_cutoff in run S.
+
 The model does not carry noise, mismatch, the common-mode loops, the supply or the start-up,
 and it is fitted over codes 8 to 255 (codes 1 to 7 extend the end segments of its tables).
 
 8 Layout
 --------
 
-The end-pole integrator ``neeca_int_end``, with its CMFB inside, is a hard core drawn by
-``layout/neeca_int_end.py`` with klayout.db. It holds both halves' stacks, the CMFB and the
-floating capacitor C1 as an array of eight cap_mim_m3_1 units of 25.3 um x 25.3 um. The core is
-placed twice in ``neeca``, as poles 1 and 3, and every other block is schematic. Table 7 gives
-the checks of run K. The extracted netlist carries wiring capacitance only.
+All three poles are drawn by klayout.db scripts that share the primitives of
+``layout/draw.py``, and each block holds its CMFB. The end-pole integrator ``neeca_int_end`` is a hard core
+drawn by ``layout/neeca_int_end.py`` and placed twice in ``neeca``, as poles 1 and 3. It holds
+both halves' stacks, the CMFB and the floating capacitor C1 as an array of eight cap_mim_m3_1
+units of 25.3 um x 25.3 um. The output mirror, the DAC, the tuning generator and the rail are
+schematics. In both blocks the dummy gates are on their body rails. A dummy beside a signal
+strip is drawn as poly over field tied to the rail, so that LVS does not keep it as a device.
+The extracted netlists carry wiring capacitance only. Table 10 gives the checks of run K.
 
-.. list-table:: Table 7. Hard core neeca_int_end
+.. list-table:: Table 10. Hard core neeca_int_end
    :header-rows: 1
    :widths: 30 40 30
 
@@ -949,29 +1077,62 @@ the checks of run K. The extracted netlist carries wiring capacitance only.
      - 134.9 um x 157.3 um (21224 um2)
      - KLayout, bounding box of the checked GDS
    * - DRC
-     - no errors
-     - Magic, drc(full)
-   * - DRC
      - no violations
-     - KLayout, sky130A_mr.drc (FEOL, BEOL, off-grid)
+     - Magic, drc(full), and KLayout, sky130A_mr.drc
    * - LVS
-     - circuits match uniquely, 50 devices and 15 ports
+     - circuits match, 50 devices and 15 ports
      - netgen
    * - Extraction
-     - 1814 fF of wiring capacitance, no resistors
+     - 1804 fF of wiring capacitance, no resistors
      - Magic
    * - Planted layout fault missing_gate_via2
      - caught by LVS
      - netgen
    * - Core CMFB phase margin
-     - 96.3 deg at worst (ff_cold, code 16)
-     - whole filter with the core extracted
-
-Antenna rules and density rules were not run on the core.
+     - 96.5 deg at worst (ff_cold, code 16), codes 16 and 255
+     - whole filter with poles 1 and 3 extracted, Tian probe at each end pole's cmo-cmi joint
 
 .. figure:: neeca_int_end.png
 
-   Figure 3. Layout of neeca_int_end.
+   Figure 5. Layout of neeca_int_end.
+
+The middle pole ``neeca_int_mid`` (pole 2) is drawn by ``layout/neeca_int_mid.py``. Its PMOS are
+fingers of 12.145/1 (W/L in um), 14 in S1, O1 and O2 and 15 in S2, so S2/S1 is exactly 15/14.
+Its NMOS are four fingers of 7.5/0.8 as in the end poles (S2: 8.035/0.8), and each triode device
+is one finger of 7.2/1.8 (S2: 7.715/1.8). These devices keep the end poles' widths, because in
+the kit's model narrower fingers carry less current at the same gate voltage than the end poles'
+and the tuning replicas' devices, which set g. The floating capacitor C2 is four cap_mim_m3_1
+units of 27.11 um x 27.11 um in a 2 x 2 common-centroid array. Table 11 gives the checks of
+run D. No planted fault is run on the block.
+
+.. list-table:: Table 11. Middle pole neeca_int_mid
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Check
+     - Result
+     - Tool
+   * - Size
+     - 248.0 um x 107.9 um (26774 um2)
+     - KLayout, bounding box of the checked GDS
+   * - DRC
+     - no violations
+     - Magic, drc(full), and KLayout, sky130A_mr.drc
+   * - LVS
+     - circuits match, 46 devices and 14 ports
+     - netgen
+   * - Extraction
+     - 1575 fF of wiring capacitance, no resistors
+     - Magic
+   * - Middle pole CMFB phase margin (mid_cmfb_pm)
+     - 103.7 deg at worst (ff_hot, code 16), codes 16 and 255
+     - whole filter with pole 2 extracted, Tian probe at pole 2's cmo-cmi joint
+
+Antenna rules and density rules were not run on either block.
+
+.. figure:: neeca_int_mid.png
+
+   Figure 6. Layout of neeca_int_mid.
 
 9 Limitations
 -------------
@@ -983,17 +1144,18 @@ The following are not covered by this release.
 - There is no automatic tuning. The code of a given edge differs by corner (Table 6) and by
   part, so it must be found by the system. A background master-integrator tuning loop, which
   would bring logic and an OpenROAD flow, is later work.
-- Only the end-pole core is drawn. Pole 2, the DAC, the tuning generator, the rail, the output
-  mirror and the CMFB of pole 2 are schematics with junction areas and ideal wire-load
-  capacitors (for example 0.3 pF on vc and on vr). The core's extraction has no wire
-  resistance.
+- Poles 1 to 3 are drawn, but the output mirror and the bias block (the DAC, the tuning
+  generator and the rail) are still schematics with junction areas and ideal wire-load
+  capacitors (for example 0.3 pF on vc and on vr). The mirror's own block-bench row waits for
+  its layout. The poles' extraction has no wire resistance, and figures inside them come from
+  the schematic twin.
 - Noise is a small-signal estimate from .noise at the operating point of the 6 MHz code.
   ngspice's devices are silent in transient, so no noise was simulated under signal.
-- The passband gain row is the in-phase part of the output. By magnitude the response at
-  1 MHz reaches 1.27 dB (ss_cold), and the highest passband gain 1.50 dB (ss_hot), at the 6 MHz
-  setting (Table 5).
+- The records of runs B, M, P, W, I and C and Figures 3 and 4 come from the former circuit
+  (output mirror at 19/7, poles 1 and 3 extracted, pole 2 schematic) and were not rerun. The
+  libraries in ``model/`` were regenerated on the final circuit.
 - The mismatch rows are run at ss_cold and ss_hot only, and the offset and CM rows at tt and
   code 128 only.
-- The open items of the sign-off pending list stand: the corner crossings are run outside CI
+- The open items of the sign-off pending list stand. The corner crossings are run outside CI
   and are not CI rows, the dynamic range and offset stretch rows are unmet (Table 5), and the
-  passband gain by magnitude is above 1 dB at the slow corners (above).
+  output mirror and the bias block are not drawn.

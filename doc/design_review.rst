@@ -307,13 +307,13 @@ named.
      - high
      - Measured stage by stage (make gains, NEECA verification outside CI, section 10): the mixer gave 0.37-0.44 dB of the rise, the mirror's own gain 0.43-0.49 dB, the ladder 0.27-0.50 dB. The mirror's NMOS diodes are cascoded at the sinks' Vds, the PMOS half folds 1:1 and the ratio is 65/28 and 69/28 in quarter units (0.13 dB a step). The mixer's share is left: it is the source's 100 kOhm against the termination, which only a larger g (more current and capacitance in pole 1) would reduce.
      - Rows passband_gain (locked) and gain_100k_1m5 by magnitude at five corners; benches/gainstage.py.
-     - Met: GAIN_RESULT.
+     - Met: by magnitude -0.66 to +0.16 dB at 100 kHz at the 1.5 MHz setting and +0.27 to +0.62 dB at 1 MHz at the 6 MHz setting, a spread of 1.28 dB over both settings and five corners (clean-clone sign-off run).
    * - R31
      - make, the README's first command, failed on a fresh clone: the layouts were not built.
      - medium
      - make and make sim depend on make layout, which builds both drawn blocks.
      - make on a clean clone (the CI run's clone).
-     - Met: MAKE_RESULT.
+     - Met: make on a fresh clone built both layouts and printed the results table at tt.
    * - R32
      - The cells simulate only with the kit's continuous library; the binned one stops at W = 7 um.
      - medium
@@ -325,7 +325,7 @@ named.
      - medium
      - The pole 2 row is a Tian probe on pole 2 alone (1-2 minutes at each corner and code); no new bench runs twice.
      - Clean-clone minutes in the README, a configuration each.
-     - CI_RESULT
+     - Open: make test took 49.1 minutes on a clean clone (neeca.toml 30.5 min of rows and 10.6 min of planted faults, neeca_core 5.4, neeca_mid 1.7), above the 30-minute aim; the faults' copies and the slower extracted pole 2 are the largest shares.
    * - R34
      - Dummy devices had their gates on signal nets.
      - low
@@ -349,7 +349,7 @@ named.
      - medium
      - neeca_mid's row breaks pole 2's loop alone; the mirror and bias blocks get block benches when drawn.
      - Clean-clone minutes a configuration.
-     - CI_RESULT
+     - Met for the middle pole (1.7 min); CI as a whole stays above its aim (R33).
    * - R38
      - A mirror row taken on the whole filter does not measure the mirror.
      - medium
@@ -361,7 +361,7 @@ named.
      - low
      - S1 and S2 at one L in every device; the PMOS are 14 and 15 fingers of one 12.145 um finger, the NMOS four fingers of 7.5 and 8.035 um and the triode devices one finger of 7.2 and 7.715 um (15/14 within 0.01 %), because narrow fingers carry less than the end poles' devices (F14, M1).
      - Row pole2_residual with pole 2 extracted; bench pole2 with --schematic.
-     - Met: RESID_RESULT.
+     - Met: -0.84 to +1.22 % of g with pole 2 extracted; with the schematic -0.77 % (ss_cold), -0.57 % (tt) and +1.30 % (ff_hot) at its own codes (bench pole2 with --schematic), so the layout's share is -0.08 to -0.06 % (each at its own 6 MHz code).
    * - F13
      - The mirror's gain rose 0.43-0.49 dB with the code because its NMOS diodes stood at their own Vgs and the sinks at 0.14-0.29 V, not because of the input PMOS's gds (failures 56).
      - high
@@ -391,19 +391,19 @@ named.
      - high
      - The NMOS are the end poles' four 7.5 um fingers, S2's 8.035 um.
      - Bench pole2 and trim at five corners with pole 2 extracted.
-     - Met: M1_RESULT.
+     - Met: pole2_residual -0.84 to +1.22 %, ripple_6m 0.44-0.64 dB (clean-clone sign-off run).
    * - M2
      - The vcn bias PMOS of the mirror is in triode at ff_hot at every code, and the sinks' saturation margin is projected at 50 mV at code 16 (reviewer's bench).
      - medium
      - None now: the row out_sat measures every output device in the whole filter. A vcn bias from vdd is the remedy if the margin falls.
      - Row out_sat at codes 16 and 255, every corner.
-     - Met: OUTSAT_RESULT.
+     - Met: 71.0 mV at worst (ff_hot, code 16).
    * - M3
      - The mirror's PMOS path still moves with the code: +0.32 dB of the mirror's own gain at ff_hot in the reviewer's stand-in bench.
      - medium
      - None beyond the fold sinks' 69/65: in the whole filter the mirror stage's rise is -0.07 to +0.11 dB (make gains), and the spread over both settings and corners stays within 1.4 dB.
      - make gains; rows passband_gain and gain_100k_1m5.
-     - Met: GAIN_RESULT.
+     - Met: by magnitude -0.66 to +0.16 dB at 100 kHz at the 1.5 MHz setting and +0.27 to +0.62 dB at 1 MHz at the 6 MHz setting, a spread of 1.28 dB over both settings and five corners (clean-clone sign-off run).
    * - M4
      - The X_m pole is projected below 70 MHz at ss_cold, from the reviewer's sweep above code 255.
      - medium
@@ -411,8 +411,8 @@ named.
      - Block bench deck at each 6 MHz code (NEECA verification outside CI, section 10); ripple_6m.
      - Met.
    * - M5
-     - The mirror's start-up from vcn = 0 with no input DC may be slow (reviewer's bench, uncertain with an ideal vc servo).
-     - low
-     - None: in the filter the mirror starts from pole 3's o2 currents.
-     - Rows startup_settle and startup_bias from a ramp at codes 16 and 255, every corner.
-     - Met: STARTUP_RESULT.
+     - The cascoded mirror can rest with vcn low and no current (reviewer's bench). In the sign-off run one ss_cold mismatch sample's operating point found that state: its response lay near -75 dB and mismatch_ripple_6m read 61.5 dB (failures 60).
+     - high
+     - Two standard-Vt NMOS from vdd into vcn, gates on X_m, lift vcn whenever X_m stands a threshold above it; in operation X_m sits 0.11-0.32 V below vcn, so they are off.
+     - Row mismatch_ripple_6m (100 samples); rows startup_settle and startup_bias from a ramp at codes 16 and 255, every corner.
+     - Met: mismatch_ripple_6m 1.28 dB at worst over 100 samples (ss_cold sample 30), start-up 16.2 us at worst (ff_hot, code 255), in the clean-clone sign-off run of the final circuit.

@@ -246,6 +246,21 @@ class Row:
         rect(NPC, pads[0] - 0.185, self.at(0.19), pads[-1] + 0.185, self.at(0.56))
 
 
+def strap_row(row, straps):
+    """A PMOS row's met2 buses and gate buses to their met3 straps beside it."""
+    for net, y in row.bus_y.items():
+        x = straps[net]
+        rect(MET2, min(x - 0.3, row.x0), y - row.bus_height / 2, max(x + 0.3, row.x1), y + row.bus_height / 2)
+        square(VIA2, x, y, 0.2)
+    for net, y in row.gate_y.items():
+        xs = [x for x, gate in row.fingers if gate == net]
+        end = min(xs) - 0.1 if net == "inp" else max(xs) + 0.1
+        square(VIA1, end, y, 0.15)
+        x = straps[net]
+        rect(MET2, min(x - 0.3, end - 0.2), y - 0.2, max(x + 0.3, end + 0.2), y + 0.2)
+        square(VIA2, x, y, 0.2)
+
+
 def stacked(x0, y0, rows, width, length, kind, rail, gate_buses, buses, lvt=True):
     """Rows of one island each, a tap strip above every row, and a ring."""
     depth = BUS_FIRST + BUS_HEIGHT + BUS_PITCH * (len(gate_buses) - 1)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from draw import (BUS_FIRST, BUS_HEIGHT, BUS_PITCH, CC_UNIT, LVTN, MET1, MET2, MET3, MET4, SD,
                   STRAP_PITCH, STRAP_WIDTH, TAP_GAP, TAP_WIDTH, VIA1, VIA2, Row, amplifier, label,
-                  mim_array, pattern, rect, ring, snap, square, stacked, tap_strip, via_stack,
+                  mim_array, pattern, rect, ring, snap, square, stacked, strap_row, tap_strip, via_stack,
                   with_dummies, write)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -232,17 +232,7 @@ def build():
     right = {net: p_ring[2] + 1.0 + k * STRAP_PITCH for k, net in enumerate(["inn", "o1n", "o2n"])}
     straps = left | right
 
-    for net, y in row.bus_y.items():
-        x = straps[net]
-        rect(MET2, min(x - 0.3, row.x0), y - row.bus_height / 2, max(x + 0.3, row.x1), y + row.bus_height / 2)
-        square(VIA2, x, y, 0.2)
-    for net, y in row.gate_y.items():
-        xs = [x for x, gate in row.fingers if gate == net]
-        end = min(xs) - 0.1 if net == "inp" else max(xs) + 0.1
-        square(VIA1, end, y, 0.15)
-        x = straps[net]
-        rect(MET2, min(x - 0.3, end - 0.2), y - 0.2, max(x + 0.3, end + 0.2), y + 0.2)
-        square(VIA2, x, y, 0.2)
+    strap_row(row, straps)
 
     for net, x in straps.items():
         xs = [strip for strip, name in main.strips if name == net] + [x]

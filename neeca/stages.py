@@ -8,6 +8,8 @@ import cmath
 import math
 import re
 
+from .tian import subckt_block, subckt_ports
+
 STAGES      = ("mixer", "ladder", "split", "mirror", "total")
 PRODUCT_TOL = 0.01           # dB, product of the stages against the total
 HOLD_F      = 1.0            # F, holds X_m in the short-circuit run
@@ -19,33 +21,12 @@ SRC_MIRROR = ("v.xdut.vmip", "v.xdut.vmin")   # X_m into the mirror's input
 HOLD_CAPS  = ("c.xdut.chop", "c.xdut.chon")   # X_m hold, 0 F until altered
 
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s*(.*)$", re.I)
-_ENDS   = re.compile(r"^\s*\.ends\b", re.I)
 
 
 # ---- netlist surgery ---------------------------------------------------------
 
-def _block(text: str, name: str) -> tuple[list[str], int, int]:
-    lines = text.splitlines()
-    start = None
-    for n, line in enumerate(lines):
-        m = _SUBCKT.match(line)
-        if m and m.group(1).lower() == name.lower():
-            if start is not None:
-                raise ValueError(f"subcircuit {name} is defined twice")
-            start = n
-        elif start is not None and _ENDS.match(line):
-            return lines, start, n
-    if start is None:
-        raise ValueError(f"no subcircuit {name} in the netlist")
-    raise ValueError(f"subcircuit {name} has no .ends")
-
-
 def _ports(text: str, name: str) -> list[str]:
-    lines, s, _ = _block(text, name)
-    ports = [p.lower() for p in _SUBCKT.match(lines[s]).group(2).split() if "=" not in p]
-    if not ports:
-        raise ValueError(f"subcircuit {name} has no ports")
-    return ports
+    return [p.lower() for p in subckt_ports(text, name)]
 
 
 def _instances(body: list[str], cell: str) -> list[tuple[int, list[str]]]:
@@ -69,7 +50,7 @@ def instrument_top(top_text: str, cells_text: str, new_name: str = "neeca_stages
     Pole 3 is the one neeca_int_end whose o2 ports sit on the mirror's input nets. A mirror
     or a pole 3 that is missing or not unique raises ValueError.
     """
-    lines, s, e = _block(top_text, "neeca")
+    lines, s, e = subckt_block(top_text, "neeca")
     body = lines[s + 1:e]
     library = cells_text + "\n" + top_text
     mirror_ports, pole_ports = _ports(library, "neeca_outmir"), _ports(library, "neeca_int_end")

@@ -69,7 +69,7 @@ _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s*(.*)$", re.I)
 _ENDS   = re.compile(r"^\s*\.ends\b", re.I)
 
 
-def _subckt_block(text: str, name: str):
+def subckt_block(text: str, name: str):
     """(lines, start, end) with the line indices of `.subckt name` and its `.ends`."""
     lines = text.splitlines()
     start = None
@@ -88,7 +88,7 @@ def _subckt_block(text: str, name: str):
 
 def subckt_ports(text: str, name: str) -> list[str]:
     """Port names of `.subckt name` in text (no continuation lines allowed)."""
-    lines, s, _ = _subckt_block(text, name)
+    lines, s, _ = subckt_block(text, name)
     if s + 1 < len(lines) and lines[s + 1].lstrip().startswith("+"):
         raise ValueError(f"subcircuit {name}: continuation lines are not supported")
     ports = [p for p in _SUBCKT.match(lines[s]).group(2).split() if "=" not in p]
@@ -109,7 +109,7 @@ def break_joint(top_text: str, top: str, net: str, cells_text: str, new_name: st
     line may use net. The instance's subcircuit is looked up in cells_text or top_text. A joint
     that is missing, ambiguous or not on exactly those two ports raises ValueError.
     """
-    lines, s, e = _subckt_block(top_text, top)
+    lines, s, e = subckt_block(top_text, top)
     body = lines[s + 1:e]
     drv, load = (p.lower() for p in ports)
 

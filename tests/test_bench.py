@@ -200,7 +200,7 @@ def test_results_table_known_answer(tmp_path, capsys):
     rows = [[c.strip() for c in ln.strip("|").split("|")] for ln in lines[2:]]
     assert len(rows) == len(rt.ROWS) == 15
     table = {(r[4].split(",")[0], r[0]): r[1] for r in rows}
-    assert all(r[4].endswith("tt, extracted core") for r in rows)
+    assert all(r[4].endswith("tt, extracted poles") for r in rows)
     assert table[("trim", "code of the 6 MHz setting")] == "162"
     assert table[("trim", "code of the 1.5 MHz setting")] == "40"
     assert table[("trim", "distance from 6 MHz")] == "0.106"

@@ -75,7 +75,7 @@ def test_readme_names_the_continuous_library():
 
 def test_readme_deck_runs(tmp_path):
     values = spice.parse_values(run_deck(tmp_path, readme_lines()), ["idd_ma", "vc"])
-    assert 0.6 < values["idd_ma"] < 1.9        # about 1.1 mA at 1.8 V: 1.97 mW in the tone bench
+    assert 0.6 < values["idd_ma"] < 1.9        # about 1.0 mA at 1.8 V: 1.83 mW in the tone bench
     assert 0.4 < values["vc"] < 1.2
 
 

@@ -27,7 +27,7 @@ ROWS = [
     ("tone", "hd3_dbc",          "HD3, 1 MHz tone of peak I_B/4, 6 MHz setting",  "dBc", "<= -38"),
     ("tone", "gain_db",          "passband gain at 1 MHz",                        "dB",  "-1 .. +1"),
     ("tone", "power_mw",         "supply power, idle, 6 MHz setting",             "mW",  "<= 3.4"),
-    ("tone", "ib_ua",            "stack bias I_B (pole 2's S1, device probe)",    "uA",  "record"),
+    ("tone", "ib_ua",            "stack bias I_B (pole 2's S1, schematic twin)",  "uA",  "record"),
 ]
 
 
@@ -42,7 +42,7 @@ def main(argv):
         return 2
     corner, build = argv[1], Path(argv[2])
 
-    # transistors with kit models; poles 1 and 3 are the extracted core
+    # transistors with kit models; poles 1, 2 and 3 extracted
     logs = {}
     out = ["| figure | value | unit | limit | bench |", "|---|---|---|---|---|"]
     for bench, name, what, unit, limit in ROWS:
@@ -52,7 +52,7 @@ def main(argv):
             raise ValueError(f"{bench} printed no {name} at {corner}")
         v = logs[bench][name]
         val = f"{v:.0f}" if name.startswith("code") else f"{v:.3g}"
-        out.append(f"| {what} | {val} | {unit} | {limit} | {bench}, {corner}, extracted core |")
+        out.append(f"| {what} | {val} | {unit} | {limit} | {bench}, {corner}, extracted poles |")
     print("\n".join(out))
     return 0
 

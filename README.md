@@ -47,38 +47,41 @@ drawn by `layout/neeca_int_mid.py`; the two scripts share the primitives of `lay
 ## 2 Results
 
 Table 1 gives the worst figure of every row over the five corners (tt, ss_cold, ss_hot, ff_cold,
-ff_hot), from `signoff run signoff/neeca.toml` and `signoff run signoff/neeca_core.toml`. Poles
-1 and 3 are the extracted core (capacitance only), and every other block is its schematic with
-kit models, junction areas and wire-load estimates.
+ff_hot), from the clean-clone runs of `signoff run` on signoff/neeca.toml, neeca_core.toml and
+neeca_mid.toml. Poles 1, 2 and 3 are extracted (capacitance only), and every other block is its
+schematic with kit models, junction areas and wire-load estimates.
 
 Table 1. Worst figures over the corners.
 
 | row | worst | where | limit |
 |---|---|---|---|
-| edge at 6 MHz, typical | 0.24 % | tt | <= 5 % |
-| edge at 1.5 / 6 MHz | 1.20 / 0.42 % | ff_cold | <= 5 % |
-| ripple, 6 MHz setting | 0.68 dB | ss_hot | <= 1.0 dB |
-| attenuation at 3 x the edge, 1.5 / 6 MHz | 27.2 / 30.7 dB | ff_hot | >= 25 dB |
-| HD3, 1 MHz tone of I_B/4 peak | -73.2 dBc | ss_cold | <= -38 dBc |
-| passband gain (in phase with the input) | -0.03 to +0.58 dB | ff_hot, ss_cold | 0 +/- 1 dB |
-| power, 6 MHz setting | 1.97 mW | tt | <= 3.4 mW |
-| mismatch, 50 samples at ss_cold and ss_hot: edge / ripple | 0.35 % / 1.07 dB | ss_hot, ss_cold | <= 5 % / 1.5 dB |
-| CMFB phase margin, codes 16 and 255 | 96 deg | ff_cold, code 16 | >= 45 deg |
-| core's CMFB phase margin (drawn core) | 96 deg | ff_cold, code 16 | >= 45 deg |
-| start-up settling / bias error | 17.4 us / 0.13 % | ff_hot / ss_cold, code 255 | <= 20 us / 2 % |
-| tuning / rail loop phase margin | 57 / 61 deg | ss_cold code 16 / ff_cold code 255 | >= 45 deg |
-| model's edge against the transistors, 1.5 / 6 MHz codes (model) | 0.45 % | tt, 1.5 MHz | <= 3 % |
-| dynamic range (stretch) | 40.3 dB | ff_cold | >= 60 dB, unmet |
-| output offset, 3 sigma (stretch) | 110 % | tt, code 128 | 5 %, unmet |
+| edge at 6 MHz, typical | 0.26 % | tt | <= 5 % |
+| edge at 1.5 / 6 MHz | 1.16 / 0.48 % | ff_hot / ff_cold | <= 5 % |
+| ripple, 6 MHz setting | 0.64 dB | ss_hot | <= 1.0 dB |
+| attenuation at 3 x the edge, 1.5 / 6 MHz | 27.3 / 30.4 dB | ff_hot | >= 25 dB |
+| HD3, 1 MHz tone of I_B/4 peak | -72.4 dBc | ss_cold | <= -38 dBc |
+| passband gain by magnitude, 1 MHz, 6 MHz setting | +0.27 to +0.62 dB | ff_hot, ss_hot | 0 +/- 1 dB |
+| power, 6 MHz setting | 1.83 mW | tt | <= 3.4 mW |
+| mismatch, 50 samples at ss_cold and ss_hot: edge / ripple | 0.51 % / 1.28 dB | ss_hot / ss_cold | <= 5 % / 1.5 dB |
+| CMFB phase margin, codes 16 and 255 | 96.4 deg | ff_cold, pole 1, code 16 | >= 45 deg |
+| core's / middle pole's CMFB phase margin (drawn blocks) | 96.5 / 103.7 deg | ff_cold / ff_hot, code 16 | >= 45 deg |
+| start-up settling / bias error | 16.2 us / 0.13 % | ff_hot / ss_cold, code 255 | <= 20 us / 2 % |
+| tuning / rail loop phase margin | 59.7 / 59.4 deg | ss_cold code 16 / ss_cold code 255 | >= 45 deg |
+| model's edge against the transistors, 1.5 / 6 MHz codes (model) | 0.63 % | ff_cold | <= 3 % |
+| dynamic range (stretch) | 40.6 dB | ff_cold | >= 60 dB, unmet |
+| output offset, 3 sigma (stretch) | 68 % | tt, code 128 | 5 %, unmet |
 
-The project's own rows in signoff/neeca.toml hold too: pole 2's residual -0.55 to +1.54 % of g,
-triode margins at least 36.8 mV (1.5 MHz code) and 84.0 mV (6 MHz code), CM(X) - vx under
-mismatch 12.7 mV, CMFB DC loop gain at least 30.2 dB, gain margin at least 33 dB and no CM
-peaking, gain at 100 kHz of the 1.5 MHz setting -0.79 to +0.32 dB, and output saturation margin
-77 mV and CM current 7.6 % at worst (ff_hot, code 16), and the largest edge step between
-adjacent codes over 1.5-6 MHz, from the model at all 256 codes, 3.74 % (ff_cold) against 4.2 %.
-The 6 MHz setting takes code 111 (ff_cold) to 202 (ss_hot), tt 153, and the 1.5 MHz setting
-code 28 to 50.
+The project's own rows in signoff/neeca.toml hold too: pole 2's residual -0.84 to +1.22 % of g
+with pole 2 extracted, triode margins at least 30.9 mV (1.5 MHz code, the mirror at ss_cold)
+and 81.0 mV (6 MHz code), CM(X) - vx under mismatch 12.9 mV, CMFB DC loop gain at least
+30.6 dB, gain margin at least 32.5 dB and no CM peaking, gain by magnitude at 100 kHz of the
+1.5 MHz setting -0.66 to +0.16 dB, output saturation margin 71 mV and CM current 8.4 % at worst
+(ff_hot, code 16), and the largest edge step between adjacent codes over 1.5-6 MHz, from the
+model at all 256 codes, 3.77 % (ff_cold) against 4.2 %. Over both settings and the five corners
+the gain by magnitude spans -0.66 to +0.62 dB (1.28 dB). The highest passband gain G_max, a
+record beside the rows, is +0.39 to +0.90 dB at the 6 MHz setting and -0.65 to +0.20 dB at the
+1.5 MHz setting. The 6 MHz setting takes code 114 (ff_cold) to 207 (ss_hot), tt 157, and the
+1.5 MHz setting code 28 to 51.
 
 `make` runs the trim and tone benches at tt and prints their table (figure 1 is its plot).
 
@@ -167,12 +170,12 @@ met and every part not yet built, each with its reason. Only the last line `SIGN
 signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
 
 CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone with 8 cores the
-last three runs took 24.4, 34.1 and 29.0 minutes for `make test` and 0.2-0.3 minutes for the
-installs, with the same figures, every stage of the second taking about a third longer than in
-the first (290 tests pass in the last;
-signoff/neeca.toml and signoff/neeca_core.toml both end SIGNOFF PASS, with the two stretch
-rows printed unmet). The model bench, at 4-7 minutes a corner, runs twice: once for its rows
-and once in the planted fault's copy.
+last run took 49.1 minutes for `make test` and 0.4 minutes for the installs: pytest 1 minute
+(328 tests pass), signoff/neeca.toml 30.5 minutes for its rows and 10.6 minutes for its two
+planted faults, neeca_core.toml 5.4 minutes and neeca_mid.toml 1.7 minutes, all three ending
+SIGNOFF PASS with the two stretch rows printed unmet. That is above CI's 30-minute aim. The
+whole filter's benches run slower with pole 2 extracted, and the model bench, at 4-7 minutes a
+corner, runs twice: once for its rows and once in the planted tuning fault's copy.
 
 ## 6 Layout of the project
 

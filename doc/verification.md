@@ -106,7 +106,10 @@ the bench that CI runs) fits the model from the block runs of `benches/model_rig
 knot codes (8 to 255), finds the 1.5 and 6 MHz codes on the transistor filter as trim does, and
 runs the model filter at the same codes. Table 6 gives its figures (model against extracted
 core). The largest residual of any fitted law over the knots was 4.9 % (the mirror's output
-conductance, ff_cold), against values of 0.1-0.3 % of g.
+conductance, ff_cold), against values of 0.1-0.3 % of g. Table 6 was made on the former
+circuit (mirror 19/7, pole 2 schematic). `make model` was run again on the final circuit, with
+poles 1, 2 and 3 extracted, and wrote the libraries in model/; its edges lay 0.08-0.63 % from
+the transistors' (ff_cold the worst), and the table was not redone.
 
 Table 6. Ripple-band edge, transistors and model, at the transistors' codes.
 
