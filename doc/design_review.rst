@@ -325,7 +325,7 @@ named.
      - medium
      - The pole 2 row is a Tian probe on pole 2 alone (1-2 minutes at each corner and code); no new bench runs twice.
      - Clean-clone minutes in the README, a configuration each.
-     - Open: make test took 49.1 minutes on a clean clone (neeca.toml 30.5 min of rows and 10.6 min of planted faults, neeca_core 5.4, neeca_mid 1.7), above the 30-minute aim; the faults' copies and the slower extracted pole 2 are the largest shares.
+     - Open: make test took 49.1 and 56.5 minutes on two clean clones (in the first, neeca.toml 30.5 min of rows and 10.6 min of planted faults, neeca_core 5.4, neeca_mid 1.7), above the 30-minute aim; the faults' copies and the slower extracted pole 2 are the largest shares.
    * - R34
      - Dummy devices had their gates on signal nets.
      - low

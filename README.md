@@ -170,12 +170,13 @@ met and every part not yet built, each with its reason. Only the last line `SIGN
 signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
 
 CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone with 8 cores the
-last run took 49.1 minutes for `make test` and 0.4 minutes for the installs: pytest 1 minute
-(328 tests pass), signoff/neeca.toml 30.5 minutes for its rows and 10.6 minutes for its two
-planted faults, neeca_core.toml 5.4 minutes and neeca_mid.toml 1.7 minutes, all three ending
-SIGNOFF PASS with the two stretch rows printed unmet. That is above CI's 30-minute aim. The
-whole filter's benches run slower with pole 2 extracted, and the model bench, at 4-7 minutes a
-corner, runs twice: once for its rows and once in the planted tuning fault's copy.
+last two runs took 49.1 and 56.5 minutes for `make test` and 0.3-0.4 minutes for the
+installs. In the first, pytest took 1 minute (328 tests pass), signoff/neeca.toml 30.5 minutes
+for its rows and 10.6 minutes for its two planted faults, neeca_core.toml 5.4 minutes and
+neeca_mid.toml 1.7 minutes, and all three ended SIGNOFF PASS with the two stretch rows printed
+unmet. That is above CI's 30-minute aim. The whole filter's benches run slower with pole 2
+extracted, and the model bench, at 4-7 minutes a corner, runs twice: once for its rows and
+once in the planted tuning fault's copy.
 
 ## 6 Layout of the project
 
