@@ -387,7 +387,7 @@ named.
      - LVS of neeca_mid.
      - Met.
    * - M1
-     - Pole 2's NMOS as 14 fingers of 2.145 um sat in a narrower model bin than the 30 um NMOS of the end poles and replicas: pole 2's S1 g 0.975 of an end pole's at ff_hot and 0.95 at ss_cold (reviewer's bench, above-range currents at ss_cold).
+     - Pole 2's NMOS as 14 fingers of 2.145 um carry less at one Vgs in the kit's model than the 30 um NMOS of the end poles and replicas (the reviewer reads it as another model bin): pole 2's S1 g 0.975 of an end pole's at ff_hot and 0.95 at ss_cold (reviewer's bench, above-range currents at ss_cold).
      - high
      - The NMOS are the end poles' four 7.5 um fingers, S2's 8.035 um.
      - Bench pole2 and trim at five corners with pole 2 extracted.

@@ -21,8 +21,8 @@ P_L             = 1.0
 FINGERS         = {"S1": 14, "S2": 15, "O1": 14, "O2": 14}
 
 # The NMOS are the end poles' four 7.5 um fingers, S2's 15/14 as wide (8.035 um,
-# 1.0713), because 14 fingers of 2.145 um fall in a narrower model bin than the
-# 30 um devices of the end poles and tuning replicas and carry less at one Vgs.
+# 1.0713), because in the kit's model 14 fingers of 2.145 um carry less at one Vgs
+# than the 30 um devices of the end poles and tuning replicas.
 N_FINGER        = {"S1": 7.5, "S2": 8.035, "O1": 7.5, "O2": 7.5}
 N_FINGERS       = 4
 N_L             = 0.8

@@ -106,8 +106,8 @@ i_out = (i(outp) - i(outn)) / 2, where i(outp) is the current from the mirror in
 outp, and the passband gain i_out / i_in is positive: an input current into inp gives more
 current out of outp into its load. The benches read i_out as (v(outp) - v(outn)) / 2 kOhm and take
 the gain as the magnitude of the output's fundamental over the input's, or -120 dB where its
-phase is more than 90 deg from the input's, so a swapped output pair reads -120 dB. Code 0 turns every stack off (its current falls below 0.1 uA); the
-amplifiers stay biased from iref.
+phase is more than 90 deg from the input's, so a swapped output pair reads -120 dB. Code 0
+turns every stack off (its current falls below 0.1 uA); the amplifiers stay biased from iref.
 
 ## 4 Set-up
 

@@ -731,7 +731,8 @@ by -0.16 to +0.09 dB over the corners.
 ss_cold). A PMOS cascode does not fit: vr - X_m is about 0.22 V at ff_hot at the 1.5 MHz code.
 
 **Fix.** The fold sinks take 70 quarter units against the sinks' 66 and the PMOS is L 0.85; the
-residue is -0.07 to +0.11 dB.
+residue is -0.07 to +0.11 dB. The ratio was later taken one quarter unit down to 65 and 69,
+with pole 2's final NMOS (NEECA verification outside CI, section 10).
 
 ### 58. The mirror's 0.6 um triode units lost current and margin
 
@@ -756,7 +757,8 @@ corner's 6 MHz code.
 
 ### 60. The cascoded mirror had a zero-current state
 
-**Failure.** In the clean-clone sign-off run, mismatch sample 8 at ss_cold read a ripple of
+**Failure.** In the first clean-clone sign-off run with pole 2 drawn (commit 4696e23), mismatch
+sample 8 at ss_cold read a ripple of
 61.5 dB: the whole response lay near -75 dB (row mismatch_ripple_6m). The operating point of
 that sample at code 160 had X_m at 1.19-1.22 V, 0.12 V under vr, and vcn at 0.23 V.
 
