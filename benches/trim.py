@@ -30,12 +30,19 @@ def gain_at(sess, env, freq: float) -> complex:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--only6", action="store_true", help="the 6 MHz search alone (trim6)")
+    ap.add_argument("--mirror-dc", action="store_true",
+                    help="the 6 MHz search with the parameter mirdc drawn out of each mirror input")
     args = ap.parse_args(argv)
     env = bench.signoff_env()
+    extra = ""
+    if args.mirror_dc:
+        args.only6 = True
+        extra = bench.mirror_dc_cells(bench.mirror_dc())
     deck = env.dir / "trim.sp"
     deck.write_text(bench.deck(env, f"trim at {env.corner}",
                                bench.environment(env.vdd, 0, ac_in=1.0,
-                                                 cmix=bench.mixer_cap())))
+                                                 cmix=bench.mixer_cap()),
+                               extra_cells=extra))
     curves = {}
 
     with Session(deck, env.dir) as s:
@@ -49,6 +56,8 @@ def main(argv=None) -> int:
             bench.emit(f"code_{name}", code)
             bench.emit(f"edge_{name}_mhz", fig["edge_hz"] / 1e6)
             bench.emit(f"gmax_{name}_db", fig["gmax_db"])
+            if args.mirror_dc:
+                bench.emit("gain_1m_6m_db", measure.gain_signed_db(gain_at(s, env, 1e6)))
             if args.only6:
                 continue
             bench.emit(f"atten_{name}_db", fig["atten_db"])

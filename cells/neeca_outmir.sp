@@ -17,8 +17,15 @@
 * The ratio is set in quarter units (0.13 dB a step) from .ac of the whole filter.
 * The PMOS sources from vdd copy a replica of one output's sinks. The PMOS sources
 * and all cascodes are long (L 1.2), because their gates are off X_m. The cascode
-* gates come from replicas held at 75-80 % of their saturated current, under a
+* gates come from replicas held at 70-80 % of their saturated current, under a
 * diode at several times the cascodes' current density.
+* A DC current at X_m (pole 3's O2 under mismatch: -7 to +9 uA at ss_cold) moves
+* the split between the PMOS and NMOS diodes, but hardly their mean. Each bias
+* branch is therefore fed from pg, as the sources are, and copies half of its
+* replica from the input diode and half from the fold diode, each half on its own
+* triode units, so that both see the mean. A branch fed from X_m's PMOS or copying
+* one diode alone follows the split: 6 uA drawn out lifts vcn until the input
+* cascodes leave saturation, and 12 uA pushed in starves vcp and the sources.
 .subckt neeca_outmir inp inn outp outn vc vr vdd vss
 
 *---- half p: input diode on X_m+ --------------------------------------------
@@ -85,26 +92,34 @@ XQC  pg   vcp  qs   vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=
 XQS  qs   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=8   mult=8    $ XPS's density
 
 *---- NMOS cascode bias ------------------------------------------------------
-XBPP vcn  inp  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=13   l=0.85 ad=3.77   as=3.77   pd=26.58 ps=26.58 m=3   mult=3    $ 3 input PMOS units a half: 6 units' current
-XBPN vcn  inn  vr   vr   sky130_fd_pr__pfet_01v8_lvt w=13   l=0.85 ad=3.77   as=3.77   pd=26.58 ps=26.58 m=3   mult=3
-XBC  vcn  vcn  bs   vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38                    $ one unit at 24 x the cascodes' density
-XBNP bs   inp  sbp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=16  mult=16   $ 16 units for 12 units' current: 75 %
-XBTP sbp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=12  mult=12   $ 12 triode units: source at the sinks' level
-XBNN bs   inn  sbn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=16  mult=16
-XBTN sbn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=12  mult=12
+XBS  bq   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=11  mult=11   $ 11 source units: 22 units' current, vcn 0.84 V at ss_cold
+XBK  vcn  vcp  bq   vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=11  mult=11   $ cascode at XPC's density: XBS at XPS's Vds
+XBC  vcn  vcn  bs   vss  sky130_fd_pr__nfet_01v8_lvt w=2.4  l=1.2  ad=0.696  as=0.696  pd=5.38  ps=5.38                    $ one unit at 22 x the cascodes' density
+XBNP bs   inp  sbp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=8   mult=8    $ 32 units in all for 22 units' current: 70 %
+XBTP sbp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=6   mult=6    $ 6 triode units: source at the sinks' level
+XBFP bs   fap  sfb  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=8   mult=8    $ the fold diode's half
+XBUP sfb  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=6   mult=6    $ own triode units, as the fold diode's
+XBNN bs   inn  sbn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=8   mult=8    $ twin of the half-p device
+XBTN sbn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=6   mult=6
+XBFN bs   fan  sfc  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=8   mult=8
+XBUN sfc  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=6   mult=6
 
 *---- PMOS cascode bias ------------------------------------------------------
-XCNP vcp  inp  scp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=8   mult=8    $ 8 units a half: 16 units' current
-XCTP scp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=8   mult=8
-XCNN vcp  inn  scn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=8   mult=8
-XCTN scn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=8   mult=8
+XCNP vcp  inp  scp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=4   mult=4    $ 16 units in all: 16 units' current
+XCTP scp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=4   mult=4
+XCGP vcp  fap  sgc  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=4   mult=4    $ the fold diode's half, as in pg's replica
+XCUP sgc  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=4   mult=4    $ own triode units
+XCNN vcp  inn  scn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=4   mult=4    $ twin of the half-p device
+XCTN scn  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=4   mult=4
+XCGN vcp  fan  sgd  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=4   mult=4
+XCUN sgd  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=4   mult=4
 XCC  vcp  vcp  cs   vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=2   mult=2    $ two units at 4 x the cascodes' density
 XCS  cs   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=10  mult=10   $ 10 source units for 8 units' current: 80 %
 
 *---- start-up of the NMOS cascode bias --------------------------------------
-* With vcn low the diodes' cascodes are off, X_m rises towards vr and the vcn
-* branch, whose PMOS sit on X_m, carries nothing: a zero-current state that .op
-* found in one mismatch sample. These devices lift vcn while X_m is above it by a
+* With vcn low the diodes' and the replica's cascodes are off, X_m rises towards
+* vr, pg rises towards vdd and the vcn branch, fed from pg, carries nothing: a
+* zero-current state. These devices lift vcn while X_m is above it by a
 * threshold. In operation X_m sits 0.11-0.32 V below vcn, so they are off.
 XSUP vdd  inp  vcn  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42                    $ standard Vt: off by 0.6 V and more
 XSUN vdd  inn  vcn  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42                    $ twin on X_m-

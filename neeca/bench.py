@@ -143,6 +143,37 @@ def mixer_cap() -> float:
     return c
 
 
+def mirror_dc() -> float:
+    """The DC current (A) drawn out of each input of the output mirror, SIGNOFF_MIRDC, which a
+    run sets by the parameter mirdc (negative pushes it in). A missing or garbled value raises
+    BenchError."""
+    text = os.environ.get("SIGNOFF_MIRDC")
+    if text is None:
+        raise BenchError("not set: SIGNOFF_MIRDC (the row's parameter mirdc)")
+    try:
+        idc = float(text)
+    except ValueError:
+        raise BenchError(f"garbled SIGNOFF_MIRDC = {text!r}") from None
+    if not abs(idc) < 1e-4:
+        raise BenchError(f"SIGNOFF_MIRDC = {text!r}: not a current in A below 100 uA")
+    return idc
+
+
+def mirror_dc_cells(idc: float) -> str:
+    """The top level of cells/neeca.sp with a DC current idc (A) drawn out of each input of the
+    output mirror (xop, xon), as pole 3's O2 delivers under mismatch. This is the bench's own
+    copy; the product's file is not changed."""
+    text = (CELLS / "neeca.sp").read_text()
+    m = _subckt(text, "neeca")
+    if m is None:
+        raise BenchError("cells/neeca.sp: no subcircuit neeca")
+    body = m.group(0)
+    end = re.search(r"^[ \t]*\.ends\b", body, re.M | re.I)
+    loads = ("*---- DC drawn out of the mirror inputs (bench copy) ----\n"
+             f"IMDP xop vss dc {idc:g}\nIMDN xon vss dc {idc:g}\n")
+    return body[:end.start()] + loads + body[end.start():]
+
+
 def environment(vdd: float, code: int, ac_in: float = 0.0, tran_in: str | None = None,
                 top: str = "neeca", quiet_source: bool = False, cmix: float = 1e-12) -> str:
     """SPICE lines of the bench environment around XDUT, an instance of top.

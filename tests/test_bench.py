@@ -131,6 +131,43 @@ def test_read_ib_without_a_value():
         bench.read_ib(FakeSession(None))
 
 
+# ---- DC drawn out of the mirror inputs ---------------------------------------
+def test_mirror_dc_parameter(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_MIRDC", raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.mirror_dc()
+    for text, value in (("1.5e-05", 15e-6), ("-1.5e-05", -15e-6), ("0", 0.0)):
+        monkeypatch.setenv("SIGNOFF_MIRDC", text)
+        assert bench.mirror_dc() == value
+    for bad in ("15u", "", "2e-4", "nan"):
+        monkeypatch.setenv("SIGNOFF_MIRDC", bad)
+        with pytest.raises(bench.BenchError):
+            bench.mirror_dc()
+
+
+def test_mirror_dc_cells_adds_two_sources_to_the_top_only():
+    original = (ROOT / "cells" / "neeca.sp").read_text()
+    text = bench.mirror_dc_cells(15e-6)
+    assert text.lower().lstrip().startswith(".subckt neeca ")
+    assert text.rstrip().lower().endswith(".ends neeca")
+    added = [ln for ln in text.splitlines() if ln.startswith("IMD")]
+    assert added == ["IMDP xop vss dc 1.5e-05", "IMDN xon vss dc 1.5e-05"]
+    kept = "\n".join(ln for ln in text.splitlines() if not ln.startswith(("IMD", "*---- DC drawn")))
+    assert kept.strip() in original
+
+
+def test_mirror_dc_sources_draw_current_out_of_the_node(tmp_path):
+    # 1 mA out of xop through a 1 kOhm to ground leaves xop at -1 V; pushed in, +1 V
+    for idc, v_expect in ((1e-3, -1.0), (-1e-3, 1.0)):
+        line = next(ln for ln in bench.mirror_dc_cells(idc).splitlines() if ln.startswith("IMDP"))
+        deck = tmp_path / "imd.sp"
+        deck.write_text(f"* imd\n{line}\nVGND vss 0 0\nR1 xop 0 1k\n.end\n")
+        with Session(deck, tmp_path, timeout=60) as s:
+            s.cmd("op")
+            v = s.values("print v(xop)", ["v(xop)"])["v(xop)"]
+        assert v == pytest.approx(v_expect, rel=1e-6)
+
+
 # ---- one ngspice session -----------------------------------------------------
 def _rc_deck(tmp_path):
     deck = tmp_path / "rc.sp"
