@@ -24,8 +24,11 @@ the source and at its own input. Each half's input is a complementary diode on v
 is mirrored into its own output at 65/28, and the PMOS half is folded 1:1 into a second NMOS
 diode and mirrored from there into the opposite output at 69/28, with the ratios set in quarter
 units. Both NMOS diodes are cascoded at the sinks' Vds, so the mirror's gain does not move with
-the code. Two start-up NMOS from vdd into the cascode bias vcn lift the mirror out of a
-zero-current state, and they are off in operation.
+the code. The cascode biases vcn and vcp are fed from the PMOS sources' bias and copy the mean
+of both diodes, so a DC current at the mirror's input, which pole 3 delivers under mismatch
+(up to 9.3 uA at ss_cold), moves the split between the diodes but not the cascodes. Two
+start-up NMOS from vdd into vcn lift the mirror out of a zero-current state, and they are off
+in operation.
 
 Poles 1 and 3 are one drawn hard core, placed twice, and pole 2 is drawn as its own block. The
 DAC, the tuning generator, the rail and the output mirror are schematics.

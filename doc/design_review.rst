@@ -386,6 +386,12 @@ named.
      - The channel sits above the highest crossing, which the amplifier's drawing returns.
      - LVS of neeca_mid.
      - Met.
+   * - F17
+     - Under mismatch pole 3's O2 delivers up to 9.3 uA of DC into the mirror, whose bias followed one diode half (failures 61).
+     - high
+     - Bias branches fed from pg, copying both diodes' mean.
+     - Rows mirror_dc_* at +-15 uA; mismatch rows.
+     - Met.
    * - M1
      - Pole 2's NMOS as 14 fingers of 2.145 um carry less at one Vgs in the kit's model than the 30 um NMOS of the end poles and replicas (the reviewer reads it as another model bin): pole 2's S1 g 0.975 of an end pole's at ff_hot and 0.95 at ss_cold (reviewer's bench, above-range currents at ss_cold).
      - high

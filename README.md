@@ -37,8 +37,10 @@ output and vc and the rail amplifier's output and the pass gate, so a bench can 
 `neeca_tune` servoes the stacks' conductance g, not their current, so the edge goes as
 code / (R C). The output mirror's outputs face only NMOS sinks on their own triode devices and
 PMOS sources from vdd. Its NMOS diodes are cascoded like its sinks, so its gain does not move
-with the code. Poles 1 and 3 are one drawn hard core, `layout/neeca_int_end.py`, and pole 2 is
-drawn by `layout/neeca_int_mid.py`; the two scripts share the primitives of `layout/draw.py`.
+with the code, and its cascode biases copy the mean of both diodes, so the DC that pole 3
+delivers into it under mismatch does not move them. Poles 1 and 3 are one drawn hard core,
+`layout/neeca_int_end.py`, and pole 2 is drawn by `layout/neeca_int_mid.py`; the two scripts
+share the primitives of `layout/draw.py`.
 
 ![layout of the end-pole core](doc/neeca_int_end.png)
 

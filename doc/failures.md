@@ -771,3 +771,33 @@ did not have. The design review's fifth reviewer had flagged the start-up of vcn
 vcn whenever X_m stands a threshold above it. In operation X_m sits 0.11-0.32 V below vcn
 (operating points at codes 16 and 255, tt, ss_cold, ff_cold, ff_hot), so they are off. The
 sample's operating point then lands on X_m at 0.62 V and vcn at 0.72 V.
+
+## 10 The output mirror under a DC input current
+
+### 61. The mirror lost its bias when pole 3 delivered DC into it
+
+**Failure.** One ss_cold mismatch sample (seed 34, code search at 6 MHz, poles 1-3 extracted)
+had no code within 5 % of 6 MHz: its best edge lay 15 % low, because the mirror's current gain
+sagged from 4.6 dB at 100 kHz to 2.8 dB at 10 MHz and the last ripple peak fell more than
+0.5 dB below G_max. With no mismatch at ss_cold, code 193, the bench mirrordc (15 uA at each
+mirror input) read a gain at 1 MHz of -1.27 dB with the current drawn out and a response near
+-34 dB with it pushed in.
+
+**Cause.** Pole 3's O2 keeps both triode devices on vc while S1's trim follows cmi, so under
+mismatch it delivers DC into the mirror: -7.3 to +9.3 uA over 50 ss_cold samples at code 193
+(sigma 3.7 uA), read through 0 V sources in a diagnostic deck. That DC moves the split between
+the input diode's PMOS and NMOS halves. The vcn branch was fed by PMOS on X_m and sunk by
+copies of the NMOS diode alone, so with current drawn out vcn rose towards 1.2 V and the input
+cascodes left saturation. The vcp branch copied the NMOS diode alone against pg, which carries
+the mean of both halves, so with current pushed in vcp and the PMOS sources were starved.
+
+**Fix.** Both bias branches take the mean. vcn's branch is fed from pg through a vcp cascode
+(11 source units, vcn 0.84 V at ss_cold as before), and each branch copies half of its
+replica from the input diode and half from the fold diode. With a shared triode source for the
+two halves vcp still fell to 0.16-0.20 V at 15 uA either way, since the halves' Vgs differ, so
+each half has its own triode units. mirrordc then reads -0.69 to +0.69 dB at ss_cold and
++0.51 to +0.68 dB at ss_hot, with edges within 0.46 % and ripple at most 0.65 dB, and the
+50-sample mismatch rows read edges within 0.41 % and ripple at most 1.11 dB (signoff sim of
+trim6 at ss_cold and ss_hot; seed 34 at 0.18 % and 0.57 dB). The mirror still loses 1.2 dB at
+15 uA drawn out, because the fold diode's triode units then carry 1.5 times their current and
+its impedance rises; the row holds it.
