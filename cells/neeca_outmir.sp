@@ -19,8 +19,8 @@
 * and all cascodes are long (L 1.2), because their gates are off X_m. The cascode
 * gates come from replicas held at 70-80 % of their saturated current, under a
 * diode at several times the cascodes' current density.
-* A DC current at X_m (pole 3's O2 under mismatch: -7 to +9 uA at ss_cold) moves
-* the split between the PMOS and NMOS diodes, but hardly their mean. Each bias
+* A DC current at X_m (pole 3's O2 under mismatch: up to 9.9 uA, slow corners)
+* moves the split between the PMOS and NMOS diodes, but hardly their mean. Each bias
 * branch is therefore fed from pg, as the sources are, and copies half of its
 * replica from the input diode and half from the fold diode, each half on its own
 * triode units, so that both see the mean. A branch fed from X_m's PMOS or copying

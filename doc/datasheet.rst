@@ -26,9 +26,9 @@ diode and mirrored from there into the opposite output at 69/28, with the ratios
 units. Both NMOS diodes are cascoded at the sinks' Vds, so the mirror's gain does not move with
 the code. The cascode biases vcn and vcp are fed from the PMOS sources' bias and copy the mean
 of both diodes, so a DC current at the mirror's input, which pole 3 delivers under mismatch
-(up to 9.3 uA at ss_cold), moves the split between the diodes but not the cascodes. Two
-start-up NMOS from vdd into vcn lift the mirror out of a zero-current state, and they are off
-in operation.
+(up to 9.9 uA at the slow corners, NEECA verification outside CI, section 11), moves the split
+between the diodes but not the cascodes. Two start-up NMOS from vdd into vcn lift the mirror
+out of a zero-current state, and they are off in operation.
 
 Poles 1 and 3 are one drawn hard core, placed twice, and pole 2 is drawn as its own block. The
 DAC, the tuning generator, the rail and the output mirror are schematics.
@@ -45,9 +45,9 @@ The block diagram is shown below. A '+' path is a crossing of the differential p
 
 The main features are listed below, with figures from runs S, K and D of Table 4.
 
-- Ripple-band edge from 1.5 to 6 MHz at every corner, within 1.16 % of the target at the best
+- Ripple-band edge from 1.5 to 6 MHz at every corner, within 1.08 % of the target at the best
   code.
-- Current input and current output, with a passband gain by magnitude of -0.66 to +0.62 dB
+- Current input and current output, with a passband gain by magnitude of -0.67 to +0.62 dB
   over both settings and the five corners (Table 5).
 - HD3 of -72.4 dBc or better for a 1 MHz tone at the 6 MHz setting.
 - 1.83 mW at tt, 1.8 V and 27 C, at the 6 MHz setting.
@@ -55,7 +55,7 @@ The main features are listed below, with figures from runs S, K and D of Table 4
 - All three poles drawn, the end-pole core (134.9 um x 157.3 um, placed twice) and the middle
   pole (248.0 um x 107.9 um), each clean in Magic and KLayout DRC and matched in netgen LVS.
 - A Verilog-A model for system simulation, fitted from block runs at each corner, within
-  0.63 % of the transistors' edge at the 1.5 and 6 MHz codes.
+  0.58 % of the transistors' edge at the 1.5 and 6 MHz codes.
 
 2 Pins
 ------
@@ -78,7 +78,7 @@ The pins of the top cell ``neeca`` are listed in Table 1, in subcircuit order.
    * - outp, outn
      - output, current
      - each output held near vdd/2 by the ADC driver's input, where the output devices keep at
-       least 71.0 mV of saturation margin (Table 5)
+       least 83.8 mV of saturation margin (Table 5)
      - filtered differential current into the ADC driver's input
    * - iref
      - input, current
@@ -227,7 +227,7 @@ The figures come from the runs of Table 4, and each is marked by its basis as fo
      - What was run
      - Basis
    * - S
-     - the clean-clone sign-off run of commit 7906e81 (signoff run on signoff/neeca.toml,
+     - the clean-clone sign-off run of commit ce643b9 (signoff run on signoff/neeca.toml,
        neeca_core.toml and neeca_mid.toml), five corners and the mismatch samples
      - extracted poles, with I_B and the triode margins from the schematic twin
    * - S*
@@ -250,9 +250,10 @@ The figures come from the runs of Table 4, and each is marked by its basis as fo
        section 2)
      - schematic, former circuit
    * - M
-     - the model bench at the five corners (``signoff sim signoff/neeca.toml model``, NEECA
-       verification outside CI, section 6)
-     - model, held against the former circuit
+     - ``make model`` at commit 3c51c46, the model bench at the five corners (``signoff sim
+       signoff/neeca.toml model``, NEECA verification outside CI, section 6), which wrote the
+       libraries model/neeca_<corner>.lib
+     - model, held against the extracted poles
    * - P
      - the power-down bench at the five corners (``signoff sim signoff/neeca.toml pdown``,
        NEECA verification outside CI, section 9)
@@ -272,11 +273,13 @@ The figures come from the runs of Table 4, and each is marked by its basis as fo
 
 Run G was made before the output mirror's two start-up devices were added in commit 7906e81.
 They are off at every operating point, and run G found the same codes as run S (Table 6). Runs
-B, M, P, W, I and C were made on the former circuit and were not rerun, so their figures are
-records of that circuit. Run S keeps the value of each row at each corner and sample, and the
-figures that its benches print without a row. Note that the sign-off table of run S labels its
-rows "on the schematic", although every bench of that run simulated poles 1, 2 and 3 as
-extracted by Magic.
+B, P, W, I and C were made on the former circuit. None of runs G, B, P, W, I and C was rerun
+after the output mirror's cascode-bias branches were fed from pg and copied both diodes (commit
+3c51c46), so their figures are records of those circuits. Run M was
+made on the present circuit, and its model bench printed the same figures as that of run S.
+Run S keeps the value of each row at each corner and sample, and the figures that its benches
+print without a row. Note that the sign-off table of run S labels its rows "on the schematic",
+although every bench of that run simulated poles 1, 2 and 3 as extracted by Magic.
 
 Table 5 gives the minimum and maximum over the five corners and the typical value at tt,
 unless the conditions name another set. Rows at codes 16 and 255 give the typical value as
@@ -298,18 +301,18 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - Run
    * - Edge error, 1.5 MHz setting
      - best code
-     - 0.45
-     - 0.89
-     - 1.16 (ff_hot)
+     - 0.52
+     - 0.91
+     - 1.08 (ff_hot)
      - %
      - <= 5
      - extracted poles
      - S
    * - Edge error, 6 MHz setting
      - best code
-     - 0.17
-     - 0.26
-     - 0.48 (ff_cold)
+     - 0.16
+     - 0.27
+     - 0.49 (ff_cold)
      - %
      - <= 5
      - extracted poles
@@ -318,7 +321,7 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - 6 MHz setting
      - 0.44
      - 0.60
-     - 0.64 (ss_hot)
+     - 0.65 (ss_hot)
      - dB
      - <= 1.0
      - extracted poles
@@ -326,8 +329,8 @@ row of Table 5 with a limit is met, except the two stretch rows.
    * - Passband ripple
      - 1.5 MHz setting
      - 0.32 (ff_cold)
-     - 0.37
-     - 0.42 (ss_hot)
+     - 0.50
+     - 0.50 (tt)
      - dB
      - none
      - extracted poles
@@ -361,7 +364,7 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - S
    * - Gain at 100 kHz, by magnitude
      - .ac, 1.5 MHz setting
-     - -0.66 (ff_hot)
+     - -0.67 (ff_hot)
      - 0.05
      - 0.16
      - dB
@@ -372,7 +375,7 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - .ac, 1.5 MHz setting
      - -0.65 (ff_hot)
      - 0.08
-     - 0.20 (ss_hot)
+     - 0.21 (ss_hot)
      - dB
      - none
      - extracted poles
@@ -380,8 +383,8 @@ row of Table 5 with a limit is met, except the two stretch rows.
    * - Highest passband gain G_max
      - .ac, 6 MHz setting
      - 0.39 (ff_hot)
-     - 0.83
-     - 0.90 (ss_hot)
+     - 0.84
+     - 0.91 (ss_hot)
      - dB
      - none
      - extracted poles
@@ -397,8 +400,8 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - G
    * - HD3
      - 1 MHz tone of peak I_B/4, 6 MHz setting
-     - -84.0
-     - -80.3
+     - -83.6
+     - -80.4
      - -72.4 (ss_cold)
      - dBc
      - <= -38
@@ -424,27 +427,36 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - S
    * - Mismatch, edge error
      - 6 MHz setting, 50 samples each at ss_cold and ss_hot
-     - 0.003
+     - 0.004
      - n/a
-     - 0.51 (ss_hot)
+     - 0.41 (ss_hot)
      - %
      - <= 5
      - extracted poles
      - S
    * - Mismatch, ripple
      - as above
-     - 0.27
+     - 0.26
      - n/a
-     - 1.28 (ss_cold)
+     - 1.11 (ss_cold)
      - dB
      - <= 1.5
+     - extracted poles
+     - S
+   * - Output-mirror DC tolerance, edge error / ripple / gain at 1 MHz by magnitude
+     - 6 MHz setting, 15 uA drawn out of and pushed into each mirror input, ss_cold and ss_hot
+     - 0.15 / 0.58 / -0.69 (ss_cold)
+     - n/a
+     - 0.45 (ss_cold) / 0.65 (ss_hot) / 0.69
+     - % / dB / dB
+     - <= 5 / <= 1.0 / -1 to +1
      - extracted poles
      - S
    * - Model edge against the transistors, magnitude
      - the transistors' 1.5 and 6 MHz codes
      - 0.08
-     - 0.13 to 0.35
-     - 0.63 (ff_cold)
+     - 0.13 to 0.34
+     - 0.58 (ff_cold)
      - %
      - <= 3
      - model
@@ -489,7 +501,7 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - 6 MHz setting, 1 kHz to the edge
      - 26.5 (ff_cold)
      - 32.6
-     - 37.8 (ss_hot)
+     - 37.9 (ss_hot)
      - nA
      - none
      - extracted poles
@@ -514,18 +526,18 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - S*
    * - Output offset, mean +/- 3 sigma (stretch), unmet
      - tt, code 128, 30 samples, share of I_B/4
-     - -68.0
+     - -71.6
      - n/a
-     - +60.7
+     - +63.3
      - %
      - -5 to +5
      - extracted poles
      - S
    * - Output offset current, mean +/- 3 sigma
      - as above
-     - -3.06
+     - -3.04
      - n/a
-     - +2.71
+     - +2.67
      - uA
      - none
      - extracted poles
@@ -543,7 +555,7 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - codes 16 and 255
      - 103.9 (ff_hot, 16)
      - 104.5 / 106.0
-     - 108.1
+     - 108.2
      - deg
      - >= 45
      - extracted poles
@@ -559,8 +571,8 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - S
    * - CMFB DC loop gain, poles 1 to 3
      - codes 16 and 255
-     - 30.6 (pole 2, ff_hot, 16)
-     - 41.5 to 48.2
+     - 30.7 (pole 2, ff_hot, 16)
+     - 41.6 to 48.2
      - 54.9
      - dB
      - >= 20
@@ -569,7 +581,7 @@ row of Table 5 with a limit is met, except the two stretch rows.
    * - CMFB gain margin, poles 1 to 3
      - codes 16 and 255
      - 32.5 (pole 2, ss_cold, 255)
-     - 41.0 to 44.7
+     - 41.0 to 44.6
      - 50.5
      - dB
      - >= 10
@@ -586,7 +598,7 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - S
    * - Core CMFB phase margin
      - codes 16 and 255, core's configuration
-     - 96.5 (ff_cold, 16)
+     - 96.5 (ff_hot, 16)
      - 96.8 / 99.4
      - 102.5
      - deg
@@ -613,18 +625,18 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - S
    * - Rail loop phase margin
      - codes 16 and 255
-     - 59.4 (ss_cold, 255)
-     - 72.0 / 60.7
-     - 96.2
+     - 59.0 (ss_cold, 255)
+     - 71.8 / 60.6
+     - 96.1
      - deg
      - >= 45
      - extracted poles
      - S
    * - Start-up settling time
      - supply and iref ramp, codes 16 and 255
-     - 6.35
-     - 6.88 / 10.5
-     - 16.2 (ff_hot, 255)
+     - 6.34
+     - 6.86 / 10.5
+     - 16.3 (ff_hot, 255)
      - us
      - <= 20
      - extracted poles
@@ -650,8 +662,8 @@ row of Table 5 with a limit is met, except the two stretch rows.
    * - Triode margin
      - 1.5 MHz code
      - 30.9 (ss_cold)
-     - 100.3
-     - 142.0
+     - 100.2
+     - 141.8
      - mV
      - >= 0
      - schematic twin
@@ -659,8 +671,8 @@ row of Table 5 with a limit is met, except the two stretch rows.
    * - Triode margin
      - 6 MHz code
      - 81.0 (ss_cold)
-     - 198.4
-     - 343.9
+     - 198.3
+     - 343.7
      - mV
      - >= 0
      - schematic twin
@@ -669,16 +681,16 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - tt, code 128, 30 samples
      - 1.9
      - n/a
-     - 12.9
+     - 12.0
      - mV
      - <= 20
      - extracted poles
      - S
    * - Output saturation margin
      - outputs at vdd/2, codes 16 and 255
-     - 71.0 (ff_hot, 16)
-     - 97.1 / 132.7
-     - 172.2
+     - 83.8 (ss_cold, 16)
+     - 102.7 / 133.3
+     - 157.8
      - mV
      - >= 50
      - extracted poles
@@ -686,8 +698,8 @@ row of Table 5 with a limit is met, except the two stretch rows.
    * - CM current into the loads, share of the sinks' DC
      - as above
      - -0.03
-     - 1.87 / 0.21
-     - 8.43 (ff_hot, 16)
+     - 1.77 / 0.21
+     - 6.53 (ff_hot, 16)
      - %
      - -10 to +10
      - extracted poles
@@ -756,15 +768,11 @@ The notes below explain the rows that need it.
   the tone and noise benches read I_B at the 6 MHz code in the schematic twin, and the offset
   bench reads it on the rail's S1 replica, which carries one I_B at the same vc and V_T. The
   power row's limit holds at tt alone.
-- The mismatch rows take 50 samples at ss_cold and 50 at ss_hot. An earlier clean-clone run of
-  the circuit without the output mirror's start-up devices (commit 4696e23) failed row
-  mismatch_ripple_6m at one ss_cold sample, which read 61.5 dB because its operating point was
-  a zero-current state of the mirror. The start-up devices removed that state (failure 60 of
-  doc/failures.md). The mismatch samples of that run read different values throughout, and
-  without the failing sample they spanned 0.008 to 0.96 % and 0.29 to 1.22 dB. Its offset row
-  read -68.6 to +59.5 %, and two of its 30 CM(X) samples differed from run S by 3.8 and 4.5 mV
-  within the same range of 1.9 to 12.9 mV. No other figure of that run differs from run S by
-  more than the last digit shown.
+- The mismatch rows take 50 samples at ss_cold and 50 at ss_hot, each at its own 6 MHz code.
+  The largest edge error is 0.41 % (ss_hot, sample 10) and the largest ripple is 1.11 dB
+  (ss_cold, sample 30). The mismatch samples draw up to 9.9 uA of DC out of the mirror inputs
+  (record mirrorin, NEECA verification outside CI, section 11), against the 15 uA of the
+  output-mirror DC rows.
 - The model rows come from the model bench inside run S, which fits the model afresh at each
   corner from block runs of the extracted poles and the present mirror.
 - The dynamic range row refers the output noise current (onoise / 2 kOhm from .noise at the
@@ -776,12 +784,12 @@ The notes below explain the rows that need it.
   level was not measured, and a dynamic range at a stated distortion (for example 1 % THD)
   cannot be derived, because the tone bench runs one level only.
 - The offset row is the mean of the differential output current over 30 mismatch samples,
-  plus and minus 3 sigma, against each sample's I_B/4. Its two values put the mean at -3.6 %
-  and 3 sigma at 64.4 % of I_B/4 (run S*). Each output carries DC of several times I_B against
+  plus and minus 3 sigma, against each sample's I_B/4. Its two values put the mean at -4.1 %
+  and 3 sigma at 67.4 % of I_B/4 (run S*). Each output carries DC of several times I_B against
   a signal of I_B/4 peak, so this row is out of reach without trim.
 - The offset current row is the same statistic of the offset bench's iout_na, whose mean over
-  the 30 samples is -175 nA and whose standard deviation is 962 nA (run S*). The samples read
-  -2247 to +1865 nA, with I_B from 15.0 to 21.0 uA on the rail's replica (ib_ua).
+  the 30 samples is -189 nA and whose standard deviation is 952 nA (run S*). The samples read
+  -1990 to +1607 nA, with I_B from 14.9 to 19.6 uA on the rail's replica (ib_ua).
 - The triode margin is vgs - vth - vds of the main triode device, smallest over the stack
   families of poles 1 to 3, the output mirror, the tuning generator and the rail. It is read in
   the schematic twin at the codes found on the extracted deck.
@@ -806,58 +814,60 @@ as the trim bench of run S printed them (code_1m5, edge_1m5_mhz, code_6m and edg
      - Edge error (%)
    * - tt
      - 39
-     - 1.5134
-     - 0.89
+     - 1.5136
+     - 0.91
      - 157
-     - 6.0158
-     - 0.26
+     - 6.0165
+     - 0.27
    * - ss_cold
      - 48
-     - 1.4913
-     - 0.58
+     - 1.4915
+     - 0.57
      - 193
-     - 6.0184
-     - 0.31
+     - 6.0181
+     - 0.30
    * - ss_hot
      - 51
-     - 1.4900
-     - 0.67
+     - 1.4901
+     - 0.66
      - 207
-     - 5.9898
-     - 0.17
+     - 5.9902
+     - 0.16
    * - ff_cold
      - 28
-     - 1.5067
-     - 0.45
+     - 1.5078
+     - 0.52
      - 114
-     - 6.0288
-     - 0.48
+     - 6.0293
+     - 0.49
    * - ff_hot
      - 32
-     - 1.4826
-     - 1.16
+     - 1.4839
+     - 1.08
      - 125
-     - 6.0119
+     - 6.0122
      - 0.20
 
 Mismatch moves the 6 MHz code. Over the 50 samples of run S at each of the two corners, the
-trim6 bench found codes 169 to 235 at ss_cold and 191 to 239 at ss_hot (code_6m, run S*),
+trim6 bench found codes 164 to 221 at ss_cold and 181 to 234 at ss_hot (code_6m, run S*),
 against 193 and 207 without mismatch.
 
 5 Typical performance curves
 ----------------------------
 
 Figure 1 shows the response at the 1.5 and 6 MHz settings at the five corners, from the trim
-bench of run S with the poles extracted. It is generated by ``tools/plot_corners.py`` from that
-run's spec folder (build/ci3/spec).
+bench of the clean-clone sign-off run of commit 7906e81 with the poles extracted. It was
+generated by ``tools/plot_corners.py`` from that run's spec folder (build/ci3/spec) and was not
+redrawn from run S, which found the same codes at every corner (Table 6).
 
 .. figure:: response_corners.png
 
    Figure 1. i_out / i_in at the 1.5 MHz (dashed) and 6 MHz (solid) settings, five corners,
-   run S.
+   sign-off run of commit 7906e81.
 
-Figure 2 shows the same two settings at tt, from the trim bench run by ``make`` on the same
-commit with the poles extracted. Its codes (39 and 157) are those of run S at tt.
+Figure 2 shows the same two settings at tt, from the trim bench run by ``make`` on the circuit
+of commit 7906e81 with the poles extracted, and was not redrawn either. Its codes (39 and 157)
+are those of run S at tt.
 
 .. figure:: response_tt.png
 
@@ -958,11 +968,11 @@ sign-off configuration lists them.
 
 The model bench fits the model afresh at each corner in every sign-off run and holds its edge
 against the transistors' at the 1.5 and 6 MHz codes. In run S the model's edge lay 0.08 to
-0.63 % above the transistors' edge of Table 6 at every corner and both codes (model bench,
-edge_model_1m5_mhz and edge_model_6m_mhz). Table 9 gives the edges of run M, which was made on
-the former circuit and was not rerun.
+0.58 % above the transistors' edge of Table 6 at every corner and both codes (model bench,
+edge_model_1m5_mhz and edge_model_6m_mhz). Table 9 gives the edges of run M, whose model bench
+printed the same figures as that of run S.
 
-.. list-table:: Table 9. Ripple-band edge, model against the former circuit
+.. list-table:: Table 9. Ripple-band edge, model against the transistors
    :header-rows: 1
    :widths: 16 12 14 14 12 12 14 14
 
@@ -975,47 +985,47 @@ the former circuit and was not rerun.
      - Model (MHz)
      - Worst error
    * - tt
-     - 38
-     - 1.4950
-     - 1.5017
-     - 153
-     - 5.9857
-     - 5.9812
-     - +0.45 %
+     - 39
+     - 1.5136
+     - 1.5188
+     - 157
+     - 6.0165
+     - 6.0246
+     - +0.34 %
    * - ss_cold
      - 48
-     - 1.5176
-     - 1.5227
-     - 187
-     - 5.9838
-     - 5.9844
-     - +0.34 %
+     - 1.4915
+     - 1.4958
+     - 193
+     - 6.0181
+     - 6.0248
+     - +0.29 %
    * - ss_hot
-     - 50
-     - 1.4948
-     - 1.5003
-     - 202
-     - 5.9874
-     - 5.9828
-     - +0.37 %
+     - 51
+     - 1.4901
+     - 1.4950
+     - 207
+     - 5.9902
+     - 5.9951
+     - +0.32 %
    * - ff_cold
      - 28
-     - 1.5180
-     - 1.5247
-     - 111
-     - 5.9745
-     - 5.9727
-     - +0.44 %
+     - 1.5078
+     - 1.5164
+     - 114
+     - 6.0293
+     - 6.0355
+     - +0.58 %
    * - ff_hot
      - 32
-     - 1.4848
-     - 1.4810
-     - 123
-     - 6.0062
-     - 6.0203
-     - -0.26 %
+     - 1.4839
+     - 1.4918
+     - 125
+     - 6.0122
+     - 6.0204
+     - +0.54 %
 
-Runs W and I below were also made on the former circuit and were not rerun. Over all 256
+Runs W and I below were made on the former circuit and were not rerun. Over all 256
 codes (run W), the model stayed within 0.55 % of the transistors at codes 48 to 255 and within
 1.93 % at code 16 (ff_hot, 0.66 MHz). Figure 3 shows the edge against the code at the five
 corners, and ``doc/code_sweep.csv`` tabulates it at every sixteenth code.
@@ -1049,10 +1059,10 @@ corners, each holding that corner's .model cards and the subcircuit ``neeca_mode
    ...
    .endc
 
-The libraries in ``model/`` were written by ``make model`` on the final circuit, with poles 1,
-2 and 3 extracted. Its model bench gave the model's edge 0.08 to 0.63 % from the transistors'
-at the 1.5 and 6 MHz codes of the five corners (ff_cold the worst), the figures of row
-model_cutoff in run S.
+The libraries in ``model/`` were written by ``make model`` in run M, on the present circuit
+with poles 1, 2 and 3 extracted. Its model bench gave the model's edge 0.08 to 0.58 % from the
+transistors' at the 1.5 and 6 MHz codes of the five corners (ff_cold the worst), the figures of
+row model_cutoff in run S.
 
 The model does not carry noise, mismatch, the common-mode loops, the supply or the start-up,
 and it is fitted over codes 8 to 255 (codes 1 to 7 extend the end segments of its tables).
@@ -1092,7 +1102,7 @@ The extracted netlists carry wiring capacitance only. Table 10 gives the checks 
      - caught by LVS
      - netgen
    * - Core CMFB phase margin
-     - 96.5 deg at worst (ff_cold, code 16), codes 16 and 255
+     - 96.5 deg at worst (ff_hot, code 16), codes 16 and 255
      - whole filter with poles 1 and 3 extracted, Tian probe at each end pole's cmo-cmi joint
 
 .. figure:: neeca_int_end.png
@@ -1154,9 +1164,10 @@ The following are not covered by this release.
   the schematic twin.
 - Noise is a small-signal estimate from .noise at the operating point of the 6 MHz code.
   ngspice's devices are silent in transient, so no noise was simulated under signal.
-- The records of runs B, M, P, W, I and C and Figures 3 and 4 come from the former circuit
-  (output mirror at 19/7, poles 1 and 3 extracted, pole 2 schematic) and were not rerun. The
-  libraries in ``model/`` were regenerated on the final circuit.
+- The records of runs B, P, W, I and C and Figures 3 and 4 come from the former circuit
+  (output mirror at 19/7, poles 1 and 3 extracted, pole 2 schematic). Run G and Figures 1 and 2
+  come from the circuit before the output mirror's present cascode bias. None of them was
+  rerun. The libraries in ``model/`` were regenerated on the present circuit (run M).
 - The mismatch rows are run at ss_cold and ss_hot only, and the offset and CM rows at tt and
   code 128 only.
 - The open items of the sign-off pending list stand. The corner crossings are run outside CI

@@ -325,7 +325,7 @@ named.
      - medium
      - The pole 2 row is a Tian probe on pole 2 alone (1-2 minutes at each corner and code); no new bench runs twice.
      - Clean-clone minutes in the README, a configuration each.
-     - Open: make test took 49.1 and 56.5 minutes on two clean clones (in the first, neeca.toml 30.5 min of rows and 10.6 min of planted faults, neeca_core 5.4, neeca_mid 1.7), above the 30-minute aim; the faults' copies and the slower extracted pole 2 are the largest shares.
+     - Open: make test took 110.8 minutes on the clean clone of commit ce643b9 (neeca.toml 70.6 min of rows and 21.4 min of planted faults, neeca_core 13.3, neeca_mid 3.6), against 49.1 and 56.5 minutes on the two clones before with nearly the same benches; far above the 30-minute aim and close to CI's 120 minutes. The faults' copies and the slower extracted pole 2 are the largest shares.
    * - R34
      - Dummy devices had their gates on signal nets.
      - low
@@ -387,7 +387,7 @@ named.
      - LVS of neeca_mid.
      - Met.
    * - F17
-     - Under mismatch pole 3's O2 delivers up to 9.3 uA of DC into the mirror, whose bias followed one diode half (failures 61).
+     - Under mismatch pole 3's O2 delivers up to 9.9 uA of DC into the mirror, whose bias followed one diode half (failures 61).
      - high
      - Bias branches fed from pg, copying both diodes' mean.
      - Rows mirror_dc_* at +-15 uA; mismatch rows.
@@ -397,13 +397,13 @@ named.
      - high
      - The NMOS are the end poles' four 7.5 um fingers, S2's 8.035 um.
      - Bench pole2 and trim at five corners with pole 2 extracted.
-     - Met: pole2_residual -0.84 to +1.22 %, ripple_6m 0.44-0.64 dB (clean-clone sign-off run).
+     - Met: pole2_residual -0.84 to +1.22 %, ripple_6m 0.44-0.65 dB (clean-clone sign-off run of commit ce643b9).
    * - M2
      - The vcn bias PMOS of the mirror is in triode at ff_hot at every code, and the sinks' saturation margin is projected at 50 mV at code 16 (reviewer's bench).
      - medium
-     - None now: the row out_sat measures every output device in the whole filter. A vcn bias from vdd is the remedy if the margin falls.
+     - The vcn branch is fed from vdd through pg (F17); the row out_sat measures every output device in the whole filter.
      - Row out_sat at codes 16 and 255, every corner.
-     - Met: 71.0 mV at worst (ff_hot, code 16).
+     - Met: 83.8 mV at worst (ss_cold, code 16), clean-clone sign-off run of commit ce643b9.
    * - M3
      - The mirror's PMOS path still moves with the code: +0.32 dB of the mirror's own gain at ff_hot in the reviewer's stand-in bench.
      - medium
@@ -421,4 +421,4 @@ named.
      - high
      - Two standard-Vt NMOS from vdd into vcn, gates on X_m, lift vcn whenever X_m stands a threshold above it; in operation X_m sits 0.11-0.32 V below vcn, so they are off.
      - Row mismatch_ripple_6m (100 samples); rows startup_settle and startup_bias from a ramp at codes 16 and 255, every corner.
-     - Met: mismatch_ripple_6m 1.28 dB at worst over 100 samples (ss_cold sample 30), start-up 16.2 us at worst (ff_hot, code 255), in the clean-clone sign-off run of the final circuit.
+     - Met: mismatch_ripple_6m 1.11 dB at worst over 100 samples (ss_cold sample 30), start-up 16.3 us at worst (ff_hot, code 255), clean-clone sign-off run of commit ce643b9.

@@ -57,31 +57,33 @@ Table 1. Worst figures over the corners.
 
 | row | worst | where | limit |
 |---|---|---|---|
-| edge at 6 MHz, typical | 0.26 % | tt | <= 5 % |
-| edge at 1.5 / 6 MHz | 1.16 / 0.48 % | ff_hot / ff_cold | <= 5 % |
-| ripple, 6 MHz setting | 0.64 dB | ss_hot | <= 1.0 dB |
+| edge at 6 MHz, typical | 0.27 % | tt | <= 5 % |
+| edge at 1.5 / 6 MHz | 1.08 / 0.49 % | ff_hot / ff_cold | <= 5 % |
+| ripple, 6 MHz setting | 0.65 dB | ss_hot | <= 1.0 dB |
 | attenuation at 3 x the edge, 1.5 / 6 MHz | 27.3 / 30.4 dB | ff_hot | >= 25 dB |
 | HD3, 1 MHz tone of I_B/4 peak | -72.4 dBc | ss_cold | <= -38 dBc |
 | passband gain by magnitude, 1 MHz, 6 MHz setting | +0.27 to +0.62 dB | ff_hot, ss_hot | 0 +/- 1 dB |
 | power, 6 MHz setting | 1.83 mW | tt | <= 3.4 mW |
-| mismatch, 50 samples at ss_cold and ss_hot: edge / ripple | 0.51 % / 1.28 dB | ss_hot / ss_cold | <= 5 % / 1.5 dB |
+| mismatch, 50 samples at ss_cold and ss_hot: edge / ripple | 0.41 % / 1.11 dB | ss_hot / ss_cold | <= 5 % / 1.5 dB |
 | CMFB phase margin, codes 16 and 255 | 96.4 deg | ff_cold, pole 1, code 16 | >= 45 deg |
-| core's / middle pole's CMFB phase margin (drawn blocks) | 96.5 / 103.7 deg | ff_cold / ff_hot, code 16 | >= 45 deg |
-| start-up settling / bias error | 16.2 us / 0.13 % | ff_hot / ss_cold, code 255 | <= 20 us / 2 % |
-| tuning / rail loop phase margin | 59.7 / 59.4 deg | ss_cold code 16 / ss_cold code 255 | >= 45 deg |
-| model's edge against the transistors, 1.5 / 6 MHz codes (model) | 0.63 % | ff_cold | <= 3 % |
+| core's / middle pole's CMFB phase margin (drawn blocks) | 96.5 / 103.7 deg | ff_hot, code 16 | >= 45 deg |
+| start-up settling / bias error | 16.3 us / 0.13 % | ff_hot / ss_cold, code 255 | <= 20 us / 2 % |
+| tuning / rail loop phase margin | 59.7 / 59.0 deg | ss_cold code 16 / ss_cold code 255 | >= 45 deg |
+| model's edge against the transistors, 1.5 / 6 MHz codes (model) | 0.58 % | ff_cold | <= 3 % |
 | dynamic range (stretch) | 40.6 dB | ff_cold | >= 60 dB, unmet |
-| output offset, 3 sigma (stretch) | 68 % | tt, code 128 | 5 %, unmet |
+| output offset, 3 sigma (stretch) | 72 % | tt, code 128 | 5 %, unmet |
 
 The project's own rows in signoff/neeca.toml hold too: pole 2's residual -0.84 to +1.22 % of g
 with pole 2 extracted, triode margins at least 30.9 mV (1.5 MHz code, the mirror at ss_cold)
-and 81.0 mV (6 MHz code), CM(X) - vx under mismatch 12.9 mV, CMFB DC loop gain at least
-30.6 dB, gain margin at least 32.5 dB and no CM peaking, gain by magnitude at 100 kHz of the
-1.5 MHz setting -0.66 to +0.16 dB, output saturation margin 71 mV and CM current 8.4 % at worst
-(ff_hot, code 16), and the largest edge step between adjacent codes over 1.5-6 MHz, from the
-model at all 256 codes, 3.77 % (ff_cold) against 4.2 %. Over both settings and the five corners
-the gain by magnitude spans -0.66 to +0.62 dB (1.28 dB). The highest passband gain G_max, a
-record beside the rows, is +0.39 to +0.90 dB at the 6 MHz setting and -0.65 to +0.20 dB at the
+and 81.0 mV (6 MHz code), CM(X) - vx under mismatch 12.0 mV, CMFB DC loop gain at least
+30.7 dB, gain margin at least 32.5 dB and no CM peaking, gain by magnitude at 100 kHz of the
+1.5 MHz setting -0.67 to +0.16 dB, output saturation margin 83.8 mV (ss_cold, code 16) and
+CM current 6.5 % (ff_hot, code 16) at worst, the mirror_dc rows with 15 uA drawn out of and
+pushed into each mirror input at the slow corners (edge within 0.45 %, ripple at most
+0.65 dB, gain -0.69 to +0.69 dB), and the largest edge step between adjacent codes over
+1.5-6 MHz, from the model at all 256 codes, 3.77 % (ff_cold) against 4.2 %. Over both settings and the five corners
+the gain by magnitude spans -0.67 to +0.62 dB (1.28 dB). The highest passband gain G_max, a
+record beside the rows, is +0.39 to +0.91 dB at the 6 MHz setting and -0.65 to +0.21 dB at the
 1.5 MHz setting. The 6 MHz setting takes code 114 (ff_cold) to 207 (ss_hot), tt 157, and the
 1.5 MHz setting code 28 to 51.
 
@@ -171,14 +173,17 @@ analog), after the layouts and pytest, and prints signoff/pending, the list of e
 met and every part not yet built, each with its reason. Only the last line `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
 
-CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone with 8 cores the
-last two runs took 49.1 and 56.5 minutes for `make test` and 0.3-0.4 minutes for the
-installs. In the first, pytest took 1 minute (328 tests pass), signoff/neeca.toml 30.5 minutes
-for its rows and 10.6 minutes for its two planted faults, neeca_core.toml 5.4 minutes and
-neeca_mid.toml 1.7 minutes, and all three ended SIGNOFF PASS with the two stretch rows printed
-unmet. That is above CI's 30-minute aim. The whole filter's benches run slower with pole 2
-extracted, and the model bench, at 4-7 minutes a corner, runs twice: once for its rows and
-once in the planted tuning fault's copy.
+CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit ce643b9
+with 8 cores and an empty HOME, the last run took 110.8 minutes for `make test` and 0.6 minutes
+for the installs. pytest took 1.7 minutes (331 tests pass), signoff/neeca.toml 70.6 minutes
+for its rows and 21.4 minutes for its two planted faults, neeca_core.toml 13.3 minutes for its
+row and neeca_mid.toml 3.6 minutes, and all three ended SIGNOFF PASS with the two stretch rows
+printed unmet. That is far above CI's 30-minute aim and within its 120 minutes. The two runs
+before, with the same benches but for the four mirrordc runs (two at each slow corner), took
+49.1 and 56.5 minutes. The planted faults, whose benches did not change, took twice as long in
+this run as in those, which points to the machine for most of the rise. The whole filter's
+benches run slower with pole 2 extracted, and the model bench runs twice: once for its rows
+and once in the planted tuning fault's copy.
 
 ## 6 Layout of the project
 

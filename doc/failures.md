@@ -785,7 +785,9 @@ mirror input) read a gain at 1 MHz of -1.27 dB with the current drawn out and a 
 
 **Cause.** Pole 3's O2 keeps both triode devices on vc while S1's trim follows cmi, so under
 mismatch it delivers DC into the mirror: -7.3 to +9.3 uA over 50 ss_cold samples at code 193
-(sigma 3.7 uA), read through 0 V sources in a diagnostic deck. That DC moves the split between
+(sigma 3.7 uA), read through 0 V sources in a diagnostic deck, and up to 9.6 uA at ss_cold and
+9.9 uA at ss_hot after a ramp (record mirrorin, NEECA verification outside CI, section 11).
+That DC moves the split between
 the input diode's PMOS and NMOS halves. The vcn branch was fed by PMOS on X_m and sunk by
 copies of the NMOS diode alone, so with current drawn out vcn rose towards 1.2 V and the input
 cascodes left saturation. The vcp branch copied the NMOS diode alone against pg, which carries

@@ -107,9 +107,9 @@ knot codes (8 to 255), finds the 1.5 and 6 MHz codes on the transistor filter as
 runs the model filter at the same codes. Table 6 gives its figures (model against extracted
 core). The largest residual of any fitted law over the knots was 4.9 % (the mirror's output
 conductance, ff_cold), against values of 0.1-0.3 % of g. Table 6 was made on the former
-circuit (mirror 19/7, pole 2 schematic). `make model` was run again on the final circuit, with
-poles 1, 2 and 3 extracted, and wrote the libraries in model/; its edges lay 0.08-0.63 % from
-the transistors' (ff_cold the worst), and the table was not redone.
+circuit (mirror 19/7, pole 2 schematic). `make model` was run again on the present circuit
+(commit 3c51c46), with poles 1, 2 and 3 extracted, and wrote the libraries in model/; its edges
+lay 0.08-0.58 % from the transistors' (ff_cold the worst), and the table was not redone.
 
 Table 6. Ripple-band edge, transistors and model, at the transistors' codes.
 
@@ -380,3 +380,30 @@ Table 10f. Output mirror at 66/28 and 70/28.
 | ss_hot | 102.8 | 0.74 | 86.2 |
 | ff_cold | 90.2 | 5.16 | 84.5 |
 | ff_hot | 71.1 | 8.41 | 83.1 |
+
+## 11 DC into the output mirror under mismatch
+
+Pole 3's O2 keeps both triode devices on vc while S1's trim devices follow cmi, so under
+mismatch it delivers DC into the mirror's inputs. `benches/mirrorin.sp` reads it after a ramp
+from zero (30 us) as the input PMOS diode's current less the NMOS diode's, over 50 samples at
+each slow corner at its 6 MHz code without mismatch. It was run on commit 3c51c46 as
+
+```
+signoff sim benches/records.toml mirrorin -j 3 --out build/records-mirrorin
+```
+
+with poles 1-3 extracted and the mirror as its schematic. Table 11 gives the results. Both
+stretch rows of that configuration (at most 15 uA, the DC of the CI rows mirror_dc_edge_6m,
+mirror_dc_ripple_6m and mirror_dc_gain) were met.
+
+Table 11. DC out of the mirror inputs, 50 mismatch samples a corner.
+
+| corner | code | out of X_m+ (uA) | out of X_m- (uA) | largest, sigma (uA) | cmi - vc of pole 3 (mV) |
+|---|---|---|---|---|---|
+| ss_cold | 193 | -7.80 to +9.58 | -6.64 to +9.51 | 9.58, 3.77 | -83.6 to +110.4 |
+| ss_hot | 207 | -7.58 to +9.84 | -6.65 to +9.88 | 9.88, 3.77 | -160.3 to +221.8 |
+
+The sigma is that of the current out of X_m+. The same 50 ss_cold samples read -7.33 to
++9.27 uA out of X_m+ with the mirror before its bias branches took the mean of both diodes,
+from a diagnostic .op deck under build/ (not committed) with 0 V sources between pole 3 and
+the mirror.
