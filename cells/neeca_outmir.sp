@@ -106,7 +106,7 @@ XBUN sfc  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=
 
 *---- PMOS cascode bias ------------------------------------------------------
 XCNP vcp  inp  scp  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=4   mult=4    $ 16 units in all: 16 units' current
-XCTP scp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=4   mult=4
+XCTP scp  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=4   mult=4    $ 4 triode units: source at the sinks' level
 XCGP vcp  fap  sgc  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=4   mult=4    $ the fold diode's half, as in pg's replica
 XCUP sgc  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78  m=4   mult=4    $ own triode units
 XCNN vcp  inn  scn  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42  m=4   mult=4    $ twin of the half-p device

@@ -161,16 +161,21 @@ def mirror_dc() -> float:
 
 def mirror_dc_cells(idc: float) -> str:
     """The top level of cells/neeca.sp with a DC current idc (A) drawn out of each input of the
-    output mirror (xop, xon), as pole 3's O2 delivers under mismatch. This is the bench's own
-    copy; the product's file is not changed."""
+    output mirror, as pole 3's O2 delivers under mismatch. This is the bench's own copy; the
+    product's file is not changed."""
+    from .stages import mirror_input_nets
     text = (CELLS / "neeca.sp").read_text()
     m = _subckt(text, "neeca")
     if m is None:
         raise BenchError("cells/neeca.sp: no subcircuit neeca")
+    try:
+        xmp, xmn = mirror_input_nets(text, (CELLS / "neeca_outmir.sp").read_text())
+    except ValueError as exc:
+        raise BenchError(f"cells/neeca.sp: {exc}") from None
     body = m.group(0)
     end = re.search(r"^[ \t]*\.ends\b", body, re.M | re.I)
     loads = ("*---- DC drawn out of the mirror inputs (bench copy) ----\n"
-             f"IMDP xop vss dc {idc:g}\nIMDN xon vss dc {idc:g}\n")
+             f"IMDP {xmp} vss dc {idc:g}\nIMDN {xmn} vss dc {idc:g}\n")
     return body[:end.start()] + loads + body[end.start():]
 
 

@@ -42,6 +42,25 @@ def _instances(body: list[str], cell: str) -> list[tuple[int, list[str]]]:
     return found
 
 
+def _mirror(body: list[str], mirror_ports: list[str]):
+    """(line index, tokens, [X_m+ net, X_m- net]) of the one neeca_outmir in body."""
+    mirrors = _instances(body, "neeca_outmir")
+    if len(mirrors) != 1:
+        raise ValueError(f"neeca: {len(mirrors)} instances of neeca_outmir, need one")
+    m_line, m_toks = mirrors[0]
+    if len(m_toks) - 2 != len(mirror_ports):
+        raise ValueError(f"{m_toks[0]}: {len(m_toks) - 2} nodes for {len(mirror_ports)} ports")
+    return m_line, m_toks, [m_toks[1 + mirror_ports.index(p)] for p in ("inp", "inn")]
+
+
+def mirror_input_nets(top_text: str, cells_text: str) -> list[str]:
+    """The nets of subcircuit neeca on the mirror's inputs (X_m+, X_m-). A mirror that is
+    missing or not unique raises ValueError."""
+    lines, s, e = subckt_block(top_text, "neeca")
+    library = cells_text + "\n" + top_text
+    return _mirror(lines[s + 1:e], _ports(library, "neeca_outmir"))[2]
+
+
 def instrument_top(top_text: str, cells_text: str, new_name: str = "neeca_stages") -> str:
     """Copy of subcircuit neeca renamed new_name, with 0 V sources from pole 3's o2 ports to
     X_m (vsop, vson) and from X_m to the mirror's input (vmip, vmin), and a hold capacitor
@@ -56,13 +75,7 @@ def instrument_top(top_text: str, cells_text: str, new_name: str = "neeca_stages
     mirror_ports, pole_ports = _ports(library, "neeca_outmir"), _ports(library, "neeca_int_end")
 
     # the mirror and its input nets
-    mirrors = _instances(body, "neeca_outmir")
-    if len(mirrors) != 1:
-        raise ValueError(f"neeca: {len(mirrors)} instances of neeca_outmir, need one")
-    m_line, m_toks = mirrors[0]
-    if len(m_toks) - 2 != len(mirror_ports):
-        raise ValueError(f"{m_toks[0]}: {len(m_toks) - 2} nodes for {len(mirror_ports)} ports")
-    xm = [m_toks[1 + mirror_ports.index(p)] for p in ("inp", "inn")]
+    m_line, m_toks, xm = _mirror(body, mirror_ports)
 
     # pole 3: o2 on the mirror's input
     poles = []

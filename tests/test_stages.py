@@ -138,3 +138,13 @@ def test_instrument_input():
     assert "XDUT fip fin outp outn iref" in text and "XDUT inp" not in text
     with pytest.raises(ValueError, match="0 XDUT"):
         stages.instrument_input("VSUP vsup 0 1.8\n")
+
+
+def test_mirror_input_nets_on_the_cell():
+    top = (ROOT / "cells" / "neeca.sp").read_text()
+    cells = (ROOT / "cells" / "neeca_outmir.sp").read_text()
+    assert stages.mirror_input_nets(top, cells) == ["xop", "xon"]
+    swapped = top.replace("XOM   xop  xon ", "XOM   xon  xop ")
+    assert stages.mirror_input_nets(swapped, cells) == ["xon", "xop"]
+    with pytest.raises(ValueError):
+        stages.mirror_input_nets(top.replace("neeca_outmir\n", "neeca_other\n"), cells)
