@@ -49,8 +49,8 @@ share the primitives of `layout/draw.py`.
 ## 2 Results
 
 Table 1 gives the worst figure of every row over the five corners (tt, ss_cold, ss_hot, ff_cold,
-ff_hot), from the clean-clone runs of `signoff run` on signoff/neeca.toml, neeca_core.toml and
-neeca_mid.toml. Poles 1, 2 and 3 are extracted (capacitance only), and every other block is its
+ff_hot), from the clean-clone run of commit ce643b9 (`signoff run` on signoff/neeca.toml,
+neeca_core.toml and neeca_mid.toml). Poles 1, 2 and 3 are extracted (capacitance only), and every other block is its
 schematic with kit models, junction areas and wire-load estimates.
 
 Table 1. Worst figures over the corners.
