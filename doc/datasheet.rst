@@ -106,7 +106,9 @@ output's phase is more than 90 deg from the input's. A swapped output pair there
 -120 dB (the planted fault outputs_swapped, caught by row gain_100k_1m5 in run S of Table 4).
 
 The edge rises with the code, but the code that reaches a given edge depends on the corner
-(Table 6) and on mismatch. The code must therefore be found by the system for each part.
+(Table 6) and on mismatch. The code must therefore be found by the system for each part,
+and found again whenever the temperature or the supply moves, because the edge at a held code
+follows res_high_po and the supply.
 
 The cells need the kit's continuous ngspice library under libs.tech/combined. The binned
 library under libs.tech/ngspice stops at W = 7 um, and ngspice stops at the first wide stack
@@ -201,7 +203,8 @@ outside CI (run C of Table 4). Both were run on the former circuit, with the out
 circuit. With the mixer at 0 and 2 pF the edges stayed within 1.84 % of 1.5 MHz and 0.44 % of
 6 MHz, and the ripple at 6 MHz was 0.44 to 0.71 dB. At the crossings, start-up at ss, 1.62 V,
 -40 C with res and cap low, code 255, settled in 25.8 us. The rail's pass device was then doubled
-in width, after which the case settled in 14.5 us and every figure met its row at the crossings.
+in width, after which the case settled in 14.5 us and every figure met its row at the crossings,
+each with its code found afresh.
 
 4 Electrical characteristics
 ----------------------------
@@ -1153,8 +1156,9 @@ The following are not covered by this release.
 - There is no logic. The code is static on pins, and no testbench steps the code while the
   filter runs.
 - There is no automatic tuning. The code of a given edge differs by corner (Table 6) and by
-  part, so it must be found by the system. A background master-integrator tuning loop, which
-  would bring logic and an OpenROAD flow, is later work.
+  part, so it must be found by the system, and again whenever the temperature or the supply
+  moves. A background master-integrator tuning loop, which would bring logic and an OpenROAD
+  flow, is later work.
 - Poles 1 to 3 are drawn, but the output mirror and the bias block (the DAC, the tuning
   generator and the rail) are still schematics with junction areas and ideal wire-load
   capacitors (for example 0.3 pF on vc and on vr). The mirror's own block-bench row waits for

@@ -392,6 +392,12 @@ named.
      - Bias branches fed from pg, copying both diodes' mean.
      - Rows mirror_dc_* at +-15 uA; mismatch rows.
      - Met.
+   * - F18
+     - The documents did not say that a held code loses the edge when the temperature or the supply moves (res_high_po).
+     - medium
+     - Datasheet sections 2 and 9 and README section 2 say so.
+     - None: documents only.
+     - Met.
    * - M1
      - Pole 2's NMOS as 14 fingers of 2.145 um carry less at one Vgs in the kit's model than the 30 um NMOS of the end poles and replicas (the reviewer reads it as another model bin): pole 2's S1 g 0.975 of an end pole's at ff_hot and 0.95 at ss_cold (reviewer's bench, above-range currents at ss_cold).
      - high

@@ -85,7 +85,8 @@ pushed into each mirror input at the slow corners (edge within 0.45 %, ripple at
 the gain by magnitude spans -0.67 to +0.62 dB (1.28 dB). The highest passband gain G_max, a
 record beside the rows, is +0.39 to +0.91 dB at the 6 MHz setting and -0.65 to +0.21 dB at the
 1.5 MHz setting. The 6 MHz setting takes code 114 (ff_cold) to 207 (ss_hot), tt 157, and the
-1.5 MHz setting code 28 to 51.
+1.5 MHz setting code 28 to 51. The code is found for each part and found again when the
+temperature or the supply moves.
 
 `make` runs the trim and tone benches at tt and prints their table (figure 1 is its plot).
 
