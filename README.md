@@ -50,8 +50,8 @@ share the primitives of `layout/draw.py`.
 
 Table 1 gives the worst figure of every row over the five corners (tt, ss_cold, ss_hot, ff_cold,
 ff_hot), from the clean-clone run of commit ce643b9 (`signoff run` on signoff/neeca.toml,
-neeca_core.toml and neeca_mid.toml). Poles 1, 2 and 3 are extracted (capacitance only), and every other block is its
-schematic with kit models, junction areas and wire-load estimates.
+neeca_core.toml and neeca_mid.toml). Poles 1, 2 and 3 are extracted (capacitance only), and
+every other block is its schematic with kit models, junction areas and wire-load estimates.
 
 Table 1. Worst figures over the corners.
 
@@ -74,19 +74,19 @@ Table 1. Worst figures over the corners.
 | output offset, 3 sigma (stretch) | 72 % | tt, code 128 | 5 %, unmet |
 
 The project's own rows in signoff/neeca.toml hold too: pole 2's residual -0.84 to +1.22 % of g
-with pole 2 extracted, triode margins at least 30.9 mV (1.5 MHz code, the mirror at ss_cold)
-and 81.0 mV (6 MHz code), CM(X) - vx under mismatch 12.0 mV, CMFB DC loop gain at least
-30.7 dB, gain margin at least 32.5 dB and no CM peaking, gain by magnitude at 100 kHz of the
-1.5 MHz setting -0.67 to +0.16 dB, output saturation margin 83.8 mV (ss_cold, code 16) and
-CM current 6.5 % (ff_hot, code 16) at worst, the mirror_dc rows with 15 uA drawn out of and
-pushed into each mirror input at the slow corners (edge within 0.45 %, ripple at most
-0.65 dB, gain -0.69 to +0.69 dB), and the largest edge step between adjacent codes over
-1.5-6 MHz, from the model at all 256 codes, 3.77 % (ff_cold) against 4.2 %. Over both settings and the five corners
-the gain by magnitude spans -0.67 to +0.62 dB (1.28 dB). The highest passband gain G_max, a
-record beside the rows, is +0.39 to +0.91 dB at the 6 MHz setting and -0.65 to +0.21 dB at the
-1.5 MHz setting. The 6 MHz setting takes code 114 (ff_cold) to 207 (ss_hot), tt 157, and the
-1.5 MHz setting code 28 to 51. The code is found for each part and found again when the
-temperature or the supply moves.
+with pole 2 extracted, triode margins at least 30.9 mV (1.5 MHz code, the mirror at ss_cold) and
+81.0 mV (6 MHz code), CM(X) - vx under mismatch 12.0 mV, CMFB DC loop gain at least 30.7 dB,
+gain margin at least 32.5 dB and no CM peaking, gain by magnitude at 100 kHz of the 1.5 MHz
+setting -0.67 to +0.16 dB, output saturation margin 83.8 mV (ss_cold, code 16) and CM current
+6.5 % (ff_hot, code 16) at worst, the mirror_dc rows with 15 uA drawn out of and pushed into
+each mirror input at the slow corners (edge within 0.45 %, ripple at most 0.65 dB, gain -0.69 to
++0.69 dB), and the largest edge step between adjacent codes over 1.5-6 MHz, from the model at
+all 256 codes, 3.77 % (ff_cold) against 4.2 %. Over both settings and the five corners the gain
+by magnitude spans -0.67 to +0.62 dB (1.28 dB). The highest passband gain G_max, a record beside
+the rows, is +0.39 to +0.91 dB at the 6 MHz setting and -0.65 to +0.21 dB at the 1.5 MHz
+setting. The 6 MHz setting takes code 114 (ff_cold) to 207 (ss_hot), tt 157, and the 1.5 MHz
+setting code 28 to 51. The code is found for each part and found again when the temperature or
+the supply moves.
 
 `make` runs the trim and tone benches at tt and prints their table (figure 1 is its plot).
 

@@ -68,7 +68,7 @@ devices at 1.62 V cold and hot with res and cap low, fast devices at 1.62 V and 
 and cap low and high, fast devices at 1.98 V cold with res and cap high, and slow devices at
 1.98 V hot with res and cap high. `make crossings` runs the trim bench there, which finds the
 codes afresh at each crossing, and the startup, outdc and loops benches at codes 16 and 255,
-with the extracted core. No crossing is run at a code found at another condition.
+with the extracted core.
 
 Every block worked at every crossing, and every figure met its row but one. Start-up at
 ss, 1.62 V, -40 C with res and cap low, code 255 settled in 25.8 us, because the rail's pass
