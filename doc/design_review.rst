@@ -325,7 +325,7 @@ named.
      - medium
      - The pole 2 row is a Tian probe on pole 2 alone (1-2 minutes at each corner and code); no new bench runs twice.
      - Clean-clone minutes in the README, a configuration each.
-     - Open: make test took 110.8 minutes on the clean clone of commit ce643b9 (neeca.toml 70.6 min of rows and 21.4 min of planted faults, neeca_core 13.3, neeca_mid 3.6), against 49.1 and 56.5 minutes on the two clones before with nearly the same benches; far above the 30-minute aim and close to CI's 120 minutes. The faults' copies and the slower extracted pole 2 are the largest shares.
+     - Open: make test took 102.4 minutes on the clean clone of commit b0d200b (neeca.toml 66.2 min of rows and 19.2 min of planted faults, neeca_core 12.6, neeca_mid 2.8) and 110.8 minutes on that of commit ce643b9 with the same benches, against 49.1 and 56.5 minutes on the two clones before with nearly the same benches; far above the 30-minute aim and close to CI's 120 minutes. The faults' copies and the slower extracted pole 2 are the largest shares.
    * - R34
      - Dummy devices had their gates on signal nets.
      - low
