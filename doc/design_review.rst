@@ -1,20 +1,21 @@
 NEECA design review
 ===================
 
-The plan of NEECA was reviewed five times (R1-R39), the regulated-rail circuit once more by a
+The plan of NEECA was reviewed seven times (R1-R50), the regulated-rail circuit once more by a
 reviewer given only the specification and the changed plan (N1-N5), and the changed output
-mirror and the drawn middle pole by another such reviewer, who worked the cells by hand and
-with two small ngspice benches of its own (M1-M5). Faults found while
-the circuit was closed are F1-F7, those found while the model was built and the datasheet
-written are F8-F12, and those found while the gain was set by magnitude and pole 2 was drawn
-are F13 onwards, each with its entry in doc/failures.md where it is a design failure. Table 1 lists every
-item with the test or run that covers it. Severity is high where the filter or a required
-check would not work, medium where a binding row is at risk, and low where only a stretch row
-or a record is concerned. Figures of R1-R28, N1-N5 and F1-F12 come from ``signoff run`` of
-signoff/neeca.toml and signoff/neeca_core.toml at the five corners with poles 1 and 3 as the
-extracted core and the other blocks as schematics; those of R29-R39 and F13 onwards from the
-same runs and of signoff/neeca_mid.toml with all three poles extracted, unless another run is
-named.
+mirror and the drawn middle pole by another such reviewer, who worked the cells by hand and with
+two small ngspice benches of its own (M1-M5). Faults found while the circuit was closed are
+F1-F7, those found while the model was built and the datasheet written are F8-F12, and those
+found while the gain was set by magnitude and pole 2 was drawn are F13 onwards, each with its
+entry in doc/failures.md where it is a design failure. Table 1 lists every item with the test or
+run that covers it. Severity is high where the filter or a required check would not work, medium
+where a binding row is at risk, and low where only a stretch row or a record is concerned.
+Figures of R1-R28, N1-N5 and F1-F12 come from ``signoff run`` of signoff/neeca.toml and
+signoff/neeca_core.toml at the five corners with poles 1 and 3 as the extracted core and the
+other blocks as schematics; those of R29-R39 and F13 onwards from the same runs and of
+signoff/neeca_mid.toml with all three poles extracted, unless another run is named. The statuses
+of R40-R50, plan items for work not yet built, were read from the files each names and were not
+run.
 
 .. list-table:: Table 1. Review items and faults
    :header-rows: 1
@@ -362,6 +363,72 @@ named.
      - S1 and S2 at one L in every device; the PMOS are 14 and 15 fingers of one 12.145 um finger, the NMOS four fingers of 7.5 and 8.035 um and the triode devices one finger of 7.2 and 7.715 um (15/14 within 0.01 %), because narrow fingers carry less than the end poles' devices (F14, M1).
      - Row pole2_residual with pole 2 extracted; bench pole2 with --schematic.
      - Met: -0.84 to +1.22 % of g with pole 2 extracted; with the schematic -0.77 % (ss_cold), -0.57 % (tt) and +1.30 % (ff_hot) at its own codes (bench pole2 with --schematic), so the layout's share is -0.08 to -0.06 % (each at its own 6 MHz code).
+   * - R40
+     - signoff extracts one device a finger, so every whole-filter run pays for fingers that are electrically one device.
+     - high
+     - Each drawn block's extracted view with parallel devices merged (mult = M), in every configuration.
+     - Finger and merged views side by side at tt and ss_cold, 20 mismatch samples each; clean-clone CI minutes.
+     - Open: no configuration in signoff/ names a merged view; the drawn poles are simulated finger by finger (signoff/pending merged_views).
+   * - R41
+     - The Tian benches' held transients cost most of their runs.
+     - medium
+     - Each held window as long as the slowest held mode it must show decaying, written beside it.
+     - Per-bench core-seconds.
+     - Open: cmfb holds 150 us and loops 100 us by default (benches/cmfb.py, benches/loops.py) (signoff/pending ci_minutes).
+   * - R42
+     - The planted faults rerun long benches and rebuild every layout.
+     - medium
+     - Each fault on the shortest bench that moves its figure.
+     - Faults' minutes in the README.
+     - Open: both faults build with make layout and fail tune_step and gain_100k_1m5; 19.2 min in the clean-clone run of b0d200b (signoff/pending ci_minutes).
+   * - R43
+     - The code search spends about 11 whole-filter .ac runs of 200 points.
+     - low
+     - Interpolation on edge(code) within a bracket, narrow sweeps while searching, the full sweep once at the code.
+     - Tests on known edge(code) tables; trim6 core-seconds.
+     - Open: search_code in neeca/measure.py is a binary search with its neighbours (signoff/pending ci_minutes).
+   * - R44
+     - A planted slip in a drawn block's schematic alone cannot fail through the extracted netlist.
+     - high
+     - A slip in a drawn block patches its schematic and its layout script together.
+     - signoff run of signoff/neeca_outmir.toml with the mirror's planted slip.
+     - Open: the mirror and the bias block are schematics; it comes with the mirror's layout (signoff/pending outmir_drawn).
+   * - R45
+     - Three benches read devices inside the mirror, which a drawn mirror renumbers.
+     - high
+     - Only the loads' CM current on the drawn mirror; margins from a DC run with the mirror's schematic.
+     - signoff sim of startup, outdc and trim at ff_hot, codes 16 and 255, with the mirror drawn.
+     - Open: comes with the mirror's layout (signoff/pending outmir_drawn).
+   * - R46
+     - The 20-minute budget did not add up.
+     - medium
+     - Simulation within 6,500 core-s and serial stages within 5 min.
+     - The README's minutes by stage and configuration.
+     - Open: make test took 102.4 min in the clean-clone run of b0d200b (R33; signoff/pending ci_minutes).
+   * - R47
+     - A faster search returning another code as good as the binary search's would be rejected.
+     - low
+     - The search returns the nearest-edge code among those it simulated, always including the bracketing codes and their outer neighbours.
+     - Tests with a reversed carry, in both orders.
+     - Open: comes with the search of R43 (signoff/pending ci_minutes).
+   * - R48
+     - The mirror's start-up lifts vcn only while X_m stands high, which a wake-up from power-down does not give.
+     - high
+     - A start-up that senses the vcn branch's current; supply current among the settled figures.
+     - A run from vr, X_m and vcn at 0 with the code applied, codes 16 and 255, five corners, once without the start-up devices.
+     - Open: XSUP is still the only start-up of vcn (cells/neeca_outmir.sp), and there is no power-down pin or wake-up bench (signoff/pending power_down).
+   * - R49
+     - The power-down state is set by leakage, which a short bench does not reach.
+     - medium
+     - Power-down current from .op with pd high, from a second nodeset; wake-up from two starts.
+     - pdown by .op at five corners beside the transient; the wake-up bench from both starts at codes 16 and 255.
+     - Open: benches/pdown.sp averages the supply current 25-30 us after the ramp at code 0 (signoff/pending power_down).
+   * - R50
+     - The reference keeps flowing in power-down.
+     - medium
+     - The pins table says that pd does not stop the reference; I(vdd) and I(vdd) + I(iref) in the datasheet.
+     - pdown prints I(iref), V(iref) and I(vdd) at five corners with iref at 10 uA and at 0.
+     - Open: pdown reads I(vsup) alone (signoff/pending power_down).
    * - F13
      - The mirror's gain rose 0.43-0.49 dB with the code because its NMOS diodes stood at their own Vgs and the sinks at 0.14-0.29 V, not because of the input PMOS's gds (failures 56).
      - high
