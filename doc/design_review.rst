@@ -326,7 +326,7 @@ run.
      - medium
      - The pole 2 row is a Tian probe on pole 2 alone (1-2 minutes at each corner and code); no new bench runs twice.
      - Clean-clone minutes in the README, a configuration each.
-     - Open: make test took 102.4 minutes on the clean clone of commit b0d200b (neeca.toml 66.2 min of rows and 19.2 min of planted faults, neeca_core 12.6, neeca_mid 2.8) and 110.8 minutes on that of commit ce643b9 with the same benches, against 49.1 and 56.5 minutes on the two clones before with nearly the same benches; far above the 30-minute aim and close to CI's 120 minutes. The faults' copies and the slower extracted pole 2 are the largest shares.
+     - Open: make test took 98.7 minutes on the clean clone of commit c7d4a93 (neeca.toml 59.2 min of rows and 21.8 min of planted faults, neeca_core 13.3, neeca_mid 3.0), and 102.4 and 110.8 minutes on those of commits b0d200b and ce643b9 with the same benches, against 49.1 and 56.5 minutes on the two clones before with nearly the same benches; far above the 30-minute aim and close to CI's 120 minutes. The faults' copies and the slower extracted pole 2 are the largest shares.
    * - R34
      - Dummy devices had their gates on signal nets.
      - low
@@ -380,7 +380,7 @@ run.
      - medium
      - Each fault on the shortest bench that moves its figure.
      - Faults' minutes in the README.
-     - Open: both faults build with make layout and fail tune_step and gain_100k_1m5; 19.2 min in the clean-clone run of b0d200b (signoff/pending ci_minutes).
+     - Open: both faults build with make layout and fail tune_step and gain_100k_1m5; 21.8 min in the clean-clone run of c7d4a93 (signoff/pending ci_minutes).
    * - R43
      - The code search spends about 11 whole-filter .ac runs of 200 points.
      - low
@@ -404,7 +404,7 @@ run.
      - medium
      - Simulation within 6,500 core-s and serial stages within 5 min.
      - The README's minutes by stage and configuration.
-     - Open: make test took 102.4 min in the clean-clone run of b0d200b (R33; signoff/pending ci_minutes).
+     - Open: make test took 98.7 min in the clean-clone run of c7d4a93 (R33; signoff/pending ci_minutes).
    * - R47
      - A faster search returning another code as good as the binary search's would be rejected.
      - low

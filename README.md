@@ -174,18 +174,18 @@ analog), after the layouts and pytest, and prints signoff/pending, the list of e
 met and every part not yet built, each with its reason. Only the last line `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
 
-CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit b0d200b
-with 8 cores and an empty HOME, the last run took 102.4 minutes for `make test` and 0.5 minutes
-for the installs. pytest took 1.5 minutes (332 tests pass), signoff/neeca.toml 66.2 minutes
-for its rows and 19.2 minutes for its two planted faults, neeca_core.toml 12.6 minutes for its
-row and neeca_mid.toml 2.8 minutes, and all three ended SIGNOFF PASS with the two stretch rows
-printed unmet. That is far above CI's 30-minute aim and within its 120 minutes. The run of
-commit ce643b9, on the same circuit and benches, took 110.8 minutes, and the two runs before
-it, without the four mirrordc runs (two at each slow corner), 49.1 and 56.5 minutes. The
-planted faults, whose benches did not change, took about twice as long in the last two runs as
-in those, which points to the machine for most of the rise. The whole filter's benches run
-slower with pole 2 extracted, and the model bench runs twice: once for its rows and once in the
-planted tuning fault's copy.
+CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit c7d4a93
+with 8 cores and an empty HOME, the last run took 98.7 minutes for `make test` and 0.4 minutes
+for the installs. pytest took 1.2 minutes (332 tests pass), signoff/neeca.toml 59.2 minutes
+for its rows and 21.8 minutes for its two planted faults, neeca_core.toml 13.3 minutes for its
+row and neeca_mid.toml 3.0 minutes, and all three ended SIGNOFF PASS with the two stretch rows
+printed unmet. That is far above CI's 30-minute aim and within its 120 minutes. The runs of
+commits b0d200b and ce643b9, on the same circuit and benches, took 102.4 and 110.8 minutes, and
+the two runs before them, without the four mirrordc runs (two at each slow corner), 49.1 and
+56.5 minutes. The planted faults, whose benches did not change, took about twice as long in the
+last three runs as in those, which points to the machine for most of the rise. The whole
+filter's benches run slower with pole 2 extracted, and the model bench runs twice: once for its
+rows and once in the planted tuning fault's copy.
 
 ## 6 Layout of the project
 
