@@ -15,6 +15,9 @@ from .spice import read_wrdata
 
 AC       = "ac dec 20 1 10g"
 T_KICK   = 1e-6
+# held transient's print step and largest step: the kicks' edges are breakpoints, so the
+# truncation-error control, not a fixed 10 ns step, resolves them
+TRAN_STEP, TRAN_MAX = "10n", "100n"
 PORTS_IN = ("inp", "inn")    # top-level nets of the bench, not inside the DUT
 
 
@@ -97,7 +100,7 @@ def measure_joint(env: bench.Env, joint: Joint, cells_text: str, kicks, watch,
         # held circuit, kicked
         s.cmd("alter @r.xdut.rhold[resistance] = 1m")
         s.cmd("save " + " ".join(names + [drv]))
-        s.cmd(f"tran 2n {t_tran:g} 0 10n", timeout=1800)
+        s.cmd(f"tran {TRAN_STEP} {t_tran:g} 0 {TRAN_MAX}", timeout=1800)
         out = env.dir / f"{joint.tag}_held.txt"
         out.unlink(missing_ok=True)
         s.cmd(f"wrdata {out} " + " ".join(names + [drv]))

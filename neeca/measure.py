@@ -194,15 +194,25 @@ def ac_figures(f, g_db, f_target) -> dict:
 def search_code(edge_of_code: Callable[[int], float], f_target, bits: int = 8):
     """Code whose ripple-band edge is nearest f_target, for an edge that rises with code.
 
-    A bit is kept, from the MSB down, while the edge with it set is <= f_target (code 0 is
-    never evaluated). Then the best of code - 1, code and code + 1 by |edge - f_target| wins,
-    ties to the lower code. Each code is evaluated once at most. An exception from
+    The search narrows a bracket lo < hi with edge(lo) <= f_target < edge(hi); lo = 0 and
+    hi = 2**bits stand for the ends and are never evaluated. The first code tried is the mid
+    code. Each next one is where a straight line puts f_target: through the bracket's two
+    evaluated ends, else through the last two codes tried, else through the one code tried
+    and the origin, since the edge goes as the code. It is rounded and held one code inside
+    the bracket, and a step that leaves more than half of the bracket is followed by a
+    halving, so the bracket at least halves every second code tried. When hi = lo + 1, the
+    bracket's codes and their outer neighbours lo - 1 and hi + 1 are run too, and the code of
+    the nearest edge among all codes run wins, ties to the lower code; so a carry whose edge
+    steps back is taken from whichever side is nearer. For an edge that rises with the code
+    this is the code of a binary search from the MSB down, found from about half as many
+    codes. Each code is evaluated once at most. An exception from
     edge_of_code propagates with a note naming the code. Returns (code, edge, {code: edge}).
     """
     ft = _scalar(f_target, "f_target", positive=True)
     if int(bits) != bits or bits < 1:
         raise ValueError(f"bits must be a positive integer, got {bits!r}")
     bits = int(bits)
+    top = (1 << bits) - 1
     edges: dict[int, float] = {}
 
     def edge(c: int) -> float:
@@ -221,17 +231,37 @@ def search_code(edge_of_code: Callable[[int], float], f_target, bits: int = 8):
             edges[c] = e
         return edges[c]
 
-    # binary search
-    code = 0
-    for b in reversed(range(bits)):
-        trial = code | (1 << b)
-        if edge(trial) <= ft:
-            code = trial
+    def aim(lo: int, hi: int) -> int | None:
+        """Code of the straight line's crossing, or None where no line is drawn."""
+        pts = [(c, edges[c]) for c in (lo, hi) if 1 <= c <= top]
+        if len(pts) == 1:
+            pts = [(c, edges[c]) for c in list(edges)[-2:]] if len(edges) > 1 else [(0, 0.0)] + pts
+        (c0, e0), (c1, e1) = sorted(pts)
+        if not e1 > e0:
+            return None
+        x = c0 + (ft - e0) * (c1 - c0) / (e1 - e0)
+        return int(round(x)) if math.isfinite(x) else None
 
-    # best neighbour
-    top = (1 << bits) - 1
-    candidates = [c for c in (code - 1, code, code + 1) if 1 <= c <= top]
-    best = min(candidates, key=lambda c: (abs(edge(c) - ft), c))
+    # bracket
+    lo, hi = 0, top + 1
+    trial, halve = 1 << (bits - 1), False
+    while hi - lo > 1:
+        width = hi - lo
+        if edge(trial) <= ft:
+            lo = trial
+        else:
+            hi = trial
+        if hi - lo <= 1:
+            break
+        guess = None if halve else aim(lo, hi)
+        trial = (lo + hi) // 2 if guess is None else min(max(guess, lo + 1), hi - 1)
+        halve = guess is not None and 2 * (hi - lo) > width
+
+    # nearest edge
+    for c in (lo - 1, lo, hi, hi + 1):
+        if 1 <= c <= top:
+            edge(c)
+    best = min(edges, key=lambda c: (abs(edges[c] - ft), c))
     return best, edges[best], dict(edges)
 
 

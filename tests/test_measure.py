@@ -173,20 +173,73 @@ def test_search_linear(ft, best):
     code, edge, edges = m.search_code(fn, ft)
     assert code == best
     assert edge == k * best
-    assert len(fn.calls) <= 8 + 2
+    assert len(fn.calls) <= 5
     assert len(set(fn.calls)) == len(fn.calls)  # no code twice
     assert 0 not in fn.calls
     assert set(edges) == set(fn.calls)
     assert code == brute(lambda c: k * c, ft)
 
 
-def test_search_order_msb_first_and_equal_keeps_bit():
-    # edge(240) equals f_target, so the bit that reaches 240 is kept (<=). Then 239 is the only
-    # new neighbour, because 241 was already evaluated.
+def test_search_order_line_and_equal_keeps_lower_end():
+    # mid code, then the line through the origin puts 6 MHz at 240, whose edge equals f_target
+    # and so is the bracket's lower end (<=); 241 closes it, and 239 and 242 are the outer
+    # neighbours.
     fn = Counter(lambda c: 25e3 * c)
     code, _, _ = m.search_code(fn, 6.0e6)
     assert code == 240
-    assert fn.calls == [128, 192, 224, 240, 248, 244, 242, 241, 239]
+    assert fn.calls == [128, 240, 241, 239, 242]
+
+
+def test_search_line_through_bracket():
+    # an edge with an offset: the line through the origin misses, the line through the
+    # bracket's ends hits
+    fn = Counter(lambda c: 1e6 + 2e4 * c)
+    code, _, _ = m.search_code(fn, 3.0e6)
+    assert code == 100
+    assert fn.calls[:3] == [128, 108, 100]
+    assert len(fn.calls) <= 7
+
+
+@pytest.mark.parametrize("lower,upper", [(127.4, 128.2), (128.2, 127.4)])
+@pytest.mark.parametrize("near", ["lower", "upper"])
+def test_search_reversed_carry(lower, upper, near):
+    # the carry from 127 to 128 steps the edge back or forward (both orders); f_target sits
+    # just above one of the two stepped edges, and the nearest edge among the codes run wins
+    steps = {127: lower, 128: upper}
+
+    def fn(c):
+        return 25e3 * steps.get(c, c)
+
+    ft = 25e3 * ((lower if near == "lower" else upper) + 0.05)
+    cnt = Counter(fn)
+    code, edge, edges = m.search_code(cnt, ft)
+    assert set(edges) == set(cnt.calls)
+    assert code == min(edges, key=lambda c: (abs(edges[c] - ft), c))
+    assert abs(edge - ft) <= 25e3 * 0.05 * (1 + 1e-12)   # as near as the stepped edge itself
+
+
+def test_search_random_monotonic_matches_brute():
+    rng = np.random.default_rng(3)
+    worst = 0
+    for _ in range(400):
+        e = np.cumsum(rng.exponential(1.0, 256) ** rng.uniform(0.2, 3)) * 1e4 + rng.uniform(0, 1e6)
+        fn = Counter(lambda c, e=e: float(e[c]))
+        ft = rng.uniform(e[0], 1.05 * e[-1])
+        code, _, _ = m.search_code(fn, ft)
+        assert code == brute(lambda c: float(e[c]), ft)
+        worst = max(worst, len(fn.calls))
+    assert worst <= 2 * 8 + 3
+
+
+def test_search_non_monotonic_ends():
+    # an edge that falls in places: the search still ends, never tries a code twice or code 0
+    rng = np.random.default_rng(5)
+    for _ in range(200):
+        e = np.cumsum(rng.normal(1.0, 3.0, 256)) * 1e4
+        fn = Counter(lambda c, e=e: float(e[c]))
+        m.search_code(fn, rng.uniform(1e3, 3e6))
+        assert len(set(fn.calls)) == len(fn.calls) and 0 not in fn.calls
+        assert len(fn.calls) <= 2 * 8 + 3
 
 
 @pytest.mark.parametrize("ft", [1.5e6, 2.2e6, 3.0e6, 4.2e6, 5.5e6, 6.0e6])
@@ -203,13 +256,13 @@ def test_search_nonlinear(ft):
 
 def test_search_propagates_and_rejects():
     def boom(c):
-        if c == 64:
+        if c == 100:                 # the second code tried
             raise RuntimeError("simulation failed")
         return 1e4 * c
 
     with pytest.raises(RuntimeError, match="simulation failed") as ei:
         m.search_code(boom, 1e6)
-    assert any("code 64" in n for n in getattr(ei.value, "__notes__", []))
+    assert any("code 100" in n for n in getattr(ei.value, "__notes__", []))
     with pytest.raises(ValueError, match="not finite"):
         m.search_code(lambda c: float("nan"), 1e6)
     with pytest.raises(ValueError):
