@@ -6,8 +6,8 @@ reviewer given only the specification and the changed plan (N1-N5), and the chan
 mirror and the drawn middle pole by another such reviewer, who worked the cells by hand and with
 two small ngspice benches of its own (M1-M5). Faults found while the circuit was closed are
 F1-F7, those found while the model was built and the datasheet written are F8-F12, and those
-found while the gain was set by magnitude and pole 2 was drawn are F13 onwards, each with its
-entry in doc/failures.md where it is a design failure. Table 1 lists every item with the test or
+found while the gain was set by magnitude and pole 2 was drawn are F13-F18, and F19 was found
+while the runs were shortened, each with its entry in doc/failures.md where it is a design failure. Table 1 lists every item with the test or
 run that covers it. Severity is high where the filter or a required check would not work, medium
 where a binding row is at risk, and low where only a stretch row or a record is concerned.
 Figures of R1-R28, N1-N5 and F1-F12 come from ``signoff run`` of signoff/neeca.toml and
@@ -15,7 +15,7 @@ signoff/neeca_core.toml at the five corners with poles 1 and 3 as the extracted 
 other blocks as schematics; those of R29-R39 and F13 onwards from the same runs and of
 signoff/neeca_mid.toml with all three poles extracted, unless another run is named. The statuses
 of R40-R50, plan items for work not yet built, were read from the files each names and were not
-run.
+run, except those of R33, R41, R43, R46 and R47, whose figures name their runs.
 
 .. list-table:: Table 1. Review items and faults
    :header-rows: 1
@@ -326,7 +326,7 @@ run.
      - medium
      - The pole 2 row is a Tian probe on pole 2 alone (1-2 minutes at each corner and code); no new bench runs twice.
      - Clean-clone minutes in the README, a configuration each.
-     - Open: make test took 98.7 minutes on the clean clone of commit c7d4a93 (neeca.toml 59.2 min of rows and 21.8 min of planted faults, neeca_core 13.3, neeca_mid 3.0), and 102.4 and 110.8 minutes on those of commits b0d200b and ce643b9 with the same benches, against 49.1 and 56.5 minutes on the two clones before with nearly the same benches; far above the 30-minute aim and close to CI's 120 minutes. The faults' copies and the slower extracted pole 2 are the largest shares.
+     - Met: make test took 25.6 minutes on the clean clone of commit 7487e0f (neeca.toml 15.5 min of rows and 7.5 min of planted faults, neeca_core 1.3, neeca_mid 0.4), against 98.7 minutes on that of commit c7d4a93 with the same circuit and rows; the shorter code search, the held transients' 100 ns step and the KLU solver made the difference (failures 62). More drawn blocks will add to it (R40, R46).
    * - R34
      - Dummy devices had their gates on signal nets.
      - low
@@ -374,19 +374,19 @@ run.
      - medium
      - Each held window as long as the slowest held mode it must show decaying, written beside it.
      - Per-bench core-seconds.
-     - Open: cmfb holds 150 us and loops 100 us by default (benches/cmfb.py, benches/loops.py) (signoff/pending ci_minutes).
+     - Open in part: cmfb still holds 150 us and loops 100 us (benches/cmfb.py, benches/loops.py), no window yet set by its slowest mode; the held run's largest step is 100 ns in place of 10 ns, with the same peak and tail, which cut signoff sim of cmfb at tt from 332 to 91 s (failures 62; signoff/pending ci_minutes).
    * - R42
      - The planted faults rerun long benches and rebuild every layout.
      - medium
      - Each fault on the shortest bench that moves its figure.
      - Faults' minutes in the README.
-     - Open: both faults build with make layout and fail tune_step and gain_100k_1m5; 21.8 min in the clean-clone run of c7d4a93 (signoff/pending ci_minutes).
+     - Open: both faults still build with make layout and fail tune_step and gain_100k_1m5; 7.5 min in the clean-clone run of 7487e0f, of which the tuning slip's five model runs took 1,300 core-s (signoff/pending ci_minutes).
    * - R43
      - The code search spends about 11 whole-filter .ac runs of 200 points.
      - low
      - Interpolation on edge(code) within a bracket, narrow sweeps while searching, the full sweep once at the code.
      - Tests on known edge(code) tables; trim6 core-seconds.
-     - Open: search_code in neeca/measure.py is a binary search with its neighbours (signoff/pending ci_minutes).
+     - Met in part: search_code in neeca/measure.py draws a line through its bracket and runs about 5 codes against 11 runs before, and find_code keeps each code's response, so the code found is not run again; the sweeps stay full, since an .ac sweep is 0.7 s of a run whose operating point takes 3-5 s (failures 62). Tests in tests/test_measure.py on linear, offset, curved and 400 random rising edge tables against every code tried.
    * - R44
      - A planted slip in a drawn block's schematic alone cannot fail through the extracted netlist.
      - high
@@ -404,13 +404,13 @@ run.
      - medium
      - Simulation within 6,500 core-s and serial stages within 5 min.
      - The README's minutes by stage and configuration.
-     - Open: make test took 98.7 min in the clean-clone run of c7d4a93 (R33; signoff/pending ci_minutes).
+     - Open: about 9,500 core-s of simulation in the clean-clone run of 7487e0f (neeca.toml's rows 7,300, its faults 1,600, the drawn blocks' rows 550, by the run folders' file times) against 6,500, and the faults' stage took 7.5 min (signoff/pending ci_minutes).
    * - R47
      - A faster search returning another code as good as the binary search's would be rejected.
      - low
      - The search returns the nearest-edge code among those it simulated, always including the bracketing codes and their outer neighbours.
      - Tests with a reversed carry, in both orders.
-     - Open: comes with the search of R43 (signoff/pending ci_minutes).
+     - Met: the nearest edge among all codes run wins, the bracket's codes and their outer neighbours always among them; test_search_reversed_carry in tests/test_measure.py steps the edge back and forward at the carry from 127 to 128, with f_target by each of the two edges.
    * - R48
      - The mirror's start-up lifts vcn only while X_m stands high, which a wake-up from power-down does not give.
      - high
@@ -465,6 +465,12 @@ run.
      - Datasheet sections 2 and 9 and README section 2 say so.
      - None: documents only.
      - Met.
+   * - F19
+     - Every operating point of the whole filter takes 2,150-2,460 Newton iterations: direct Newton and dynamic gmin stepping fail, true gmin stepping converges (failures 62).
+     - low
+     - None yet: a nodeset of the top nets and all of the mirror's brings it to 21 iterations only at the code it was taken at, and op by transient ends off the DC point; the search runs fewer codes instead.
+     - ngspice's rusage of the trim deck at tt, code 128, poles 1-3 extracted.
+     - Open: each .ac of the search costs 3-5 s of operating point (signoff/pending ci_minutes).
    * - M1
      - Pole 2's NMOS as 14 fingers of 2.145 um carry less at one Vgs in the kit's model than the 30 um NMOS of the end poles and replicas (the reviewer reads it as another model bin): pole 2's S1 g 0.975 of an end pole's at ff_hot and 0.95 at ss_cold (reviewer's bench, above-range currents at ss_cold).
      - high

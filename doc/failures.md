@@ -803,3 +803,33 @@ each half has its own triode units. mirrordc then reads -0.69 to +0.69 dB at ss_
 trim6 at ss_cold and ss_hot; seed 34 at 0.18 % and 0.57 dB). The mirror still loses 1.2 dB at
 15 uA drawn out, because the fold diode's triode units then carry 1.5 times their current and
 its impedance rises; the row holds it.
+
+## 11 Run time
+
+### 62. CI ran past its 120 minutes
+
+**Failure.** `make test` took 98.7 minutes on the clean clone of commit c7d4a93, and CI stopped
+the next run at 120 minutes, in the rows of signoff/neeca_mid.toml after 16 minutes of
+neeca_core.toml's row alone.
+
+**Cause.** Three costs in every run of the whole filter (poles 1-3 extracted, the other blocks
+schematic, as in every figure of this entry). The Tian benches (cmfb, loops and the
+two drawn blocks' rows) held their open loop for 100-150 us at a largest step of 10 ns, 15,000
+points and most of each run: 87 s in pole 1's deck at tt, code 16, against 5 s for its
+operating point and 11 s to read the deck. The code search ran 10 codes and then the code found once more, each an .ac of
+the whole filter whose operating point took 2,150-2,460 Newton iterations: direct Newton fails
+from its start, dynamic gmin stepping fails, and only true gmin stepping converges (ngspice's
+rusage of the trim deck at tt). The solver was ngspice's default Sparse 1.3.
+
+**Fix.** The held transient prints every 10 ns and steps at most 100 ns; the kicks' edges stay
+breakpoints, and pole 1's run at tt, code 16 read the same peak (8.242 mV) and tail (1.2e-7 of
+it) in 1,536 points and 14 s. The search draws a straight line through its bracket and tries
+about 5 codes (neeca/measure.py, search_code), keeping each code's response, so the code found
+is not run again. The benches' decks ask for KLU
+(the op at tt in 3.2 s against 4.2 s, the held run in 10.5 s against 13.7 s). signoff sim at
+tt then took 49, 91, 76 and 302 s for trim, cmfb, loops and model against 114, 332, 215 and
+448 s, with every figure printed as before (fit residuals to four digits). Two ways to a
+faster operating point did not hold: a nodeset of the top nets and all 40 of the mirror's
+brought it to 21 iterations, but only at the code it was taken at (from code 128 at codes 16
+and 255 it took 2,349 and 2,463), and ngspice's op by transient (optran) ended off the DC point
+(vc 0.283-0.317 V against 0.342 V).
