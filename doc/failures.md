@@ -825,11 +825,12 @@ rusage of the trim deck at tt). The solver was ngspice's default Sparse 1.3.
 breakpoints, and pole 1's run at tt, code 16 read the same peak (8.242 mV) and tail (1.2e-7 of
 it) in 1,536 points and 14 s. The search draws a straight line through its bracket and tries
 about 5 codes (neeca/measure.py, search_code), keeping each code's response, so the code found
-is not run again. The benches' decks ask for KLU
-(the op at tt in 3.2 s against 4.2 s, the held run in 10.5 s against 13.7 s). signoff sim at
-tt then took 49, 91, 76 and 302 s for trim, cmfb, loops and model against 114, 332, 215 and
-448 s, with every figure printed as before (fit residuals to four digits). Two ways to a
-faster operating point did not hold: a nodeset of the top nets and all 40 of the mirror's
-brought it to 21 iterations, but only at the code it was taken at (from code 128 at codes 16
-and 255 it took 2,349 and 2,463), and ngspice's op by transient (optran) ended off the DC point
-(vc 0.283-0.317 V against 0.342 V).
+is not run again. The benches' decks ask for KLU (the op at tt in 3.2 s against 4.2 s, the held
+run in 10.5 s against 13.7 s). signoff sim at tt then took 49, 91, 76 and 302 s for trim, cmfb,
+loops and model against 114, 332, 215 and 448 s, with every figure printed as before; of the
+fit's residuals all read alike to four digits but one, p3_k1, which is 2e-12 % either way. Two
+ways to a faster operating point did not hold: a nodeset of the top nets and all 40 of the
+mirror's brought it to 21 iterations, but only at the code it was taken at (from code 128 at
+codes 16 and 255 it took 2,349 and 2,463), and ngspice's op by transient (optran) ended off the
+DC point (vc 0.283-0.317 V against 0.342 V). `make test` then took 25.6 minutes on the clean
+clone of commit 7487e0f (README, section 5).
