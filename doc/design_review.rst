@@ -7,8 +7,8 @@ mirror and the drawn middle pole by another such reviewer, who worked the cells 
 two small ngspice benches of its own (M1-M5). Faults found while the circuit was closed are
 F1-F7, those found while the model was built and the datasheet written are F8-F12, and those
 found while the gain was set by magnitude and pole 2 was drawn are F13-F18, and F19 was found
-while the runs were shortened, each with its entry in doc/failures.md where it is a design failure. Table 1 lists every item with the test or
-run that covers it. Severity is high where the filter or a required check would not work, medium
+while the runs were shortened, each with its entry in doc/failures.md where it is a design
+failure. Table 1 lists every item with the test or run that covers it. Severity is high where the filter or a required check would not work, medium
 where a binding row is at risk, and low where only a stretch row or a record is concerned.
 Figures of R1-R28, N1-N5 and F1-F12 come from ``signoff run`` of signoff/neeca.toml and
 signoff/neeca_core.toml at the five corners with poles 1 and 3 as the extracted core and the
@@ -326,7 +326,7 @@ run, except those of R33, R41, R43, R46 and R47, whose figures name their runs.
      - medium
      - The pole 2 row is a Tian probe on pole 2 alone (1-2 minutes at each corner and code); no new bench runs twice.
      - Clean-clone minutes in the README, a configuration each.
-     - Met: make test took 25.6 minutes on the clean clone of commit 7487e0f (neeca.toml 15.5 min of rows and 7.5 min of planted faults, neeca_core 1.3, neeca_mid 0.4), against 98.7 minutes on that of commit c7d4a93 with the same circuit and rows; the shorter code search, the held transients' 100 ns step and the KLU solver made the difference (failures 62). More drawn blocks will add to it (R40, R46).
+     - Met: make test took 24.8 minutes on the clean clone of commit c8db298 (neeca.toml 14.5 min of rows and 7.3 min of planted faults, neeca_core 1.5, neeca_mid 0.4) and 25.6 minutes on that of 7487e0f with the same code, against 98.7 minutes on that of commit c7d4a93 with the same circuit and rows; the shorter code search, the held transients' 100 ns step and the KLU solver made the difference (failures 62). More drawn blocks will add to it (R40, R46).
    * - R34
      - Dummy devices had their gates on signal nets.
      - low
@@ -380,7 +380,7 @@ run, except those of R33, R41, R43, R46 and R47, whose figures name their runs.
      - medium
      - Each fault on the shortest bench that moves its figure.
      - Faults' minutes in the README.
-     - Open: both faults still build with make layout and fail tune_step and gain_100k_1m5; 7.5 min in the clean-clone run of 7487e0f, of which the tuning slip's five model runs took 1,300 core-s (signoff/pending ci_minutes).
+     - Open: both faults still build with make layout and fail tune_step and gain_100k_1m5; 7.3 min in the clean-clone run of c8db298, of which the tuning slip's five model runs took 1,350 core-s (signoff/pending ci_minutes).
    * - R43
      - The code search spends about 11 whole-filter .ac runs of 200 points.
      - low
@@ -404,7 +404,7 @@ run, except those of R33, R41, R43, R46 and R47, whose figures name their runs.
      - medium
      - Simulation within 6,500 core-s and serial stages within 5 min.
      - The README's minutes by stage and configuration.
-     - Open: about 9,500 core-s of simulation in the clean-clone run of 7487e0f (neeca.toml's rows 7,300, its faults 1,600, the drawn blocks' rows 550, by the run folders' file times) against 6,500, and the faults' stage took 7.5 min (signoff/pending ci_minutes).
+     - Open: about 9,000 core-s of simulation in the clean-clone run of c8db298 (neeca.toml's rows 6,800, its faults 1,600, the drawn blocks' rows 550, by the run folders' file times) against 6,500, and the faults' stage took 7.3 min (signoff/pending ci_minutes).
    * - R47
      - A faster search returning another code as good as the binary search's would be rejected.
      - low

@@ -832,5 +832,5 @@ fit's residuals all read alike to four digits but one, p3_k1, which is 2e-12 % e
 ways to a faster operating point did not hold: a nodeset of the top nets and all 40 of the
 mirror's brought it to 21 iterations, but only at the code it was taken at (from code 128 at
 codes 16 and 255 it took 2,349 and 2,463), and ngspice's op by transient (optran) ended off the
-DC point (vc 0.283-0.317 V against 0.342 V). `make test` then took 25.6 minutes on the clean
-clone of commit 7487e0f (README, section 5).
+DC point (vc 0.283-0.317 V against 0.342 V). `make test` then took 25.6 and 24.8 minutes on
+the clean clones of commits 7487e0f and c8db298 (README, section 5).
