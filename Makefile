@@ -102,7 +102,7 @@ blocks: check-env venv
 
 # the specification's crossings and the mixer at 0 and 2 pF, once outside CI; logs in build/
 crossings: check-env venv layout
-	signoff sim benches/crossings.toml trim $(CORES) --out build/crossings-trim | tee build/crossings-trim.log
+	signoff sim benches/crossings.toml trim powerup $(CORES) --out build/crossings-trim | tee build/crossings-trim.log
 	signoff sim benches/crossings.toml startup outdc loops --at code=16,255 $(CORES) --out build/crossings-codes | tee build/crossings-codes.log
 	signoff sim signoff/neeca.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at cmix=0,2e-12 $(CORES) --out build/mixer-cap | tee build/mixer-cap.log
 

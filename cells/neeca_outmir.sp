@@ -117,10 +117,22 @@ XCC  vcp  vcp  cs   vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=
 XCS  cs   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=10  mult=10   $ 10 source units for 8 units' current: 80 %
 
 *---- start-up of the NMOS cascode bias --------------------------------------
-* With vcn low the diodes' and the replica's cascodes are off, X_m rises towards
-* vr, pg rises towards vdd and the vcn branch, fed from pg, carries nothing: a
-* zero-current state. These devices lift vcn while X_m is above it by a
-* threshold. In operation X_m sits 0.11-0.32 V below vcn, so they are off.
-XSUP vdd  inp  vcn  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42                    $ standard Vt: off by 0.6 V and more
-XSUN vdd  inn  vcn  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42                    $ twin on X_m-
+* With vcn low the diodes' and the replica's cascodes are off, pg rises towards
+* vdd and the vcn branch, fed from pg, carries nothing: a zero-current state that
+* holds at full supply, with X_m near vr - |Vtp|. The start-up senses the sources'
+* current, not a voltage: XUS copies eight source units (16 sink units' DC) into
+* su against four sink units, one on each input and fold diode, which see their
+* mean as the bias branches do. In operation XUS wins and su sits 19-45 mV below
+* vdd, so XUK is off; with the sources off the sink units pull su to vss and XUK
+* lifts vcn with 3-10 uA until the cascodes conduct and pg draws current again.
+XUS  su   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=1.2  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=8   mult=8    $ 8 source units: 4 x the sink units' current
+XUNP su   inp  sup  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42                    $ one input unit
+XUTP sup  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78                    $ its own triode unit
+XUFP su   fap  suf  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42                    $ one fold unit: the mean
+XUUP suf  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78
+XUNN su   inn  sun  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42                    $ twin of the half-p device
+XUTN sun  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78
+XUFN su   fan  sug  vss  sky130_fd_pr__nfet_01v8_lvt w=1.92 l=0.45 ad=0.5568 as=0.5568 pd=4.42  ps=4.42
+XUUN sug  vc   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=1.8  ad=0.174  as=0.174  pd=1.78  ps=1.78
+XUK  vcn  su   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42                    $ standard Vt, long: 3-10 uA while su is low
 .ends neeca_outmir

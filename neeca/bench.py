@@ -180,7 +180,8 @@ def mirror_dc_cells(idc: float) -> str:
 
 
 def environment(vdd: float, code: int, ac_in: float = 0.0, tran_in: str | None = None,
-                top: str = "neeca", quiet_source: bool = False, cmix: float = 1e-12) -> str:
+                top: str = "neeca", quiet_source: bool = False, cmix: float = 1e-12,
+                ramp: float | None = None) -> str:
     """SPICE lines of the bench environment around XDUT, an instance of top.
 
     The supply comes through 0.5 Ohm and iref is a 10 uA Norton source with 10 MOhm. The code
@@ -189,19 +190,26 @@ def environment(vdd: float, code: int, ac_in: float = 0.0, tran_in: str | None =
     side), with ac_in as its AC magnitude and tran_in as its waveform (a sin(...)). Each output
     drives the ADC driver's input (1 kOhm to vdd/2 and 1 pF). The output current is
     i_out = (v(outp) - v(outn)) / 2 kOhm, in the sense of the input's loop current, so the
-    passband gain is i_out / i_in. quiet_source makes the mixer's 100 kOhm noiseless.
+    passband gain is i_out / i_in. quiet_source makes the mixer's 100 kOhm noiseless. With ramp
+    (s), the supply, the reference, the code bits and vdd/2 rise together from zero in that time.
     """
     bits = code_bits(code)
+    if ramp is not None and not 0 < ramp < 1e-2:
+        raise BenchError(f"ramp = {ramp!r} s: not a supply ramp")
+
+    def level(value, unit=""):
+        return f"{value:g}{unit}" if ramp is None else f"pwl(0 0 {ramp:g} {value:g}{unit})"
+
     lines = [
         "* ---- bench environment ----",
-        f"VSUP vsup 0 {vdd}",
+        f"VSUP vsup 0 {level(vdd)}",
         "RSUP vsup vdd 0.5",
         "* 10 uA into iref, Norton source with 10 MOhm",
-        "IREF 0 iref 10u",
+        f"IREF 0 iref {level(10, 'u')}",
         "RREF iref 0 10meg",
     ]
     for k, b in enumerate(bits):
-        lines.append(f"VB{k} bs{k} 0 {vdd if b else 0}")
+        lines.append(f"VB{k} bs{k} 0 {level(vdd if b else 0)}")
         lines.append(f"RB{k} bs{k} b{k} 1k")
     src = f"dc 0 ac {ac_in}" if tran_in is None else f"dc 0 ac {ac_in} {tran_in}"
     lines += [
@@ -211,7 +219,7 @@ def environment(vdd: float, code: int, ac_in: float = 0.0, tran_in: str | None =
         f"CMIXP inp 0 {cmix:g}",
         f"CMIXN inn 0 {cmix:g}",
         "* the ADC driver's input: 1 kOhm to vdd/2 and 1 pF from each output",
-        f"VMID vmid 0 {vdd / 2}",
+        f"VMID vmid 0 {level(vdd / 2)}",
         f"RLP outp vmid {R_LOAD}",
         f"RLN outn vmid {R_LOAD}",
         f"CLP outp 0 {C_LOAD}",

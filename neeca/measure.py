@@ -527,6 +527,24 @@ def worst_settle(t, signals: Mapping[str, Sequence[float]], tol_rel, t_end=None,
     return worst(times, "max")
 
 
+def start_time(t, y, y_op, tol_rel, t_full) -> float:
+    """Start time (s) after t_full, the time the supply is up, after which y stays within
+    tol_rel |y_op| of its operating point y_op to the end of the data.
+
+    A run still outside the band at its last point gives its length after t_full, and one
+    settled before t_full gives 0. y_op may not be zero, and t_full must lie inside the data.
+    """
+    t, y = _time_axis(t, y)
+    yo = _scalar(y_op, "y_op")
+    if yo == 0:
+        raise ValueError("y_op is zero, relative tolerance undefined")
+    r = _scalar(tol_rel, "tol_rel", positive=True)
+    tf = _scalar(t_full, "t_full")
+    if not t[0] <= tf < t[-1]:
+        raise ValueError(f"t_full = {tf:g} s is outside the run ({t[0]:g} to {t[-1]:g} s)")
+    return max(0.0, settle_time(t, y, yo, r * abs(yo)) - tf)
+
+
 # ---- loop stability ----------------------------------------------------------
 
 PhaseMargin = namedtuple("PhaseMargin", "pm_deg f_unity stable n_encirclements")

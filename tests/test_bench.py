@@ -46,6 +46,18 @@ def test_environment_sets_the_code_and_loads():
     assert "noisy=0" in bench.environment(1.8, 5, quiet_source=True)
 
 
+def test_environment_ramps_supply_reference_bits_and_mid_together():
+    text = bench.environment(1.62, 5, ramp=20e-6)
+    assert "VSUP vsup 0 pwl(0 0 2e-05 1.62)" in text
+    assert "IREF 0 iref pwl(0 0 2e-05 10u)" in text
+    assert "VB0 bs0 0 pwl(0 0 2e-05 1.62)" in text and "VB1 bs1 0 pwl(0 0 2e-05 0)" in text
+    assert "VMID vmid 0 pwl(0 0 2e-05 0.81)" in text
+    assert "pwl" not in bench.environment(1.62, 5)
+    for bad in (0.0, -1e-6, 1.0):
+        with pytest.raises(bench.BenchError):
+            bench.environment(1.62, 5, ramp=bad)
+
+
 # ---- signoff variables -------------------------------------------------------
 def _env(tmp_path, **extra):
     h, n = tmp_path / "h.spice", tmp_path / "n.spice"

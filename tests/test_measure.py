@@ -538,6 +538,42 @@ def test_settle_rejects_nan():
         m.settle_time(t, y[:-1], 1.0, 0.01)
 
 
+def test_start_time_after_the_supply():
+    t = np.linspace(0, 60 * TAU, 60001)
+    t_full = 20 * TAU
+    # a supply current that sags 30 % and recovers from t_full with tau
+    y = np.where(t < t_full, 0.7, 1.0 - 0.3 * np.exp(-(t - t_full) / TAU))
+    want = TAU * math.log(0.3 / 0.02)  # 2 % band
+    assert m.start_time(t, y, 1.0, 0.02, t_full) == pytest.approx(want, rel=1e-3)
+    # twice the time constant starts twice as late; a rise from above the same
+    y2 = np.where(t < t_full, 0.7, 1.0 - 0.3 * np.exp(-(t - t_full) / (2 * TAU)))
+    assert m.start_time(t, y2, 1.0, 0.02, t_full) == pytest.approx(2 * want, rel=1e-3)
+    y3 = np.where(t < t_full, 1.3, 1.0 + 0.3 * np.exp(-(t - t_full) / TAU))
+    assert m.start_time(t, y3, 1.0, 0.02, t_full) == pytest.approx(want, rel=1e-3)
+    # a negative operating point (a supply current in SPICE's sense) and its band
+    assert m.start_time(t, -y, -1.0, 0.02, t_full) == pytest.approx(want, rel=1e-3)
+    # settled before the supply is up: 0
+    assert m.start_time(t, np.full_like(t, 1.01), 1.0, 0.02, t_full) == 0.0
+
+
+def test_start_time_never_and_bad_input():
+    t = np.linspace(0, 60 * TAU, 6001)
+    off = np.full_like(t, 0.8)          # a state 20 % low that stays
+    assert m.start_time(t, off, 1.0, 0.02, 20 * TAU) == pytest.approx(40 * TAU)
+    with pytest.raises(ValueError, match="zero"):
+        m.start_time(t, off, 0.0, 0.02, 20 * TAU)
+    with pytest.raises(ValueError, match="outside the run"):
+        m.start_time(t, off, 1.0, 0.02, 70 * TAU)
+    with pytest.raises(ValueError):
+        m.start_time(t, off, 1.0, 0.0, 20 * TAU)
+    with pytest.raises(ValueError):
+        m.start_time(t, off, float("nan"), 0.02, 20 * TAU)
+    bad = off.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        m.start_time(t, bad, 1.0, 0.02, 20 * TAU)
+
+
 F_RING = 1e6
 A_RING = 1.0
 TOL_RING = 0.01
