@@ -23,7 +23,7 @@ def main() -> int:
     env = bench.signoff_env()
     body = bench.environment(env.vdd, 0, ac_in=1.0, quiet_source=True)
     deck = env.dir / "noise.sp"
-    deck.write_text(bench.deck(env, f"noise at {env.corner}", body))
+    deck.write_text(bench.deck(env, f"noise at {env.corner}", body, solver=bench.SPARSE))
     with Session(deck, env.dir, timeout=1200) as s:
         code, f, g = bench.find_code(s, env, 6e6)
         edge = measure.ripple_edge(f, g, 6e6)

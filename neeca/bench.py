@@ -229,19 +229,21 @@ def environment(vdd: float, code: int, ac_in: float = 0.0, tran_in: str | None =
     return "\n".join(lines) + "\n"
 
 
-# KLU in place of ngspice's default Sparse 1.3: the same solution, a quarter less time
+# KLU in place of ngspice's default Sparse 1.3: the same solution, a quarter less time. ngspice
+# has no .noise with KLU, so a noise deck keeps Sparse (SPARSE).
 SOLVER = ".options klu"
+SPARSE = ""
 
 
 def deck(env: Env, title: str, body: str, netlist_text: str | None = None,
-         extra_cells: str = "", netlist: Path | None = None) -> str:
+         extra_cells: str = "", netlist: Path | None = None, solver: str = SOLVER) -> str:
     """A whole deck of the corner header, signoff's cells (or the netlist file given), the levels
-    above, extra cells and body."""
+    above, extra cells, body and the solver's option line."""
     netlist = netlist if netlist is not None else env.netlist
     text = netlist_text if netlist_text is not None else netlist.read_text()
     inc = "\n".join(f".include {p}" for p in upper_levels(text + extra_cells))
     return (f"* {title}\n.include {env.header}\n.include {netlist}\n{inc}\n"
-            f"{extra_cells}\n{body}\n{SOLVER}\n.end\n")
+            f"{extra_cells}\n{body}\n{solver}\n.end\n")
 
 
 # ---- schematic twin ----------------------------------------------------------

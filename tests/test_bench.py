@@ -334,3 +334,30 @@ def test_mixer_cap_default_and_parameter(monkeypatch):
         monkeypatch.setenv("SIGNOFF_CMIX", bad)
         with pytest.raises(bench.BenchError):
             bench.mixer_cap()
+
+
+# ---- solver ------------------------------------------------------------------
+NOISE_BODY = """VIN in 0 dc 0 ac 1
+R1 in out 1k
+R2 out 0 1k
+.control
+noise v(out) vin dec 5 1k 10k
+print inoise_total
+.endc
+"""
+
+
+def test_noise_runs_on_the_sparse_deck_only(tmp_path, monkeypatch):
+    from neeca.spice import run
+    for k, v in _env(tmp_path).items():
+        monkeypatch.setenv(k, v)
+    env = bench.signoff_env()
+    sparse = tmp_path / "sparse.sp"
+    sparse.write_text(bench.deck(env, "noise, sparse", NOISE_BODY, solver=bench.SPARSE))
+    assert "klu" not in sparse.read_text().lower()
+    assert "inoise_total" in run(sparse, tmp_path)
+    klu = tmp_path / "klu.sp"
+    klu.write_text(bench.deck(env, "noise, klu", NOISE_BODY))
+    assert ".options klu" in klu.read_text()
+    with pytest.raises(SimulationError):
+        run(klu, tmp_path)
