@@ -27,8 +27,9 @@ units. Both NMOS diodes are cascoded at the sinks' Vds, so the mirror's gain doe
 the code. The cascode biases vcn and vcp are fed from the PMOS sources' bias and copy the mean
 of both diodes, so a DC current at the mirror's input, which pole 3 delivers under mismatch
 (up to 9.9 uA at the slow corners, NEECA verification outside CI, section 11), moves the split
-between the diodes but not the cascodes. Two start-up NMOS from vdd into vcn lift the mirror
-out of a zero-current state, and they are off in operation.
+between the diodes but not the cascodes. The mirror's start-up senses the PMOS sources'
+current, not a voltage: while they carry none, as in the state with vcn low and no current in
+the mirror, a PMOS from vdd lifts vcn until the cascodes conduct, and in operation it is off.
 
 Poles 1 and 3 are one drawn hard core, placed twice, and pole 2 is drawn as its own block. The
 DAC, the tuning generator, the rail and the output mirror are schematics.
@@ -78,7 +79,7 @@ The pins of the top cell ``neeca`` are listed in Table 1, in subcircuit order.
    * - outp, outn
      - output, current
      - each output held near vdd/2 by the ADC driver's input, where the output devices keep at
-       least 83.8 mV of saturation margin (Table 5)
+       least 84.0 mV of saturation margin (Table 5)
      - filtered differential current into the ADC driver's input
    * - iref
      - input, current
@@ -198,13 +199,13 @@ Every figure of the whole filter was simulated with the source and loads of Tabl
 
 The mixer's capacitance was also run at 0 and 2 pF a side at the five corners, and six
 crossings of the supply, temperature and passive ranges beyond these corners were run once
-outside CI (run C of Table 4). Both were run on the former circuit, with the output mirror at
-19/7, poles 1 and 3 extracted and pole 2 as its schematic, and neither was rerun on the present
-circuit. With the mixer at 0 and 2 pF the edges stayed within 1.84 % of 1.5 MHz and 0.44 % of
-6 MHz, and the ripple at 6 MHz was 0.44 to 0.71 dB. At the crossings, start-up at ss, 1.62 V,
--40 C with res and cap low, code 255, settled in 25.8 us. The rail's pass device was then doubled
-in width, after which the case settled in 14.5 us and every figure met its row at the crossings,
-each with its code found afresh.
+outside CI (run C of Table 4), on the present circuit: the crossings with poles 1 and 3
+extracted and pole 2 as its schematic, the mixer's runs with poles 1, 2 and 3 extracted. With
+the mixer at 0 and 2 pF the edges stayed within 1.36 % of 1.5 MHz and 0.49 % of 6 MHz, and the
+ripple at 6 MHz was 0.41 to 0.67 dB. At the crossings every figure met its row, each code found
+afresh: start-up from a 1 us ramp settled in at most 17.1 us, and the filter started from supply
+ramps of 20 and 200 us and from the output mirror's zero-current state in at most 11.4 us (ff,
+1.62 V, 85 C, res and cap low). The crossings are not CI rows (signoff/pending, crossing_rows).
 
 4 Electrical characteristics
 ----------------------------
@@ -230,11 +231,16 @@ The figures come from the runs of Table 4, and each is marked by its basis as fo
      - What was run
      - Basis
    * - S
-     - the clean-clone sign-off run of commit ce643b9 (signoff run on signoff/neeca.toml,
+     - the clean-clone sign-off run of commit a0b8efd (signoff run on signoff/neeca.toml,
        neeca_core.toml and neeca_mid.toml), five corners and the mismatch samples
      - extracted poles, with I_B and the triode margins from the schematic twin
    * - S*
-     - figures computed here from the values and bench figures of run S, as stated in the notes
+     - figures computed here from the values and bench figures of runs S and N, as stated in
+       the notes
+     - extracted poles
+   * - N
+     - the noise bench at the five corners (``signoff sim signoff/neeca.toml noise``) at commit
+       d723f1e, because the noise bench of run S stopped under the KLU solver
      - extracted poles
    * - K
      - sign-off run of signoff/neeca_core.toml in the same clean clone, the drawn end-pole core
@@ -253,7 +259,7 @@ The figures come from the runs of Table 4, and each is marked by its basis as fo
        section 2)
      - schematic, former circuit
    * - M
-     - ``make model`` at commit 3c51c46, the model bench at the five corners (``signoff sim
+     - ``make model`` at commit a0b8efd, the model bench at the five corners (``signoff sim
        signoff/neeca.toml model``, NEECA verification outside CI, section 6), which wrote the
        libraries model/neeca_<corner>.lib
      - model, held against the extracted poles
@@ -270,19 +276,19 @@ The figures come from the runs of Table 4, and each is marked by its basis as fo
        (NEECA verification outside CI, section 8)
      - model, and former circuit at tt
    * - C
-     - ``make crossings``, the corner crossings and the mixer at 0 and 2 pF (NEECA verification
-       outside CI, sections 4 and 5)
-     - former circuit
+     - ``make crossings`` at commit a0b8efd, the corner crossings and the mixer at 0 and 2 pF
+       (NEECA verification outside CI, sections 4 and 5)
+     - the crossings with poles 1 and 3 extracted and pole 2 as its schematic, the mixer's runs
+       with the poles extracted
 
-Run G was made before the output mirror's two start-up devices were added in commit 7906e81.
-They are off at every operating point, and run G found the same codes as run S (Table 6). Runs
-B, P, W, I and C were made on the former circuit. None of runs G, B, P, W, I and C was rerun
-after the output mirror's cascode-bias branches were fed from pg and copied both diodes (commit
-3c51c46), so their figures are records of those circuits. Run M was
-made on the present circuit, and its model bench printed the same figures as that of run S.
-Run S keeps the value of each row at each corner and sample, and the figures that its benches
-print without a row. Note that the sign-off table of run S labels its rows "on the schematic",
-although every bench of that run simulated poles 1, 2 and 3 as extracted by Magic.
+Run G was made before the output mirror's present cascode bias (commit 3c51c46) and start-up
+(commit a0b8efd), and it found the same codes as run S (Table 6). Runs B, P, W and I were made
+on the former circuit. None of runs G, B, P, W and I was rerun, so their figures are records of
+those circuits. Runs M, C and N were made on the present circuit, and run M's model bench
+printed the same figures as that of run S. Run S keeps the value of each row at each corner and
+sample, and the figures that its benches print without a row. Note that the sign-off table of
+run S labels its rows "on the schematic", although every bench of that run simulated poles 1, 2
+and 3 as extracted by Magic.
 
 Table 5 gives the minimum and maximum over the five corners and the typical value at tt,
 unless the conditions name another set. Rows at codes 16 and 255 give the typical value as
@@ -412,9 +418,9 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - S
    * - Power
      - 6 MHz setting, idle
-     - 1.47 (ff_cold)
+     - 1.48 (ff_cold)
      - 1.83
-     - 2.12 (ss_hot)
+     - 2.13 (ss_hot)
      - mW
      - <= 3.4 at tt
      - extracted poles
@@ -430,9 +436,9 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - S
    * - Mismatch, edge error
      - 6 MHz setting, 50 samples each at ss_cold and ss_hot
-     - 0.004
+     - 0.005
      - n/a
-     - 0.41 (ss_hot)
+     - 0.43 (ss_hot)
      - %
      - <= 5
      - extracted poles
@@ -441,16 +447,16 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - as above
      - 0.26
      - n/a
-     - 1.11 (ss_cold)
+     - 1.27 (ss_cold)
      - dB
      - <= 1.5
      - extracted poles
      - S
    * - Output-mirror DC tolerance, edge error / ripple / gain at 1 MHz by magnitude
      - 6 MHz setting, 15 uA drawn out of and pushed into each mirror input, ss_cold and ss_hot
-     - 0.15 / 0.58 / -0.69 (ss_cold)
+     - 0.15 / 0.58 / -0.62 (ss_cold)
      - n/a
-     - 0.45 (ss_cold) / 0.65 (ss_hot) / 0.69
+     - 0.46 (ss_cold) / 0.65 (ss_hot) / 0.69
      - % / dB / dB
      - <= 5 / <= 1.0 / -1 to +1
      - extracted poles
@@ -508,7 +514,7 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - nA
      - none
      - extracted poles
-     - S
+     - N
    * - Dynamic range (stretch), unmet
      - against a sine of peak I_B/4
      - 40.6 (ff_cold)
@@ -517,7 +523,7 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - dB
      - >= 60
      - extracted poles
-     - S
+     - N
    * - Dynamic range at full scale
      - against a sine of peak I_B
      - 52.7 (ff_cold)
@@ -529,18 +535,18 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - S*
    * - Output offset, mean +/- 3 sigma (stretch), unmet
      - tt, code 128, 30 samples, share of I_B/4
-     - -71.6
+     - -67.3
      - n/a
-     - +63.3
+     - +58.8
      - %
      - -5 to +5
      - extracted poles
      - S
    * - Output offset current, mean +/- 3 sigma
      - as above
-     - -3.04
+     - -2.94
      - n/a
-     - +2.67
+     - +2.59
      - uA
      - none
      - extracted poles
@@ -602,7 +608,7 @@ row of Table 5 with a limit is met, except the two stretch rows.
    * - Core CMFB phase margin
      - codes 16 and 255, core's configuration
      - 96.5 (ff_hot, 16)
-     - 96.8 / 99.4
+     - 96.7 / 99.4
      - 102.5
      - deg
      - >= 45
@@ -619,8 +625,8 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - D
    * - Tuning loop phase margin
      - codes 16 and 255
-     - 59.7 (ss_cold, 16)
-     - 65.5 / 85.3
+     - 59.6 (ss_cold, 16)
+     - 65.4 / 85.3
      - 87.4
      - deg
      - >= 45
@@ -638,7 +644,7 @@ row of Table 5 with a limit is met, except the two stretch rows.
    * - Start-up settling time
      - supply and iref ramp, codes 16 and 255
      - 6.34
-     - 6.86 / 10.5
+     - 6.90 / 10.6
      - 16.3 (ff_hot, 255)
      - us
      - <= 20
@@ -647,10 +653,20 @@ row of Table 5 with a limit is met, except the two stretch rows.
    * - Start-up bias error
      - as above
      - 0.014
-     - 0.051 / 0.014
-     - 0.134 (ss_cold, 255)
+     - 0.050 / 0.014
+     - 0.133 (ss_cold, 255)
      - %
      - <= 2
+     - extracted poles
+     - S
+   * - Start from slow ramps and from the mirror's zero-current state
+     - supply ramps of 20 and 200 us, and vcn held at 0 V and let go at full supply; 1.5 and
+       6 MHz codes; until the supply current stays within 2 % of its operating point
+     - 5.59 (ff_cold)
+     - 5.75
+     - 9.92 (ff_hot)
+     - us
+     - <= 20
      - extracted poles
      - S
    * - Pole 2 residual conductance
@@ -684,15 +700,15 @@ row of Table 5 with a limit is met, except the two stretch rows.
      - tt, code 128, 30 samples
      - 1.9
      - n/a
-     - 12.0
+     - 12.9
      - mV
      - <= 20
      - extracted poles
      - S
    * - Output saturation margin
      - outputs at vdd/2, codes 16 and 255
-     - 83.8 (ss_cold, 16)
-     - 102.7 / 133.3
+     - 84.0 (ss_cold, 16)
+     - 102.6 / 133.3
      - 157.8
      - mV
      - >= 50
@@ -701,7 +717,7 @@ row of Table 5 with a limit is met, except the two stretch rows.
    * - CM current into the loads, share of the sinks' DC
      - as above
      - -0.03
-     - 1.77 / 0.21
+     - 1.76 / 0.21
      - 6.53 (ff_hot, 16)
      - %
      - -10 to +10
@@ -765,17 +781,18 @@ The notes below explain the rows that need it.
 - Some rows give figures that the benches of run S print without a row of their own. These
   are G_max, the highest gain of each setting's .ac response (trim bench, gmax_1m5_db and
   gmax_6m_db), the ripple at the 1.5 MHz setting (trim bench, ripple_1m5_db), I_B (tone and
-  noise benches, ib_ua), the power at every corner (tone bench, power_mw) and the integrated
-  output noise (noise bench, noise_na_rms).
+  noise benches, ib_ua), the power at every corner (tone bench, power_mw) and, in run N, the
+  integrated output noise (noise bench, noise_na_rms).
 - I_B is the current of pole 2's S1. Pole 2 is drawn and extracted with capacitance only, so
   the tone and noise benches read I_B at the 6 MHz code in the schematic twin, and the offset
   bench reads it on the rail's S1 replica, which carries one I_B at the same vc and V_T. The
   power row's limit holds at tt alone.
-- The mismatch rows take 50 samples at ss_cold and 50 at ss_hot, each at its own 6 MHz code.
-  The largest edge error is 0.41 % (ss_hot, sample 10) and the largest ripple is 1.11 dB
-  (ss_cold, sample 30). The mismatch samples draw up to 9.9 uA of DC out of the mirror inputs
-  (record mirrorin, NEECA verification outside CI, section 11), against the 15 uA of the
-  output-mirror DC rows.
+- The mismatch rows take 50 samples at ss_cold and 50 at ss_hot, each at its own 6 MHz code. The
+  largest edge error is 0.43 % (ss_hot, sample 11) and the largest ripple is 1.27 dB (ss_cold,
+  sample 30). A sample's draws follow the netlist's device order, so a sample number names one
+  draw of this netlist only. In the record mirrorin (NEECA verification outside CI, section 11),
+  made on the netlist before the present start-up, the samples drew up to 9.9 uA of DC out of
+  the mirror inputs, against the 15 uA of the output-mirror DC rows.
 - The model rows come from the model bench inside run S, which fits the model afresh at each
   corner from block runs of the extracted poles and the present mirror.
 - The dynamic range row refers the output noise current (onoise / 2 kOhm from .noise at the
@@ -783,16 +800,14 @@ The notes below explain the rows that need it.
   edge) to a sine of peak I_B/4, the HD3 test level (4.02 to 7.44 uA, the tone bench's
   tone_peak_ua). The full-scale row refers the same noise to a sine of peak I_B (modulation
   index 1), the full scale usually quoted for current-mode integrators, so it is the row of
-  run S plus 20 log10 4 = 12.04 dB. The distortion at that
-  level was not measured, and a dynamic range at a stated distortion (for example 1 % THD)
+  run N plus 20 log10 4 = 12.04 dB. The distortion at that level was not measured, and a dynamic range at a stated distortion (for example 1 % THD)
   cannot be derived, because the tone bench runs one level only.
 - The offset row is the mean of the differential output current over 30 mismatch samples,
-  plus and minus 3 sigma, against each sample's I_B/4. Its two values put the mean at -4.1 %
-  and 3 sigma at 67.4 % of I_B/4 (run S*). Each output carries DC of several times I_B against
+  plus and minus 3 sigma, against each sample's I_B/4. Its two values put the mean at -4.2 % and 3 sigma at 63.1 % of I_B/4 (run S*). Each output carries DC of several times I_B against
   a signal of I_B/4 peak, so this row is out of reach without trim.
 - The offset current row is the same statistic of the offset bench's iout_na, whose mean over
-  the 30 samples is -189 nA and whose standard deviation is 952 nA (run S*). The samples read
-  -1990 to +1607 nA, with I_B from 14.9 to 19.6 uA on the rail's replica (ib_ua).
+  the 30 samples is -175 nA and whose standard deviation is 922 nA (run S*). The samples read
+  -2078 to +1566 nA, with I_B from 13.3 to 20.3 uA on the rail's replica (ib_ua).
 - The triode margin is vgs - vth - vds of the main triode device, smallest over the stack
   families of poles 1 to 3, the output mirror, the tuning generator and the rail. It is read in
   the schematic twin at the codes found on the extracted deck.
@@ -852,7 +867,7 @@ as the trim bench of run S printed them (code_1m5, edge_1m5_mhz, code_6m and edg
      - 0.20
 
 Mismatch moves the 6 MHz code. Over the 50 samples of run S at each of the two corners, the
-trim6 bench found codes 164 to 221 at ss_cold and 181 to 234 at ss_hot (code_6m, run S*),
+trim6 bench found codes 163 to 213 at ss_cold and 182 to 225 at ss_hot (code_6m, run S*),
 against 193 and 207 without mismatch.
 
 5 Typical performance curves
@@ -999,12 +1014,12 @@ printed the same figures as that of run S.
      - 1.4958
      - 193
      - 6.0181
-     - 6.0248
+     - 6.0247
      - +0.29 %
    * - ss_hot
      - 51
      - 1.4901
-     - 1.4950
+     - 1.4949
      - 207
      - 5.9902
      - 5.9951
@@ -1020,7 +1035,7 @@ printed the same figures as that of run S.
    * - ff_hot
      - 32
      - 1.4839
-     - 1.4918
+     - 1.4917
      - 125
      - 6.0122
      - 6.0204
@@ -1166,10 +1181,11 @@ The following are not covered by this release.
   the schematic twin.
 - Noise is a small-signal estimate from .noise at the operating point of the 6 MHz code.
   ngspice's devices are silent in transient, so no noise was simulated under signal.
-- The records of runs B, P, W, I and C and Figures 3 and 4 come from the former circuit
-  (output mirror at 19/7, poles 1 and 3 extracted, pole 2 schematic). Run G and Figures 1 and 2
-  come from the circuit before the output mirror's present cascode bias. None of them was
-  rerun. The libraries in ``model/`` were regenerated on the present circuit (run M).
+- The records of runs B, P, W and I and Figures 3 and 4 come from the former circuit (output
+  mirror at 19/7, poles 1 and 3 extracted, pole 2 schematic). Run G comes from the circuit
+  before the output mirror's present cascode bias, and Figure 2 from the circuit before its
+  present start-up. None of them was rerun. The libraries in ``model/`` were regenerated on the
+  present circuit (run M), and Figure 1 was drawn from run S.
 - The mismatch rows are run at ss_cold and ss_hot only, and the offset and CM rows at tt and
   code 128 only.
 - The open items of the sign-off pending list stand. The corner crossings are run outside CI

@@ -7,15 +7,17 @@ mirror and the drawn middle pole by another such reviewer, who worked the cells 
 two small ngspice benches of its own (M1-M5). Faults found while the circuit was closed are
 F1-F7, those found while the model was built and the datasheet written are F8-F12, and those
 found while the gain was set by magnitude and pole 2 was drawn are F13-F18, and F19 was found
-while the runs were shortened, each with its entry in doc/failures.md where it is a design
-failure. Table 1 lists every item with the test or run that covers it. Severity is high where the filter or a required check would not work, medium
-where a binding row is at risk, and low where only a stretch row or a record is concerned.
-Figures of R1-R28, N1-N5 and F1-F12 come from ``signoff run`` of signoff/neeca.toml and
-signoff/neeca_core.toml at the five corners with poles 1 and 3 as the extracted core and the
-other blocks as schematics; those of R29-R39 and F13 onwards from the same runs and of
-signoff/neeca_mid.toml with all three poles extracted, unless another run is named. The statuses
-of R40-R50, plan items for work not yet built, were read from the files each names and were not
-run, except those of R33, R41, R43, R46 and R47, whose figures name their runs.
+while the runs were shortened, F20 while the filter was started from slow supply ramps and F21
+in its sign-off run, each with its entry in doc/failures.md where it is a design failure. Table
+1 lists every item with the test or run that covers it. Severity is high where the filter or a
+required check would not work, medium where a binding row is at risk, and low where only a
+stretch row or a record is concerned. Figures of R1-R28, N1-N5 and F1-F12 come from ``signoff
+run`` of signoff/neeca.toml and signoff/neeca_core.toml at the five corners with poles 1 and 3
+as the extracted core and the other blocks as schematics; those of R29-R39 and F13 onwards from
+the same runs and of signoff/neeca_mid.toml with all three poles extracted, unless another run
+is named. The statuses of R40-R50, plan items for work not yet built, were read from the files
+each names and were not run, except those of R33, R41, R43, R46 and R47, whose figures name
+their runs.
 
 .. list-table:: Table 1. Review items and faults
    :header-rows: 1
@@ -416,7 +418,7 @@ run, except those of R33, R41, R43, R46 and R47, whose figures name their runs.
      - high
      - A start-up that senses the vcn branch's current; supply current among the settled figures.
      - A run from vr, X_m and vcn at 0 with the code applied, codes 16 and 255, five corners, once without the start-up devices.
-     - Open: XSUP is still the only start-up of vcn (cells/neeca_outmir.sp), and there is no power-down pin or wake-up bench (signoff/pending power_down).
+     - In part: the start-up of vcn senses the PMOS sources' current (cells/neeca_outmir.sp, F20), and the supply current is the figure of powerup_start; there is no power-down pin or wake-up bench (signoff/pending power_down).
    * - R49
      - The power-down state is set by leakage, which a short bench does not reach.
      - medium
@@ -471,18 +473,30 @@ run, except those of R33, R41, R43, R46 and R47, whose figures name their runs.
      - None yet: a nodeset of the top nets and all of the mirror's brings it to 21 iterations only at the code it was taken at, and op by transient ends off the DC point; the search runs fewer codes instead.
      - ngspice's rusage of the trim deck at tt, code 128, poles 1-3 extracted.
      - Open: each .ac of the search costs 3-5 s of operating point (signoff/pending ci_minutes).
+   * - F20
+     - After 20 and 200 us supply ramps, or from vcn at 0 V, the mirror stayed off (failures 63).
+     - high
+     - Start-up senses the sources' current.
+     - Row powerup_start, five corners; crossings.
+     - Met: at most 9.92 us.
+   * - F21
+     - The noise bench failed at every corner under KLU, and dynamic_range printed not measured (failures 64).
+     - medium
+     - The noise deck keeps Sparse.
+     - test_noise_runs_on_the_sparse_deck_only; bench noise, five corners.
+     - Met.
    * - M1
      - Pole 2's NMOS as 14 fingers of 2.145 um carry less at one Vgs in the kit's model than the 30 um NMOS of the end poles and replicas (the reviewer reads it as another model bin): pole 2's S1 g 0.975 of an end pole's at ff_hot and 0.95 at ss_cold (reviewer's bench, above-range currents at ss_cold).
      - high
      - The NMOS are the end poles' four 7.5 um fingers, S2's 8.035 um.
      - Bench pole2 and trim at five corners with pole 2 extracted.
-     - Met: pole2_residual -0.84 to +1.22 %, ripple_6m 0.44-0.65 dB (clean-clone sign-off run of commit ce643b9).
+     - Met: pole2_residual -0.84 to +1.22 %, ripple_6m 0.44-0.65 dB (clean-clone sign-off run of commit a0b8efd).
    * - M2
      - The vcn bias PMOS of the mirror is in triode at ff_hot at every code, and the sinks' saturation margin is projected at 50 mV at code 16 (reviewer's bench).
      - medium
      - The vcn branch is fed from vdd through pg (F17); the row out_sat measures every output device in the whole filter.
      - Row out_sat at codes 16 and 255, every corner.
-     - Met: 83.8 mV at worst (ss_cold, code 16), clean-clone sign-off run of commit ce643b9.
+     - Met: 84.0 mV at worst (ss_cold, code 16), clean-clone sign-off run of commit a0b8efd.
    * - M3
      - The mirror's PMOS path still moves with the code: +0.32 dB of the mirror's own gain at ff_hot in the reviewer's stand-in bench.
      - medium
@@ -498,6 +512,6 @@ run, except those of R33, R41, R43, R46 and R47, whose figures name their runs.
    * - M5
      - The cascoded mirror can rest with vcn low and no current (reviewer's bench). In the sign-off run one ss_cold mismatch sample's operating point found that state: its response lay near -75 dB and mismatch_ripple_6m read 61.5 dB (failures 60).
      - high
-     - Two standard-Vt NMOS from vdd into vcn, gates on X_m, lift vcn whenever X_m stands a threshold above it; in operation X_m sits 0.11-0.32 V below vcn, so they are off.
-     - Row mismatch_ripple_6m (100 samples); rows startup_settle and startup_bias from a ramp at codes 16 and 255, every corner.
-     - Met: mismatch_ripple_6m 1.11 dB at worst over 100 samples (ss_cold sample 30), start-up 16.3 us at worst (ff_hot, code 255), clean-clone sign-off run of commit ce643b9.
+     - A PMOS from vdd lifts vcn while the mirror's PMOS sources carry no current, sensed against four sink units; in operation it is off (F20).
+     - Row mismatch_ripple_6m (100 samples); rows startup_settle and startup_bias from a ramp at codes 16 and 255, and powerup_start, every corner.
+     - Met: mismatch_ripple_6m 1.27 dB at worst over 100 samples (ss_cold sample 30), startup_settle 16.3 us (ff_hot, code 255) and powerup_start 9.92 us (ff_hot) at worst, clean-clone sign-off run of commit a0b8efd.

@@ -29,18 +29,19 @@ copy unchanged. The design review and the faults found while the circuit was clo
 
 Each pole is a current-mirror integrator: the floating MIM capacitor sits on the diode input
 node X, and the output stacks mirror S1 into the next pole. A '+' path is a crossing of the
-pair. In the end poles a CM-only pair (SD, a diode of half S1, and SX, a cross stack of half
-S1) gives the common mode X1 = -X2 = X3 a restoring conductance, so the three poles cannot latch.
+pair. In the end poles a CM-only pair (SD, a diode of half S1, and SX, a cross stack of half S1)
+gives the common mode X1 = -X2 = X3 a restoring conductance, so the three poles cannot latch.
 Each pole's CMFB (`neeca_cmfb`) senses CM(X) against vx and trims the stacks on its own X. Its
 output `cmo` and the trim gates `cmi` are joined in the top, as are the tuning amplifier's
 output and vc and the rail amplifier's output and the pass gate, so a bench can break any loop.
-`neeca_tune` servoes the stacks' conductance g, not their current, so the edge goes as
-code / (R C). The output mirror's outputs face only NMOS sinks on their own triode devices and
-PMOS sources from vdd. Its NMOS diodes are cascoded like its sinks, so its gain does not move
-with the code, and its cascode biases copy the mean of both diodes, so the DC that pole 3
-delivers into it under mismatch does not move them. Poles 1 and 3 are one drawn hard core,
-`layout/neeca_int_end.py`, and pole 2 is drawn by `layout/neeca_int_mid.py`; the two scripts
-share the primitives of `layout/draw.py`.
+`neeca_tune` servoes the stacks' conductance g, not their current, so the edge goes as code /
+(R C). The output mirror's outputs face only NMOS sinks on their own triode devices and PMOS
+sources from vdd. Its NMOS diodes are cascoded like its sinks, so its gain does not move with
+the code, and its cascode biases copy the mean of both diodes, so the DC that pole 3 delivers
+into it under mismatch does not move them. Its start-up senses the PMOS sources' current, so it
+lifts the mirror out of its zero-current state after a slow supply ramp too. Poles 1 and 3 are
+one drawn hard core, `layout/neeca_int_end.py`, and pole 2 is drawn by
+`layout/neeca_int_mid.py`; the two scripts share the primitives of `layout/draw.py`.
 
 ![layout of the end-pole core](doc/neeca_int_end.png)
 
@@ -49,9 +50,11 @@ share the primitives of `layout/draw.py`.
 ## 2 Results
 
 Table 1 gives the worst figure of every row over the five corners (tt, ss_cold, ss_hot, ff_cold,
-ff_hot), from the clean-clone run of commit ce643b9 (`signoff run` on signoff/neeca.toml,
-neeca_core.toml and neeca_mid.toml). Poles 1, 2 and 3 are extracted (capacitance only), and
-every other block is its schematic with kit models, junction areas and wire-load estimates.
+ff_hot), from the clean-clone run of commit a0b8efd (`signoff run` on signoff/neeca.toml,
+neeca_core.toml and neeca_mid.toml), and the dynamic range from the noise bench at the five
+corners on commit d723f1e, whose deck keeps the Sparse solver that .noise needs. Poles 1, 2 and
+3 are extracted (capacitance only), and every other block is its schematic with kit models,
+junction areas and wire-load estimates.
 
 Table 1. Worst figures over the corners.
 
@@ -64,29 +67,31 @@ Table 1. Worst figures over the corners.
 | HD3, 1 MHz tone of I_B/4 peak | -72.4 dBc | ss_cold | <= -38 dBc |
 | passband gain by magnitude, 1 MHz, 6 MHz setting | +0.27 to +0.62 dB | ff_hot, ss_hot | 0 +/- 1 dB |
 | power, 6 MHz setting | 1.83 mW | tt | <= 3.4 mW |
-| mismatch, 50 samples at ss_cold and ss_hot: edge / ripple | 0.41 % / 1.11 dB | ss_hot / ss_cold | <= 5 % / 1.5 dB |
+| mismatch, 50 samples at ss_cold and ss_hot: edge / ripple | 0.43 % / 1.27 dB | ss_hot / ss_cold | <= 5 % / 1.5 dB |
 | CMFB phase margin, codes 16 and 255 | 96.4 deg | ff_cold, pole 1, code 16 | >= 45 deg |
 | core's / middle pole's CMFB phase margin (drawn blocks) | 96.5 / 103.7 deg | ff_hot, code 16 | >= 45 deg |
 | start-up settling / bias error | 16.3 us / 0.13 % | ff_hot / ss_cold, code 255 | <= 20 us / 2 % |
-| tuning / rail loop phase margin | 59.7 / 59.0 deg | ss_cold code 16 / ss_cold code 255 | >= 45 deg |
+| tuning / rail loop phase margin | 59.6 / 59.0 deg | ss_cold code 16 / ss_cold code 255 | >= 45 deg |
 | model's edge against the transistors, 1.5 / 6 MHz codes (model) | 0.58 % | ff_cold | <= 3 % |
 | dynamic range (stretch) | 40.6 dB | ff_cold | >= 60 dB, unmet |
-| output offset, 3 sigma (stretch) | 72 % | tt, code 128 | 5 %, unmet |
+| output offset, 3 sigma (stretch) | 67 % | tt, code 128 | 5 %, unmet |
 
 The project's own rows in signoff/neeca.toml hold too: pole 2's residual -0.84 to +1.22 % of g
 with pole 2 extracted, triode margins at least 30.9 mV (1.5 MHz code, the mirror at ss_cold) and
-81.0 mV (6 MHz code), CM(X) - vx under mismatch 12.0 mV, CMFB DC loop gain at least 30.7 dB,
+81.0 mV (6 MHz code), CM(X) - vx under mismatch 12.9 mV, CMFB DC loop gain at least 30.7 dB,
 gain margin at least 32.5 dB and no CM peaking, gain by magnitude at 100 kHz of the 1.5 MHz
-setting -0.67 to +0.16 dB, output saturation margin 83.8 mV (ss_cold, code 16) and CM current
+setting -0.67 to +0.16 dB, output saturation margin 84.0 mV (ss_cold, code 16) and CM current
 6.5 % (ff_hot, code 16) at worst, the mirror_dc rows with 15 uA drawn out of and pushed into
-each mirror input at the slow corners (edge within 0.45 %, ripple at most 0.65 dB, gain -0.69 to
-+0.69 dB), and the largest edge step between adjacent codes over 1.5-6 MHz, from the model at
-all 256 codes, 3.77 % (ff_cold) against 4.2 %. Over both settings and the five corners the gain
-by magnitude spans -0.67 to +0.62 dB (1.28 dB). The highest passband gain G_max, a record beside
-the rows, is +0.39 to +0.91 dB at the 6 MHz setting and -0.65 to +0.21 dB at the 1.5 MHz
-setting. The 6 MHz setting takes code 114 (ff_cold) to 207 (ss_hot), tt 157, and the 1.5 MHz
-setting code 28 to 51. The code is found for each part and found again when the temperature or
-the supply moves.
+each mirror input at the slow corners (edge within 0.46 %, ripple at most 0.65 dB, gain -0.62 to
++0.69 dB), the filter started from supply ramps of 20 and 200 us and from the output mirror's
+zero-current state at full supply, whose supply current settles within 2 % of its operating
+point in 9.92 us at worst (ff_hot, 6 MHz code, 20 us ramp), and the largest edge step between
+adjacent codes over 1.5-6 MHz, from the model at all 256 codes, 3.77 % (ff_cold) against 4.2 %.
+Over both settings and the five corners the gain by magnitude spans -0.67 to +0.62 dB (1.28 dB).
+The highest passband gain G_max, a record beside the rows, is +0.39 to +0.91 dB at the 6 MHz
+setting and -0.65 to +0.21 dB at the 1.5 MHz setting. The 6 MHz setting takes code 114 (ff_cold)
+to 207 (ss_hot), tt 157, and the 1.5 MHz setting code 28 to 51. The code is found for each part
+and found again when the temperature or the supply moves.
 
 `make` runs the trim and tone benches at tt and prints their table (figure 1 is its plot).
 

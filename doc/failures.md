@@ -834,3 +834,59 @@ mirror's brought it to 21 iterations, but only at the code it was taken at (from
 codes 16 and 255 it took 2,349 and 2,463), and ngspice's op by transient (optran) ended off the
 DC point (vc 0.283-0.317 V against 0.342 V). `make test` then took 25.6 and 24.8 minutes on
 the clean clones of commits 7487e0f and c8db298 (README, section 5).
+
+## 12 The output mirror's start-up
+
+### 63. The mirror stayed off after a slow supply ramp
+
+**Failure.** Started from a supply ramp of 20 or 200 us, with the reference, the code bits and
+vdd/2 rising with the supply, the whole filter at ss_cold, code 48 (1.5 MHz) drew 20.5 % less
+supply current than at its operating point to the end of the run, 40 us after the ramp: vcn
+stood at 0.23-0.24 V against 0.665 V, and the output mirror carried no current. Started from its
+operating point with vcn held at 0 V and let go, the mirror stayed off at tt too. The row
+powerup_start (bench powerup, poles 1-3 extracted, the corner's 1.5 and 6 MHz codes) read the
+run's length, 40 us, at tt, ss_cold and ff_cold, 34.0 us at ss_hot and 9.9 us at ff_hot, and 40
+us in all six cases at ss, 1.62 V, -40 C with res and cap low (benches/crossings.toml, pole 2 as
+its schematic). The locked start-up bench ramps the supply in 1 us and reads vc, CM(X) and
+I_dac, none of which depends on the mirror, so it passed.
+
+**Cause.** With vcn low, the cascodes of the diodes, of the replica and of the vcn branch are
+off, pg rises towards vdd, and the vcn branch, fed from pg (entry 61), carries nothing. X_m then
+rests where the input PMOS diodes hold it, near vr - |Vtp|, not near vr as the start-up of entry
+60 expected. Its two standard-Vt NMOS from vdd into vcn, with their gates on X_m, stood at Vgs
+0.42-0.55 V against Vth 0.61-0.71 V and passed 1.1-1.6 nA (a diagnostic deck of the held start,
+29 us after vcn was let go, tt and ss_cold at the three codes that stayed off), so vcn crept up
+on subthreshold current. In a 1 us ramp vr overshoots and lifts X_m for a while, which started
+the mirror.
+
+**Fix.** The start-up senses the current of the PMOS sources, not a voltage. XUS copies eight
+source units (16 sink units' DC) into a node su against four sink units, one on each input and
+fold diode, and XUK (pfet_01v8 0.42/2) from vdd into vcn has its gate on su. In operation su
+sits 19-45 mV below vdd and XUK passes fA to nA. With the sources off the sink units pull su to
+vss, and XUK gives 3-10 uA into vcn until the cascodes conduct (.op of the held state in a
+diagnostic deck at codes 16, 1.5 MHz, 6 MHz and 255, five corners). The sense adds 0.18-9.5 uA
+to the supply. The row then reads 5.59-9.92 us over the five corners (ff_hot, 6 MHz code, 20 us
+ramp, the worst) and 11.0 us at the crossing, each held start within 1.7 us of the release
+(signoff sim at the five corners, commit a0b8efd). There startup read 6.34-16.32 us and a bias
+error of at most 0.133 %, and outdc a saturation margin of 84.0 mV and a CM current of 6.53 % at
+worst. mirrordc, run on both commits at ss_cold and ss_hot with 15 uA either way, printed the
+same gain and ripple within 0.001 dB and edges within 0.003 % but in one case: with the current
+drawn out at ss_cold the search found code 196 against 195, and the gain at 1 MHz read -0.62 dB
+against -0.69 dB; su then sits 22 mV below vdd, so XUK is off.
+
+## 13 The solver in the noise deck
+
+### 64. The noise bench stopped at every corner under KLU
+
+**Failure.** In the clean-clone sign-off run of commit a0b8efd the noise bench exited with an
+error at all five corners, and signoff printed the stretch row dynamic_range as not measured
+(5 of 5 runs gave no value). The same had held since commit 7487e0f, in whose runs the note was
+not read.
+
+**Cause.** Entry 62 put `.options klu` into every deck that bench.deck writes, and ngspice
+refuses .noise with KLU ("Noise simulation is not (yet) supported with 'option KLU'").
+
+**Fix.** bench.deck takes the solver's line, and the noise bench's deck keeps Sparse. A test
+runs .noise of a divider on both decks: the Sparse deck prints its integrated noise and the KLU
+deck fails. signoff sim of noise at the five corners then printed 26.5-37.9 nA and a dynamic
+range of 40.6-43.0 dB, the figures of the sign-off run of commit ce643b9.

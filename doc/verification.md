@@ -66,39 +66,42 @@ every stack is off, though vc is not at 0 V. The amplifiers stay biased from ire
 The specification's ranges were crossed in six corners of `benches/crossings.toml`: slow
 devices at 1.62 V cold and hot with res and cap low, fast devices at 1.62 V and 85 C with res
 and cap low and high, fast devices at 1.98 V cold with res and cap high, and slow devices at
-1.98 V hot with res and cap high. `make crossings` runs the trim bench there, which finds the
-codes afresh at each crossing, and the startup, outdc and loops benches at codes 16 and 255,
-with the extracted core.
+1.98 V hot with res and cap high. `make crossings` runs the trim and powerup benches there,
+which find the codes afresh at each crossing, and the startup, outdc and loops benches at codes
+16 and 255, with poles 1 and 3 as the extracted core and the other blocks as schematics.
 
-Every block worked at every crossing, and every figure met its row but one. Start-up at
-ss, 1.62 V, -40 C with res and cap low, code 255 settled in 25.8 us, because the rail's pass
-device (pfet_01v8 100/0.15) was near dropout (sr 18 % below V_T). The pass device was doubled
-to 200/0.15, and the case then settles in 14.5 us. It stays listed in signoff/pending, because
-it is not a CI row.
+Two cases have missed there and been mended. Start-up at ss, 1.62 V, -40 C with res and cap
+low, code 255 settled in 25.8 us, because the rail's pass device (pfet_01v8 100/0.15) was near
+dropout (sr 18 % below V_T); the pass device was doubled to 200/0.15. At the same crossing the
+output mirror stayed off after supply ramps of 20 and 200 us and from its zero-current state
+(bench powerup, 40 us, the run's length, in all six cases); its start-up now senses the PMOS
+sources' current (doc/failures.md, entry 63). Both cases stay listed in signoff/pending,
+because the crossings are not CI rows.
 
-Table 3 gives the worst of each figure over the six crossings, run again after the mend
-(schematic but for the extracted core).
+Table 3 gives the worst of each figure over the six crossings, from `make crossings` on commit
+a0b8efd, in which every figure met its row.
 
 Table 3. Worst figures over the crossings.
 
 | figure | worst | where | row |
 |---|---|---|---|
-| edge error at 1.5 / 6 MHz | 1.39 / 0.30 % | ff, 1.62 V, 85 C, low / ss, 1.62 V, 85 C, low | 5 % |
-| ripple at 6 MHz | 0.68 dB | ss, 1.98 V, 85 C, high | 1.0 dB |
-| attenuation at 3 x the 1.5 MHz edge | 27.2 dB | ff, 1.62 V, 85 C, low | 25 dB |
-| triode margin at the 1.5 / 6 MHz code | 32.8 / 77.1 mV | ff, 1.98 V, -40 C, high | 0 mV |
-| gain at 100 kHz, 1.5 MHz setting | -0.83 to +0.34 dB | ff, 1.62 V, 85 C, low / ss, 1.98 V, 85 C, high | +/- 1 dB |
-| start-up settling / bias error | 18.4 us / 0.14 % | ss, 1.62 V, 85 C, low / -40 C, low, code 255 | 20 us / 2 % |
-| output saturation margin | 67.0 mV | ff, 1.62 V, 85 C, high, code 16 | 50 mV |
-| CM current into the load | 5.2 % | ff, 1.62 V, 85 C, low, code 16 | 10 % |
-| tuning / rail loop margin | 57.2 / 55.9 deg | ff, 1.98 V, -40 C, high, code 16 / 255 | 45 deg |
+| edge error at 1.5 / 6 MHz | 1.34 / 0.42 % | ff, 1.62 V, 85 C, low | 5 % |
+| ripple at 6 MHz | 0.69 dB | ss, 1.62 V, 85 C, low | 1.0 dB |
+| attenuation at 3 x the 1.5 MHz edge | 27.7 dB | ff, 1.62 V, 85 C, low | 25 dB |
+| triode margin at the 1.5 / 6 MHz code | 30.9 / 76.3 mV | ff, 1.98 V, -40 C, high | 0 mV |
+| gain at 100 kHz, 1.5 MHz setting | -0.67 to +0.15 dB | ff, 1.62 V, 85 C, low / ss, 1.98 V, 85 C, high | +/- 1 dB |
+| start-up settling / bias error | 17.1 us / 0.14 % | ss, 1.62 V, 85 C, low / -40 C, low, code 255 | 20 us / 2 % |
+| start from 20 and 200 us ramps and from vcn at 0 V | 11.4 us | ff, 1.62 V, 85 C, low | 20 us |
+| output saturation margin | 87.7 mV | ss, 1.62 V, -40 C, low, code 16 | 50 mV |
+| CM current into the load | 5.0 % | ff, 1.62 V, 85 C, low, code 16 | 10 % |
+| tuning / rail loop margin | 60.2 / 54.5 deg | ff, 1.98 V, -40 C, high, code 16 / 255 | 45 deg |
 
 ## 5 The mixer at 0 and 2 pF
 
 The trim bench was run at the five corners with the mixer's capacitance at 0 and 2 pF a side
-(`make crossings`, last step, extracted core). The edges stay within 1.84 % at 1.5 MHz and
-0.44 % at 6 MHz, the ripple at 6 MHz is 0.44-0.71 dB, and the 6 MHz code moves by 3 codes at
-most.
+(`make crossings`, last step, poles 1-3 extracted, commit a0b8efd). The edges stay within
+1.36 % at 1.5 MHz and 0.49 % at 6 MHz, the ripple at 6 MHz is 0.41-0.67 dB, and the 6 MHz code
+moves by 2 codes at most from its code at 1 pF (bench powerup's search, same commit).
 
 ## 6 Model against the transistors
 
