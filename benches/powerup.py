@@ -6,7 +6,7 @@
 # with the supply, and the operating point with the output mirror's vcn held at
 # 0 V, released at 1 us. Each start's figure is the time after the supply is up
 # (or vcn let go) until the supply current stays within 2 % of the operating
-# point's, which .op of the same deck gives. A mirror that stays off draws 12-28 %
+# point's, which .op of the same deck gives. A mirror that stays off draws 17-31 %
 # less, so a start that never gets there prints the run's length after that time.
 
 import sys

@@ -328,7 +328,7 @@ their runs.
      - medium
      - The pole 2 row is a Tian probe on pole 2 alone (1-2 minutes at each corner and code); no new bench runs twice.
      - Clean-clone minutes in the README, a configuration each.
-     - Met: make test took 24.8 minutes on the clean clone of commit c8db298 (neeca.toml 14.5 min of rows and 7.3 min of planted faults, neeca_core 1.5, neeca_mid 0.4) and 25.6 minutes on that of 7487e0f with the same code, against 98.7 minutes on that of commit c7d4a93 with the same circuit and rows; the shorter code search, the held transients' 100 ns step and the KLU solver made the difference (failures 62). More drawn blocks will add to it (R40, R46).
+     - Met: make test took 26.3 minutes on the clean clone of commit 82d88ea (neeca.toml 15.5 min of rows and 8.0 min of planted faults, neeca_core 1.9, neeca_mid 0.6, by signoff's item times), 24.8 minutes on that of c8db298 before powerup, against 98.7 minutes on that of commit c7d4a93 with the same circuit and rows; the shorter code search, the held transients' 100 ns step and the KLU solver made the difference (failures 62).
    * - R34
      - Dummy devices had their gates on signal nets.
      - low
@@ -382,7 +382,7 @@ their runs.
      - medium
      - Each fault on the shortest bench that moves its figure.
      - Faults' minutes in the README.
-     - Open: both faults still build with make layout and fail tune_step and gain_100k_1m5; 7.3 min in the clean-clone run of c8db298, of which the tuning slip's five model runs took 1,350 core-s (signoff/pending ci_minutes).
+     - Open: both faults still build with make layout and fail tune_step and gain_100k_1m5; 8.0 min in the clean-clone run of 82d88ea, of which the tuning slip's five model runs took 1,800 core-s (signoff/pending ci_minutes).
    * - R43
      - The code search spends about 11 whole-filter .ac runs of 200 points.
      - low
@@ -406,7 +406,7 @@ their runs.
      - medium
      - Simulation within 6,500 core-s and serial stages within 5 min.
      - The README's minutes by stage and configuration.
-     - Open: about 9,000 core-s of simulation in the clean-clone run of c8db298 (neeca.toml's rows 6,800, its faults 1,600, the drawn blocks' rows 550, by the run folders' file times) against 6,500, and the faults' stage took 7.3 min (signoff/pending ci_minutes).
+     - Open: about 9,800 core-s of simulation in the clean-clone run of 82d88ea (neeca.toml's rows 7,000, its faults 2,150, the drawn blocks' rows 620, by the run folders' file times) against 6,500, and the faults' stage took 8.0 min (signoff/pending ci_minutes).
    * - R47
      - A faster search returning another code as good as the binary search's would be rejected.
      - low

@@ -179,18 +179,18 @@ analog), after the layouts and pytest, and prints signoff/pending, the list of e
 met and every part not yet built, each with its reason. Only the last line `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
 
-CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit c8db298
-with 8 cores and an empty HOME, the last run took 24.8 minutes for `make test` and 0.3 minutes
-for the installs, within CI's 30-minute aim. pytest took 1.1 minutes (339 tests pass),
-signoff/neeca.toml 14.5 minutes for its rows and 7.3 minutes for its two planted faults,
-neeca_core.toml 1.5 minutes and neeca_mid.toml 0.4 minutes, and all three ended SIGNOFF PASS
-with the two stretch rows printed unmet. By the run folders' file times the simulations took
-about 9,000 core-seconds: 6,800 for neeca.toml's rows (trim6's 100 mismatch runs 2,040, model
-1,520, cmfb 950, tone 490), 1,600 for the faults, whose tuning slip runs the model bench at
-five corners, and 550 for the two drawn blocks' rows. The run of commit 7487e0f, with the same
-code, took 25.6 minutes, and that of commit c7d4a93 98.7 minutes on the same circuit and rows;
-the shorter code search, the held transients' 100 ns step and the KLU solver make the
-difference (doc/failures.md, entry 62).
+CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit 82d88ea
+with 8 cores and an empty HOME, the last run took 26.3 minutes for `make test` and 0.3 minutes
+for the installs, within CI's 30-minute aim. pytest took 0.7 minutes (343 tests pass), and by
+signoff's item times signoff/neeca.toml took 15.5 minutes for its rows and 8.0 minutes for its
+two planted faults, neeca_core.toml 1.9 minutes and neeca_mid.toml 0.6 minutes; all three ended
+SIGNOFF PASS with the two stretch rows printed unmet. By the run folders' file times the
+simulations took about 9,800 core-seconds: 7,000 for neeca.toml's rows (trim6's 100 mismatch
+runs 2,190, model 1,320, cmfb 840, powerup 570, loops 480, tone 420), 2,150 for the faults,
+whose tuning slip runs the model bench at five corners (1,800), and 620 for the two drawn
+blocks' rows. The run of commit c8db298, before powerup, took 24.8 minutes, and that of commit
+c7d4a93 98.7 minutes; the shorter code search, the held transients' 100 ns step and the KLU
+solver make that difference (doc/failures.md, entry 62).
 
 ## 6 Layout of the project
 
