@@ -795,16 +795,18 @@ The notes below explain the rows that need it.
   the mirror inputs, against the 15 uA of the output-mirror DC rows.
 - The model rows come from the model bench inside run S, which fits the model afresh at each
   corner from block runs of the extracted poles and the present mirror.
-- The dynamic range row refers the output noise current (onoise / 2 kOhm from .noise at the
-  6 MHz code, with the mixer's 100 kOhm noiseless, integrated from 1 kHz to the ripple-band
-  edge) to a sine of peak I_B/4, the HD3 test level (4.02 to 7.44 uA, the tone bench's
-  tone_peak_ua). The full-scale row refers the same noise to a sine of peak I_B (modulation
-  index 1), the full scale usually quoted for current-mode integrators, so it is the row of
-  run N plus 20 log10 4 = 12.04 dB. The distortion at that level was not measured, and a dynamic range at a stated distortion (for example 1 % THD)
-  cannot be derived, because the tone bench runs one level only.
-- The offset row is the mean of the differential output current over 30 mismatch samples,
-  plus and minus 3 sigma, against each sample's I_B/4. Its two values put the mean at -4.2 % and 3 sigma at 63.1 % of I_B/4 (run S*). Each output carries DC of several times I_B against
-  a signal of I_B/4 peak, so this row is out of reach without trim.
+- The dynamic range row refers the output noise current (onoise / 2 kOhm from .noise at the 6
+  MHz code, with the mixer's 100 kOhm noiseless, integrated from 1 kHz to the ripple-band edge)
+  to a sine of peak I_B/4, the HD3 test level (4.02 to 7.44 uA, the tone bench's tone_peak_ua).
+  The full-scale row refers the same noise to a sine of peak I_B (modulation index 1), the full
+  scale usually quoted for current-mode integrators, so it is the row of run N plus 20 log10 4 =
+  12.04 dB. The distortion at that level was not measured, and a dynamic range at a stated
+  distortion (for example 1 % THD) cannot be derived, because the tone bench runs one level
+  only.
+- The offset row is the mean of the differential output current over 30 mismatch samples, plus
+  and minus 3 sigma, against each sample's I_B/4. Its two values put the mean at -4.2 % and 3
+  sigma at 63.1 % of I_B/4 (run S*). Each output carries DC of several times I_B against a
+  signal of I_B/4 peak, so this row is out of reach without trim.
 - The offset current row is the same statistic of the offset bench's iout_na, whose mean over
   the 30 samples is -175 nA and whose standard deviation is 922 nA (run S*). The samples read
   -2078 to +1566 nA, with I_B from 13.3 to 20.3 uA on the rail's replica (ib_ua).
@@ -883,7 +885,7 @@ run's spec folder.
    run S.
 
 Figure 2 shows the same two settings at tt, from the trim bench run by ``make`` on a clean clone
-of commit e6c64f3 with the poles extracted. Its codes (39 and 157) are those of run S at tt.
+of commit 27e447e with the poles extracted. Its codes (39 and 157) are those of run S at tt.
 
 .. figure:: response_tt.png
 
@@ -1182,10 +1184,10 @@ The following are not covered by this release.
 - Noise is a small-signal estimate from .noise at the operating point of the 6 MHz code.
   ngspice's devices are silent in transient, so no noise was simulated under signal.
 - The records of runs B, P, W and I and Figures 3 and 4 come from the former circuit (output
-  mirror at 19/7, poles 1 and 3 extracted, pole 2 schematic). Run G comes from the circuit
-  before the output mirror's present cascode bias, and Figure 2 from the circuit before its
-  present start-up. None of them was rerun. The libraries in ``model/`` were regenerated on the
-  present circuit (run M), and Figure 1 was drawn from run S.
+  mirror at 19/7, poles 1 and 3 extracted, pole 2 schematic), and run G from the circuit before
+  the output mirror's present cascode bias. None of them was rerun. The libraries in ``model/``
+  were regenerated on the present circuit (run M), Figure 1 was drawn from run S and Figure 2
+  by ``make`` on the present circuit.
 - The mismatch rows are run at ss_cold and ss_hot only, and the offset and CM rows at tt and
   code 128 only.
 - The open items of the sign-off pending list stand. The corner crossings are run outside CI

@@ -230,9 +230,9 @@ def environment(vdd: float, code: int, ac_in: float = 0.0, tran_in: str | None =
 
 
 # KLU in place of ngspice's default Sparse 1.3: the same solution, a quarter less time. ngspice
-# has no .noise with KLU, so a noise deck keeps Sparse (SPARSE).
+# has no .noise with KLU, so a noise deck asks for Sparse.
 SOLVER = ".options klu"
-SPARSE = ""
+SPARSE = ".options sparse"
 
 
 def deck(env: Env, title: str, body: str, netlist_text: str | None = None,

@@ -354,7 +354,7 @@ def test_noise_runs_on_the_sparse_deck_only(tmp_path, monkeypatch):
     env = bench.signoff_env()
     sparse = tmp_path / "sparse.sp"
     sparse.write_text(bench.deck(env, "noise, sparse", NOISE_BODY, solver=bench.SPARSE))
-    assert "klu" not in sparse.read_text().lower()
+    assert "klu" not in sparse.read_text().lower() and ".options sparse" in sparse.read_text()
     assert "inoise_total" in run(sparse, tmp_path)
     klu = tmp_path / "klu.sp"
     klu.write_text(bench.deck(env, "noise, klu", NOISE_BODY))
