@@ -328,7 +328,7 @@ their runs.
      - medium
      - The pole 2 row is a Tian probe on pole 2 alone (1-2 minutes at each corner and code); no new bench runs twice.
      - Clean-clone minutes in the README, a configuration each.
-     - Met: make test took 26.3 minutes on the clean clone of commit 82d88ea (neeca.toml 15.5 min of rows and 8.0 min of planted faults, neeca_core 1.9, neeca_mid 0.6, by signoff's item times), 24.8 minutes on that of c8db298 before powerup, against 98.7 minutes on that of commit c7d4a93 with the same circuit and rows; the shorter code search, the held transients' 100 ns step and the KLU solver made the difference (failures 62).
+     - In part: make test took 31.1 minutes on the clean clone of commit bdad584 (neeca.toml 19.7 min of rows and 7.7 min of planted faults, neeca_core 2.4, neeca_mid 0.8, by signoff's item times) and 26.3 minutes on that of 82d88ea with the same benches but the noise deck's solver line, the other benches 6-57 % and the noise bench 78 % slower in the later run; 24.8 minutes on that of c8db298 before powerup, against 98.7 minutes on that of commit c7d4a93; the shorter code search, the held transients' 100 ns step and the KLU solver made that difference (failures 62, signoff/pending ci_minutes).
    * - R34
      - Dummy devices had their gates on signal nets.
      - low
@@ -382,7 +382,7 @@ their runs.
      - medium
      - Each fault on the shortest bench that moves its figure.
      - Faults' minutes in the README.
-     - Open: both faults still build with make layout and fail tune_step and gain_100k_1m5; 8.0 min in the clean-clone run of 82d88ea, of which the tuning slip's five model runs took 1,800 core-s (signoff/pending ci_minutes).
+     - Open: both faults still build with make layout and fail tune_step and gain_100k_1m5; 7.7 min in the clean-clone run of bdad584, of which the tuning slip's five model runs took 1,810 core-s (signoff/pending ci_minutes).
    * - R43
      - The code search spends about 11 whole-filter .ac runs of 200 points.
      - low
@@ -406,7 +406,7 @@ their runs.
      - medium
      - Simulation within 6,500 core-s and serial stages within 5 min.
      - The README's minutes by stage and configuration.
-     - Open: about 9,800 core-s of simulation in the clean-clone run of 82d88ea (neeca.toml's rows 7,000, its faults 2,150, the drawn blocks' rows 620, by the run folders' file times) against 6,500, and the faults' stage took 8.0 min (signoff/pending ci_minutes).
+     - Open: about 12,000 core-s of simulation in the clean-clone run of bdad584 (neeca.toml's rows 8,900, its faults 2,200, the drawn blocks' rows 830, by the run folders' file times) and 9,800 in that of 82d88ea, against 6,500 (signoff/pending ci_minutes).
    * - R47
      - A faster search returning another code as good as the binary search's would be rejected.
      - low
