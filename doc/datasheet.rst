@@ -1110,6 +1110,9 @@ The extracted netlists carry wiring capacitance only. Table 10 gives the checks 
    * - DRC
      - no violations
      - Magic, drc(full), and KLayout, sky130A_mr.drc
+   * - Poly contacts, licon.8 and licon.15
+     - no markers among 311 poly licons
+     - KLayout, tools/poly_licon.py (sky130A_mr.drc runs neither outside areaid:core)
    * - LVS
      - circuits match, 50 devices and 15 ports
      - netgen
@@ -1119,6 +1122,9 @@ The extracted netlists carry wiring capacitance only. Table 10 gives the checks 
    * - Planted layout fault missing_gate_via2
      - caught by LVS
      - netgen
+   * - Planted layout slip rz_head_shifted (pytest)
+     - flagged, one marker of licon.8 and one of licon.15
+     - KLayout, tools/poly_licon.py
    * - Core CMFB phase margin
      - 96.5 deg at worst (ff_hot, code 16), codes 16 and 255
      - whole filter with poles 1 and 3 extracted, Tian probe at each end pole's cmo-cmi joint
@@ -1134,7 +1140,7 @@ is one finger of 7.2/1.8 (S2: 7.715/1.8). These devices keep the end poles' widt
 the kit's model narrower fingers carry less current at the same gate voltage than the end poles'
 and the tuning replicas' devices, which set g. The floating capacitor C2 is four cap_mim_m3_1
 units of 27.11 um x 27.11 um in a 2 x 2 common-centroid array. Table 11 gives the checks of
-run D. No planted fault is run on the block.
+run D. signoff runs no planted fault on the block; pytest plants the Rz slip of Table 10 in it.
 
 .. list-table:: Table 11. Middle pole neeca_int_mid
    :header-rows: 1
@@ -1149,12 +1155,18 @@ run D. No planted fault is run on the block.
    * - DRC
      - no violations
      - Magic, drc(full), and KLayout, sky130A_mr.drc
+   * - Poly contacts, licon.8 and licon.15
+     - no markers among 257 poly licons
+     - KLayout, tools/poly_licon.py (sky130A_mr.drc runs neither outside areaid:core)
    * - LVS
      - circuits match, 46 devices and 14 ports
      - netgen
    * - Extraction
      - 1575 fF of wiring capacitance, no resistors
      - Magic
+   * - Planted layout slip rz_head_shifted (pytest)
+     - flagged, one marker of licon.8 and one of licon.15
+     - KLayout, tools/poly_licon.py
    * - Middle pole CMFB phase margin (mid_cmfb_pm)
      - 103.7 deg at worst (ff_hot, code 16), codes 16 and 255
      - whole filter with pole 2 extracted, Tian probe at pole 2's cmo-cmi joint

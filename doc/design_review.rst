@@ -8,16 +8,16 @@ two small ngspice benches of its own (M1-M5). Faults found while the circuit was
 F1-F7, those found while the model was built and the datasheet written are F8-F12, and those
 found while the gain was set by magnitude and pole 2 was drawn are F13-F18, and F19 was found
 while the runs were shortened, F20 while the filter was started from slow supply ramps and F21
-in its sign-off run, each with its entry in doc/failures.md where it is a design failure. Table
-1 lists every item with the test or run that covers it. Severity is high where the filter or a
-required check would not work, medium where a binding row is at risk, and low where only a
-stretch row or a record is concerned. Figures of R1-R28, N1-N5 and F1-F12 come from ``signoff
-run`` of signoff/neeca.toml and signoff/neeca_core.toml at the five corners with poles 1 and 3
-as the extracted core and the other blocks as schematics; those of R29-R39 and F13 onwards from
-the same runs and of signoff/neeca_mid.toml with all three poles extracted, unless another run
-is named. The statuses of R40-R50, plan items for work not yet built, were read from the files
-each names and were not run, except those of R33, R41, R43, R46 and R47, whose figures name
-their runs.
+in its sign-off run, and F22 in a run of the kit's poly-contact rules on the drawn blocks, each
+with its entry in doc/failures.md where it is a design failure. Table 1 lists every item with
+the test or run that covers it. Severity is high where the filter or a required check would not
+work, medium where a binding row is at risk, and low where only a stretch row or a record is
+concerned. Figures of R1-R28, N1-N5 and F1-F12 come from ``signoff run`` of signoff/neeca.toml
+and signoff/neeca_core.toml at the five corners with poles 1 and 3 as the extracted core and the
+other blocks as schematics; those of R29-R39 and F13 onwards from the same runs and of
+signoff/neeca_mid.toml with all three poles extracted, unless another run is named. The statuses
+of R40-R50, plan items for work not yet built, were read from the files each names and were not
+run, except those of R33, R41, R43, R46 and R47, whose figures name their runs.
 
 .. list-table:: Table 1. Review items and faults
    :header-rows: 1
@@ -485,6 +485,12 @@ their runs.
      - The noise deck keeps Sparse.
      - test_noise_runs_on_the_sparse_deck_only; bench noise, five corners.
      - Met.
+   * - F22
+     - In both CMFBs, Rz's upper head had its poly licon flush with the poly's end and 0.095 um inside npc's edge: kit rules licon.8 and licon.15, which neither of signoff's DRC decks flagged (failures 65).
+     - high
+     - Both heads are drawn alike from their poly ends.
+     - test_poly_contacts_meet_licon_8_and_15 (tools/poly_licon.py) on both blocks; test_shifted_rz_head_is_flagged, which plants tests/faults/rz_head_shifted.patch in a copy of layout/; the tool's cases in test_poly_licon.py.
+     - Met: no markers among 311 and 257 poly licons.
    * - M1
      - Pole 2's NMOS as 14 fingers of 2.145 um carry less at one Vgs in the kit's model than the 30 um NMOS of the end poles and replicas (the reviewer reads it as another model bin): pole 2's S1 g 0.975 of an end pole's at ff_hot and 0.95 at ss_cold (reviewer's bench, above-range currents at ss_cold).
      - high

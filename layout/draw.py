@@ -372,12 +372,14 @@ def resistor(x0, y0):
     rect(PSDM, x0 - 0.11, y0 - 0.11, x0 + RZ_W + 0.11, y0 + length + 0.11)
     rect(NPC, x0 - 0.095, y0 - 0.095, x0 + RZ_W + 0.095, y0 + length + 0.095)
     ends = []
-    for base in (y0, y0 + RZ_L + head):
-        rect(LICON, x0 + 0.08, base + 0.08, x0 + RZ_W - 0.08, base + head)
-        rect(LI, x0, base, x0 + RZ_W, base + head + 0.08)
-        cut_row(MCON, 0.17, 0.36, x0 + RZ_W / 2, base + 0.095, base + head - 0.015)
-        rect(MET1, x0 + 0.05, base + 0.03, x0 + RZ_W - 0.05, base + head + 0.055)
-        ends.append((x0 + RZ_W / 2, base + (head + 0.08) / 2))
+    # heads mirrored: licon 0.08 inside each poly end
+    for end, sign in ((y0, 1), (y0 + length, -1)):
+        inner = end + sign * head
+        rect(LICON, x0 + 0.08, end + sign * 0.08, x0 + RZ_W - 0.08, inner)
+        rect(LI, x0, end, x0 + RZ_W, inner + sign * 0.08)
+        cut_row(MCON, 0.17, 0.36, x0 + RZ_W / 2, *sorted((end + sign * 0.095, inner - sign * 0.015)))
+        rect(MET1, x0 + 0.05, end + sign * 0.03, x0 + RZ_W - 0.05, inner + sign * 0.055)
+        ends.append((x0 + RZ_W / 2, end + sign * (head + 0.08) / 2))
     return ends
 
 

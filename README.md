@@ -177,7 +177,13 @@ the project. `make test` runs `signoff run` whole on each configuration in signo
 `neeca_core.toml`, the drawn end-pole core, and `neeca_mid.toml`, the drawn middle pole, kind
 analog), after the layouts and pytest, and prints signoff/pending, the list of every row not yet
 met and every part not yet built, each with its reason. Only the last line `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
+signed off. `SIGNOFF OPEN` means that all that failed is on the pending list. signoff's drc runs
+the kit's sky130A_mr.drc and Magic's full rules. That deck has no rule on poly's enclosure of a
+licon and checks npc's enclosure of a poly licon only inside areaid:core, and Magic's rules
+passed a poly licon 0.095 um inside npc's edge. So pytest checks the kit's rules licon.8 (poly
+encloses a licon by 0.05 um) and licon.15 (npc encloses a poly licon by 0.1 um), as the kit's
+sky130A.lydrc writes them, on both drawn blocks with `tools/poly_licon.py`
+(tests/test_layout.py).
 
 CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit bdad584
 with 8 cores and an empty HOME, the last run took 31.1 minutes for `make test` and 0.3 minutes
@@ -207,6 +213,7 @@ code search, the held transients' 100 ns step and the KLU solver make that diffe
 - `benches/`: the sign-off benches, and `benches/blocks/` for block benches outside signoff.
 - `neeca/`: measurement and search code (numpy, scipy), tested in `tests/`.
 - `signoff/`: the configurations, the locked limits (copied unchanged) and the pending list.
-- `tools/`: the results table, the plots and the block benches' corner headers.
+- `tools/`: the results table, the plots, the block benches' corner headers and the check of
+  the kit's poly-contact rules (`poly_licon.py`).
 - `doc/`: the datasheet, the design review, the failure record, the runs outside CI and the
   generated plots and sweep table.

@@ -3,8 +3,8 @@
 NEECA is a fully differential third-order 0.5 dB Chebyshev current-mode low-pass filter on
 SKY130, tuned from 1.5 to 6 MHz by an 8-bit code. This record keeps the failures met while it
 was designed, with the cause and the fix of each. Entries are numbered through the whole
-record, so that a number names one entry. Every figure is schematic, or model in section 7, and
-names its run. The passband gains of bench tone in entries 1 and 6 are magnitudes of the
+record, so that a number names one entry. Every figure is schematic, model in section 7 or
+layout in section 14, and names its run. The passband gains of bench tone in entries 1 and 6 are magnitudes of the
 fundamental, as the bench measured them before its gain became the part in phase with the
 input.
 
@@ -890,3 +890,24 @@ refuses .noise with KLU ("Noise simulation is not (yet) supported with 'option K
 runs .noise of a divider on both decks: the Sparse deck prints its integrated noise and the KLU
 deck fails. signoff sim of noise at the five corners then printed 26.5-37.9 nA and a dynamic
 range of 40.6-43.0 dB, the figures of the sign-off run of commit ce643b9.
+
+## 14 Poly contacts of the drawn blocks
+
+### 65. Rz's upper head broke the kit's rules licon.8 and licon.15
+
+**Failure.** In both drawn blocks the upper head of the CMFB's Rz (res_high_po) had its poly
+licon flush with the poly's end (licon.8: poly encloses a licon by 0.05 um) and 0.095 um inside
+npc's edge (licon.15: 0.1 um), at (-54.125, 63.407) in neeca_int_end and (-37.975, 91.007) in
+neeca_int_mid (tools/poly_licon.py on make layout of commit c38dfa9). signoff's drc
+(sky130A_mr.drc and Magic's full rules) passed both blocks.
+
+**Cause.** layout/draw.py drew the upper head as the lower one shifted by the body's length, so
+its licon sat 0.08 um from the body and none from the poly's end. sky130A_mr.drc has no rule on
+poly's enclosure of a licon and checks npc's only inside areaid:core.
+
+**Fix.** Both heads are drawn from their poly ends, so each licon is 0.08 um inside the poly's
+end and 0.175 um inside npc's edge. tools/poly_licon.py checks both rules as sky130A.lydrc
+writes them, and pytest runs it on both blocks (no markers among 311 and 257 poly licons,
+make layout of the present script), with cases of its own in tests/test_poly_licon.py. A test
+applies tests/faults/rz_head_shifted.patch, the former head, to a copy of layout/ and expects
+one marker of each rule in each block. signoff's drc and lvs pass both blocks as now drawn.
