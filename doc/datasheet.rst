@@ -243,11 +243,13 @@ The figures come from the runs of Table 4, and each is marked by its basis as fo
        d723f1e, because the noise bench of run S stopped under the KLU solver
      - extracted poles
    * - K
-     - sign-off run of signoff/neeca_core.toml in the same clean clone, the drawn end-pole core
+     - sign-off run of signoff/neeca_core.toml in the clean clone of commit 387d312, the drawn
+       end-pole core, and pytest in that clone
      - layout, and its row on the whole filter with poles 1 and 3 extracted and pole 2 as its
        schematic
    * - D
-     - sign-off run of signoff/neeca_mid.toml in the same clean clone, the drawn middle pole
+     - sign-off run of signoff/neeca_mid.toml in the clean clone of commit 387d312, the drawn
+       middle pole, and pytest in that clone
      - layout, and its row on the whole filter with pole 2 extracted and poles 1 and 3 as their
        schematics
    * - G
@@ -1095,7 +1097,9 @@ both halves' stacks, the CMFB and the floating capacitor C1 as an array of eight
 units of 25.3 um x 25.3 um. The output mirror, the DAC, the tuning generator and the rail are
 schematics. In both blocks the dummy gates are on their body rails. A dummy beside a signal
 strip is drawn as poly over field tied to the rail, so that LVS does not keep it as a device.
-The extracted netlists carry wiring capacitance only. Table 10 gives the checks of run K.
+The extracted netlists carry wiring capacitance only. Table 10 gives the checks of run K; the
+rows marked pytest are its tests, and the poly licons were counted by tools/poly_licon.py on
+that clone's GDS.
 
 .. list-table:: Table 10. Hard core neeca_int_end
    :header-rows: 1
@@ -1111,7 +1115,7 @@ The extracted netlists carry wiring capacitance only. Table 10 gives the checks 
      - no violations
      - Magic, drc(full), and KLayout, sky130A_mr.drc
    * - Poly contacts, licon.8 and licon.15
-     - no markers among 311 poly licons
+     - no markers among 311 poly licons (pytest)
      - KLayout, tools/poly_licon.py (sky130A_mr.drc runs neither outside areaid:core)
    * - LVS
      - circuits match, 50 devices and 15 ports
@@ -1156,7 +1160,7 @@ run D. signoff runs no planted fault on the block; pytest plants the Rz slip of 
      - no violations
      - Magic, drc(full), and KLayout, sky130A_mr.drc
    * - Poly contacts, licon.8 and licon.15
-     - no markers among 257 poly licons
+     - no markers among 257 poly licons (pytest)
      - KLayout, tools/poly_licon.py (sky130A_mr.drc runs neither outside areaid:core)
    * - LVS
      - circuits match, 46 devices and 14 ports

@@ -328,7 +328,7 @@ run, except those of R33, R41, R43, R46 and R47, whose figures name their runs.
      - medium
      - The pole 2 row is a Tian probe on pole 2 alone (1-2 minutes at each corner and code); no new bench runs twice.
      - Clean-clone minutes in the README, a configuration each.
-     - In part: make test took 31.1 minutes on the clean clone of commit bdad584 (neeca.toml 19.7 min of rows and 7.7 min of planted faults, neeca_core 2.4, neeca_mid 0.8, by signoff's item times) and 26.3 minutes on that of 82d88ea with the same benches but the noise deck's solver line, the other benches 6-57 % and the noise bench 78 % slower in the later run; 24.8 minutes on that of c8db298 before powerup, against 98.7 minutes on that of commit c7d4a93; the shorter code search, the held transients' 100 ns step and the KLU solver made that difference (failures 62, signoff/pending ci_minutes).
+     - In part: make test took 51.0 minutes on the clean clone of commit 387d312 (neeca.toml 33.6 min of rows and 12.5 min of planted faults, neeca_core 3.2, neeca_mid 0.9), each bench 1.2-1.9 times as long as on the same benches in the run of bdad584; 31.1 minutes on the clean clone of commit bdad584 (neeca.toml 19.7 min of rows and 7.7 min of planted faults, neeca_core 2.4, neeca_mid 0.8, by signoff's item times) and 26.3 minutes on that of 82d88ea with the same benches but the noise deck's solver line, the other benches 6-57 % and the noise bench 78 % slower in the later run; 24.8 minutes on that of c8db298 before powerup, against 98.7 minutes on that of commit c7d4a93; the shorter code search, the held transients' 100 ns step and the KLU solver made that difference (failures 62, signoff/pending ci_minutes).
    * - R34
      - Dummy devices had their gates on signal nets.
      - low
@@ -382,7 +382,7 @@ run, except those of R33, R41, R43, R46 and R47, whose figures name their runs.
      - medium
      - Each fault on the shortest bench that moves its figure.
      - Faults' minutes in the README.
-     - Open: both faults still build with make layout and fail tune_step and gain_100k_1m5; 7.7 min in the clean-clone run of bdad584, of which the tuning slip's five model runs took 1,810 core-s (signoff/pending ci_minutes).
+     - Open: both faults still build with make layout and fail tune_step and gain_100k_1m5; 12.5 min in the clean-clone run of 387d312, of which the tuning slip's five model runs took 2,240 core-s, and 7.7 min (1,810 core-s) in that of bdad584 (signoff/pending ci_minutes).
    * - R43
      - The code search spends about 11 whole-filter .ac runs of 200 points.
      - low
@@ -406,7 +406,7 @@ run, except those of R33, R41, R43, R46 and R47, whose figures name their runs.
      - medium
      - Simulation within 6,500 core-s and serial stages within 5 min.
      - The README's minutes by stage and configuration.
-     - Open: about 12,000 core-s of simulation in the clean-clone run of bdad584 (neeca.toml's rows 8,900, its faults 2,200, the drawn blocks' rows 830, by the run folders' file times) and 9,800 in that of 82d88ea, against 6,500 (signoff/pending ci_minutes).
+     - Open: about 19,000 core-s of simulation in the clean-clone run of 387d312 (neeca.toml's rows 15,200, its faults 2,730, the drawn blocks' rows 1,070, by the run folders' file times), 12,000 in that of bdad584 and 9,800 in that of 82d88ea with the same benches, against 6,500 (signoff/pending ci_minutes).
    * - R47
      - A faster search returning another code as good as the binary search's would be rejected.
      - low
@@ -490,7 +490,7 @@ run, except those of R33, R41, R43, R46 and R47, whose figures name their runs.
      - high
      - Both heads are drawn alike from their poly ends.
      - test_poly_contacts_meet_licon_8_and_15 (tools/poly_licon.py) on both blocks; test_shifted_rz_head_is_flagged, which plants tests/faults/rz_head_shifted.patch in a copy of layout/; the tool's cases in test_poly_licon.py.
-     - Met: no markers among 311 and 257 poly licons.
+     - Met: no markers among 311 and 257 poly licons (tools/poly_licon.py on the GDS of the clean clone of commit 387d312), and both tests passed in that clone's pytest.
    * - M1
      - Pole 2's NMOS as 14 fingers of 2.145 um carry less at one Vgs in the kit's model than the 30 um NMOS of the end poles and replicas (the reviewer reads it as another model bin): pole 2's S1 g 0.975 of an end pole's at ff_hot and 0.95 at ss_cold (reviewer's bench, above-range currents at ss_cold).
      - high

@@ -1,8 +1,8 @@
 # ==============================================================================
 # poly_licon.py                          kit rules licon.8 and licon.15 on a GDS
 # ==============================================================================
-"""Two sky130 rules on contacts to poly that neither the kit's sky130A_mr.drc (which
-signoff's drc runs) nor Magic's rules check outside areaid:core:
+"""Two sky130 rules on contacts to poly that the kit's sky130A_mr.drc, which signoff's drc
+runs, does not check outside areaid:core, and that Magic's full rules did not flag there:
 
     licon.8    poly encloses a licon by 0.05 um
     licon.15   npc encloses a poly licon by 0.1 um

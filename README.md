@@ -185,22 +185,23 @@ encloses a licon by 0.05 um) and licon.15 (npc encloses a poly licon by 0.1 um),
 sky130A.lydrc writes them, on both drawn blocks with `tools/poly_licon.py`
 (tests/test_layout.py).
 
-CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit bdad584
-with 8 cores and an empty HOME, the last run took 31.1 minutes for `make test` and 0.3 minutes
-for the installs, past CI's 30-minute aim. pytest took 0.9 minutes (343 tests pass), and by
-signoff's item times signoff/neeca.toml took 19.7 minutes for its rows and 7.7 minutes for its
-two planted faults, neeca_core.toml 2.4 minutes and neeca_mid.toml 0.8 minutes; all three ended
+CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit 387d312
+with 8 cores and an empty HOME, the last run took 51.0 minutes for `make test` and 0.4 minutes
+for the installs, past CI's 30-minute aim. pytest took 1.3 minutes (357 tests pass), and by
+signoff's item times signoff/neeca.toml took 33.6 minutes for its rows and 12.5 minutes for its
+two planted faults, neeca_core.toml 3.2 minutes and neeca_mid.toml 0.9 minutes; all three ended
 SIGNOFF PASS with the two stretch rows printed unmet. By the run folders' file times the
-simulations took about 12,000 core-seconds: 8,900 for neeca.toml's rows (trim6's 100 mismatch
-runs 2,480, model 1,660, cmfb 1,060, loops 690, powerup 680, tone 590), 2,200 for the faults,
-whose tuning slip runs the model bench at five corners (1,810), and 830 for the two drawn
-blocks' rows. The run of commit 82d88ea, whose benches differ only in the noise deck's solver
-line, took 26.3 minutes (rows 15.5, faults 8.0) and about 9,800 core-seconds: the other benches
-took 6-57 % longer in the later run and the noise bench 78 %, on the same code, so the machine's
-speed or load moves the minutes by that much; the cause was not traced. The run of commit
-c8db298, before powerup, took 24.8 minutes, and that of commit c7d4a93 98.7 minutes; the shorter
-code search, the held transients' 100 ns step and the KLU solver make that difference
-(doc/failures.md, entry 62).
+simulations took about 19,000 core-seconds: 15,200 for neeca.toml's rows (trim6's 100 mismatch
+runs 4,520, model 2,720, cmfb 2,040, loops 1,130, powerup 1,070, tone 930), 2,730 for the
+faults, whose tuning slip runs the model bench at five corners (2,240), and 1,070 for the two
+drawn blocks' rows. Its benches are those of commit bdad584, whose clean-clone run took 31.1
+minutes (rows 19.7, faults 7.7) and about 12,000 core-seconds, and of commit 82d88ea but for the
+noise deck's solver line, 26.3 minutes and about 9,800 core-seconds. The benches named here took
+1.2-1.9 times as long as in the run of bdad584, with the same benches, so the machine's speed or
+load moves the minutes by that much; the cause was not traced. The run of commit c8db298, before
+powerup, took 24.8 minutes, and that of commit c7d4a93 98.7 minutes; the shorter code search,
+the held transients' 100 ns step and the KLU solver make that difference (doc/failures.md, entry
+62).
 
 ## 6 Layout of the project
 
