@@ -1,8 +1,7 @@
 # ==============================================================================
-# test_layout.py                 drawn blocks: dummies, extracted; poly contacts
+# test_layout.py                     dummies of the drawn blocks, extracted
 # ==============================================================================
 
-import os
 import re
 import shutil
 import subprocess
@@ -60,18 +59,3 @@ def test_no_dummy_gate_on_a_signal_net(cell):
     text = netlist.read_text()
     assert len(devices(text)) > 40
     assert dummies_off_rails(text) == []
-
-
-# ---- poly contacts, kit rules licon.8 and licon.15 -------------------------------
-
-@pytest.mark.parametrize("cell", sorted(BLOCKS))
-def test_poly_contacts_meet_licon_8_and_15(cell):
-    gds = ROOT / "build" / "layout" / f"{cell}.gds"
-    if not gds.is_file():
-        pytest.fail(f"{gds}: no such file (make layout first)")
-    exe = os.environ.get("PYTHON_EXE") or shutil.which("python3")
-    tool = ROOT / "tools" / "poly_licon.py"
-    p = subprocess.run([exe, str(tool), str(gds), cell], capture_output=True, text=True, timeout=300)
-    assert p.returncode == 0, p.stdout + p.stderr
-    assert "licon.8 0" in p.stdout and "licon.15 0" in p.stdout
-    assert int(p.stdout.split()[2]) > 100

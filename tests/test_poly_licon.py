@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_poly_licon.py                         licon.8 and licon.15 on small cases
+# test_poly_licon.py                licon.8 and licon.15, cases and drawn blocks
 # ==============================================================================
 
 import os
@@ -113,10 +113,25 @@ def test_missing_garbled_and_wrong_cell_fail(cases, tmp_path):
     assert run()[0] == 2
 
 
+# ---- the drawn blocks ------------------------------------------------------------
+
+BLOCKS = ("neeca_int_end", "neeca_int_mid")
+
+
+@pytest.mark.parametrize("cell", BLOCKS)
+def test_poly_contacts_meet_licon_8_and_15(cell):
+    gds = ROOT / "build" / "layout" / f"{cell}.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds}: no such file (make layout first)")
+    rc, out, err = run(gds, cell)
+    assert rc == 0, out + err
+    assert markers(out) == {"licon.8": [], "licon.15": []}
+    assert int(out.splitlines()[0].removeprefix("poly licons ")) > 100
+
+
 # ---- planted slip in the drawn blocks --------------------------------------------
 
-@pytest.mark.parametrize("script, at", [("neeca_int_end", (-54.125, 63.36)),
-                                        ("neeca_int_mid", (-37.975, 90.96))])
+@pytest.mark.parametrize("script, at", list(zip(BLOCKS, [(-54.125, 63.36), (-37.975, 90.96)])))
 def test_shifted_rz_head_is_flagged(tmp_path, script, at):
     shutil.copytree(ROOT / "layout", tmp_path / "layout")
     patch = ROOT / "tests" / "faults" / "rz_head_shifted.patch"

@@ -23,13 +23,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-# ---- layers and rules --------------------------------------------------------
+# ---- layers ------------------------------------------------------------------
 
 POLY  = (66, 20)
 LICON = (66, 44)
 NPC   = (95, 20)
-
-RULES = (("licon.8", POLY, 0.05), ("licon.15", NPC, 0.1))
 
 
 # ---- reading -----------------------------------------------------------------
@@ -63,26 +61,25 @@ def region(layout, cell, layer):
 
 # ---- rules -------------------------------------------------------------------
 
+def centres(shapes, dbu):
+    return [(s.bbox().center().x * dbu, s.bbox().center().y * dbu) for s in shapes.each()]
+
+
 def check(gds, cell_name=None):
     """(poly licons, {rule: [marker centres in um]})."""
     layout, cell = load(gds, cell_name)
     dbu = layout.dbu
-    licon = region(layout, cell, LICON)
-    poly = region(layout, cell, POLY)
+    licon, poly, npc = (region(layout, cell, layer) for layer in (LICON, POLY, NPC))
     poly_licon = licon & poly
     if poly_licon.is_empty():
         raise ValueError(f"{gds}: no licon on poly to check")
-    found = {}
-    for name, layer, distance in RULES:
-        outer = region(layout, cell, layer)
-        inner = licon if layer == POLY else poly_licon
-        pairs = outer.enclosing_check(inner, round(distance / dbu), False, db.Metrics.Euclidian)
-        # a contact outside the layer is no enclosure either
-        loose = (poly_licon - outer) if layer == NPC else db.Region()
-        places = [((p.bbox().center().x) * dbu, (p.bbox().center().y) * dbu) for p in pairs.each()]
-        places += [(b.bbox().center().x * dbu, b.bbox().center().y * dbu) for b in loose.each()]
-        found[name] = sorted(places)
-    return poly_licon.count(), found
+    euclid = db.Metrics.Euclidian
+    # licon.8: poly round every licon
+    licon_8 = centres(poly.enclosing_check(licon, round(0.05 / dbu), False, euclid), dbu)
+    # licon.15: npc round poly licons, none outside npc
+    licon_15 = centres(npc.enclosing_check(poly_licon, round(0.1 / dbu), False, euclid), dbu)
+    licon_15 += centres(poly_licon - npc, dbu)
+    return poly_licon.count(), {"licon.8": sorted(licon_8), "licon.15": sorted(licon_15)}
 
 
 # ---- main --------------------------------------------------------------------

@@ -24,10 +24,6 @@ CUT  = (0.40, 0.40, 0.57, 0.57)
 FULL = (0.30, 0.30, 0.67, 0.67)          # 0.1 um round the cut
 
 
-def cut_at(dx):
-    return tuple(v + dx * (k % 2 == 0) for k, v in enumerate(CUT))
-
-
 def box_at(box, dx):
     return tuple(v + dx * (k % 2 == 0) for k, v in enumerate(box))
 
@@ -45,9 +41,9 @@ CASES = {
     # poly flush with the cut's top; npc met
     "poly_flush":       {POLY: [(0.30, 0.30, 0.67, 0.57)], LICON: [CUT], NPC: [FULL]},
     # two cuts 2 um apart, the short npc on the first, then on the second
-    "short_first":      {POLY: [FULL, box_at(FULL, 2.0)], LICON: [CUT, cut_at(2.0)],
+    "short_first":      {POLY: [FULL, box_at(FULL, 2.0)], LICON: [CUT, box_at(CUT, 2.0)],
                          NPC: [(0.30, 0.30, 0.67, 0.665), box_at(FULL, 2.0)]},
-    "short_second":     {POLY: [FULL, box_at(FULL, 2.0)], LICON: [CUT, cut_at(2.0)],
+    "short_second":     {POLY: [FULL, box_at(FULL, 2.0)], LICON: [CUT, box_at(CUT, 2.0)],
                          NPC: [FULL, box_at((0.30, 0.30, 0.67, 0.665), 2.0)]},
     # a cut on diffusion only: nothing to check
     "diff_only":        {DIFF: [FULL], LICON: [CUT]},

@@ -183,7 +183,7 @@ licon and checks npc's enclosure of a poly licon only inside areaid:core, and Ma
 passed a poly licon 0.095 um inside npc's edge. So pytest checks the kit's rules licon.8 (poly
 encloses a licon by 0.05 um) and licon.15 (npc encloses a poly licon by 0.1 um), as the kit's
 sky130A.lydrc writes them, on both drawn blocks with `tools/poly_licon.py`
-(tests/test_layout.py).
+(tests/test_poly_licon.py).
 
 CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit 387d312
 with 8 cores and an empty HOME, the last run took 51.0 minutes for `make test` and 0.4 minutes

@@ -2,11 +2,11 @@
 
 NEECA is a fully differential third-order 0.5 dB Chebyshev current-mode low-pass filter on
 SKY130, tuned from 1.5 to 6 MHz by an 8-bit code. This record keeps the failures met while it
-was designed, with the cause and the fix of each. Entries are numbered through the whole
-record, so that a number names one entry. Every figure is schematic, model in section 7 or
-layout in section 14, and names its run. The passband gains of bench tone in entries 1 and 6 are magnitudes of the
-fundamental, as the bench measured them before its gain became the part in phase with the
-input.
+was designed, with the cause and the fix of each. Entries are numbered through the whole record,
+so that a number names one entry. Every figure is schematic, model in section 7 or layout in
+section 14, and names its run. The passband gains of bench tone in entries 1 and 6 are
+magnitudes of the fundamental, as the bench measured them before its gain became the part in
+phase with the input.
 
 ## 1 Integrators and output mirror
 
