@@ -490,7 +490,7 @@ run, except those of R33, R41, R43, R46 and R47, whose figures name their runs.
      - high
      - Both heads are drawn alike from their poly ends.
      - In tests/test_poly_licon.py: test_poly_contacts_meet_licon_8_and_15 (tools/poly_licon.py) on both blocks; test_shifted_rz_head_is_flagged, which plants tests/faults/rz_head_shifted.patch in a copy of layout/; the tool's own cases.
-     - Met: no markers among 311 and 257 poly licons (tools/poly_licon.py on the GDS of the clean clone of commit 387d312), and both tests passed in that clone's pytest.
+     - Met: no markers among 311 and 257 poly licons (tools/poly_licon.py on the GDS of the clean clone of commit 387d312), and both tests passed in pytest on the clean clones of 387d312 and 2dc3f67.
    * - M1
      - Pole 2's NMOS as 14 fingers of 2.145 um carry less at one Vgs in the kit's model than the 30 um NMOS of the end poles and replicas (the reviewer reads it as another model bin): pole 2's S1 g 0.975 of an end pole's at ff_hot and 0.95 at ss_cold (reviewer's bench, above-range currents at ss_cold).
      - high
